@@ -1,0 +1,80 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+
+# Python for the environment
+# The pyenv shim behind python3 can fail under another HOME, so every candidate
+# is probed and the first that runs Python 3.11 or newer with venv is taken.
+PYTHON_CANDIDATES := $(PYTHON) python3.11 python3 \
+	$(if $(PYENV_ROOT),$(wildcard $(PYENV_ROOT)/versions/3.1[1-9]*/bin/python3)) \
+	/usr/bin/python3
+PYTHON_PROBE := import sys, venv, ensurepip; sys.exit(sys.version_info < (3, 11))
+
+define find_python
+found=""; \
+for candidate in $(PYTHON_CANDIDATES); do \
+	if "$$candidate" -c '$(PYTHON_PROBE)' >/dev/null 2>&1; then found=$$candidate; break; fi; \
+done; \
+if [ -z "$$found" ]; then \
+	echo "error: no Python 3.11 or newer with venv and ensurepip among: $(strip $(PYTHON_CANDIDATES))" >&2; \
+	echo "error: install python3-venv (Debian) or set PYTHON=/path/to/python3" >&2; \
+	exit 1; \
+fi
+endef
+
+LAYOUT_SOURCES := $(shell find prism cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
+
+.PHONY: all venv python gds lef signoff test clean
+
+all: signoff
+
+# Environment
+python:
+	@$(find_python); echo "$$found"
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	@$(find_python); \
+	echo "creating $(VENV) with $$found ($$("$$found" -c 'import sys; print(sys.version.split()[0])'))"; \
+	rm -rf $(VENV); \
+	"$$found" -m venv $(VENV); \
+	$(PY) -m pip install --disable-pip-version-check --no-input -q -r requirements.txt
+	@touch $@
+
+# Layouts and LEF
+gds: $(BUILD)/gds/.built
+
+$(BUILD)/gds/.built: $(VENV)/.installed $(LAYOUT_SOURCES)
+	rm -rf $(BUILD)/gds
+	$(PY) -m prism.layout.build --out $(BUILD)/gds
+	@touch $@
+
+lef: $(BUILD)/lef/.built
+
+$(BUILD)/lef/.built: $(BUILD)/gds/.built
+	rm -rf $(BUILD)/lef
+	$(PY) -m prism.layout.lef --gds $(BUILD)/gds --out $(BUILD)/lef
+	@touch $@
+
+# Sign-off
+# The exit code is written from inside the group, so tee cannot hide it.
+signoff: $(BUILD)/lef/.built
+	@mkdir -p $(BUILD); rm -f $(BUILD)/signoff.out $(BUILD)/signoff.rc
+	{ status=0; signoff run signoff/prism.toml 2>&1 || status=$$?; echo $$status > $(BUILD)/signoff.rc; } \
+		| tee $(BUILD)/signoff.out
+	$(PY) -m prism.verdict $(BUILD)/signoff.out $(BUILD)/signoff.rc
+
+# Unit tests
+test: $(VENV)/.installed
+	@status=0; $(PY) -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

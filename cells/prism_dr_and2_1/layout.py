@@ -1,0 +1,55 @@
+"""Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
+
+from prism.layout.frame import CellLayout, cross_contact, gate_pad
+
+BOTTOM, TOP = 0, 1
+PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
+
+
+def draw():
+    cell = CellLayout("prism_dr_and2_1", sites=7)
+
+    # Y_N = !(A & B): series stack, then its pull-up gated by Y
+    stack = cell.device("n", BOTTOM, 2, {"columns": "cg--g-c"}, {0: "VGND", 1: "B", 4: "A", 6: "Y_N"})
+    pullup_n = cell.device("p", BOTTOM, 8, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
+
+    # Y = !(A_N | B_N): parallel pair sharing the output contact
+    pair = cell.device("n", TOP, 2, {"columns": "cg-c-gc"}, {0: "VGND", 1: "A_N", 3: "Y", 5: "B_N", 6: "VGND"})
+    pullup = cell.device("p", TOP, 2, PULLUP, {0: "VPWR", 2: "Y_N", 4: "Y"})
+
+    # supplies
+    x0, y0, x1, y1 = stack.contact_li(0)
+    cell.li((x0, 0, x1, y0), BOTTOM)
+    for index in (0, 6):
+        x0, y0, x1, y1 = pair.contact_li(index)
+        cell.li((x0, 0, x1, y0), TOP)
+    for strip in (pullup_n, pullup):
+        index = 4 if strip is pullup_n else 0
+        x0, y0, x1, y1 = strip.contact_li(index)
+        cell.li((x0, y1, x1, 2720), strip.half)
+
+    # inputs
+    cell.signal_pin("B", gate_pad(cell, stack, 1, 3, BOTTOM), BOTTOM)
+    pad = gate_pad(cell, stack, 4, 6, BOTTOM)
+    cell.signal_pin("A", (1065, pad[1], pad[2], pad[3]), BOTTOM)
+    cell.signal_pin("A_N", gate_pad(cell, pair, 1, 3, TOP), TOP)
+    cell.signal_pin("B_N", gate_pad(cell, pair, 5, 7, TOP), TOP)
+
+    # Y_N: stack output up to its pull-up, across to the gate of Y's pull-up
+    bottom_contact = stack.contact_li(6)
+    top_contact = pullup_n.contact_li(0)
+    cell.li((bottom_contact[0], bottom_contact[3], top_contact[2], top_contact[1]), BOTTOM)
+    gate = pullup.gate(2)
+    cross = cross_contact(cell, gate, 920, BOTTOM)
+    cell.li((cross[0], 2110, top_contact[2], 2440), BOTTOM)
+    cell.signal_pin("Y_N", (bottom_contact[0], 1400, 2155, 1900), BOTTOM)
+
+    # Y: pair output up to its pull-up, across to the gate of Y_N's pull-up
+    bottom_contact = pair.contact_li(3)
+    top_contact = pullup.contact_li(4)
+    cell.li((bottom_contact[0], bottom_contact[3], bottom_contact[2], top_contact[3]), TOP)
+    gate = pullup_n.gate(2)
+    cross = cross_contact(cell, gate, 2300, TOP)
+    cell.li((bottom_contact[0], 2110, cross[2], 2440), TOP)
+    cell.signal_pin("Y", (bottom_contact[0], 1400, bottom_contact[2], 1900), TOP)
+    return cell

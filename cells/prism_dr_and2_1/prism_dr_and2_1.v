@@ -1,0 +1,23 @@
+// prism_dr_and2_1: functional model; each rail is the inverse of its own pull-down network
+`timescale 1ns / 1ps
+`default_nettype none
+
+module prism_dr_and2_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB,
+`endif
+    input wire A,
+    input wire A_N,
+    input wire B,
+    input wire B_N,
+    output wire Y,
+    output wire Y_N
+);
+    assign Y = !(A_N | B_N);
+    assign Y_N = !(A & B);
+endmodule
+
+`default_nettype wire

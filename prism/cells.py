@@ -1,0 +1,84 @@
+"""The cell table: pins, rail pairs, function and nearest kit cell of every cell."""
+
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    function: str
+    kit_cell: str
+    drive: int = 1
+    pairs: tuple = ()
+    clock: str = ""
+    built: bool = False
+    notes: str = field(default="", compare=False)
+
+    @property
+    def pins(self):
+        return self.inputs + self.outputs
+
+    @property
+    def ports(self):
+        """Port order of the schematic, the LEF and the extracted netlist."""
+        return self.inputs + SUPPLIES + self.outputs
+
+    @property
+    def kit_name(self):
+        return "sky130_fd_sc_hd__" + self.kit_cell
+
+    def complement(self, pin):
+        for true, comp in self.pairs:
+            if pin == true:
+                return comp
+            if pin == comp:
+                return true
+        return None
+
+
+def _pairs(*names):
+    return tuple((name, name + "_N") for name in names)
+
+
+def _rails(*names):
+    return tuple(pin for name in names for pin in (name, name + "_N"))
+
+
+CELLS = [
+    Cell("prism_dr_and2_1", _rails("A", "B"), _rails("Y"), "Y = A & B", "and2_1",
+         pairs=_pairs("A", "B", "Y"), built=True),
+    Cell("prism_dr_xor2_1", _rails("A", "B"), _rails("Y"), "Y = A ^ B", "xor2_1",
+         pairs=_pairs("A", "B", "Y"), built=True),
+    Cell("prism_dr_maj3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A & B | A & C | B & C",
+         "maj3_1", pairs=_pairs("A", "B", "C", "Y")),
+    Cell("prism_s2d_2", ("A",), _rails("Y"), "Y = A", "buf_2", drive=2, pairs=_pairs("Y")),
+    Cell("prism_sadfe_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK, with decision feedback",
+         "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK"),
+    Cell("prism_dr_mux2_1", _rails("A0", "A1", "S"), _rails("Y"), "Y = S ? A1 : A0", "mux2_1",
+         pairs=_pairs("A0", "A1", "S", "Y")),
+    Cell("prism_dr_ao21_1", _rails("A1", "A2", "B1"), _rails("Y"), "Y = A1 & A2 | B1", "a21o_1",
+         pairs=_pairs("A1", "A2", "B1", "Y")),
+    Cell("prism_dr_sum3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A ^ B ^ C", "xor3_1",
+         pairs=_pairs("A", "B", "C", "Y")),
+    Cell("prism_sa_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK", "dfxtp_1",
+         pairs=_pairs("D", "Q"), clock="CLK"),
+    Cell("prism_d2s_2", _rails("A"), ("X",), "X = A", "buf_2", drive=2, pairs=_pairs("A")),
+    Cell("prism_eqinv_1", ("A", "P", "N"), ("Y",), "Y = !A", "inv_1"),
+]
+
+BY_NAME = {cell.name: cell for cell in CELLS}
+
+
+def get(name):
+    try:
+        return BY_NAME[name]
+    except KeyError:
+        raise KeyError(f"no cell {name!r} in the cell table") from None
+
+
+def built():
+    return [cell for cell in CELLS if cell.built]

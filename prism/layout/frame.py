@@ -1,0 +1,231 @@
+"""The double-height frame and the drawing helpers that every cell generator uses.
+
+A cell is two hd rows: the bottom half is drawn in the row frame as it stands, the top half
+is the same frame flipped about the middle VPWR rail (y -> 5440 - y). Devices come from the
+MOS templates of prism.tech and are placed on the placement grid; wires are li1 rectangles.
+"""
+
+import numpy as np
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect, Text
+
+from prism import tech
+from prism.tech import mos
+from prism.tech.rules import RULES
+
+HEIGHT = tech.CELL_HEIGHT
+RAIL_LI1 = 170
+RAIL_MET1 = 480
+NWELL = (1305, 4135)
+NWELL_SIDE = 190
+NSDM = (-190, 1015)
+PSDM = (1355, HEIGHT - 1355)
+CONTACT_ZONE = 1270  # centre of the row of poly contacts between the strips
+NPC_BAND = (1085, 1455)
+NPC_INSET = RULES["npc.space"]
+CROSS_Y = 2275  # poly contacts beside a pfet strip, on the row of its source and drain contacts
+
+RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
+
+
+def mirror(box, half):
+    x0, y0, x1, y1 = box
+    if half == 0:
+        return x0, y0, x1, y1
+    return x0, HEIGHT - y1, x1, HEIGHT - y0
+
+
+class CellLayout:
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.width = sites * tech.SITE_WIDTH
+        self.design = Design(name=name, libname="prism_rails")
+        self.grids = tech.load_grids()
+        self.templates = tech.load_templates()
+        self.devices = []
+        self.count = 0
+        self._frame()
+
+    # drawing primitives
+    def rect(self, layer, box, half=0, net=None):
+        x0, y0, x1, y1 = mirror(box, half)
+        self.count += 1
+        self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=list(layer), name=f"r{self.count}",
+                                netname=net))
+
+    def pin(self, net, layer, box, half=0):
+        x0, y0, x1, y1 = mirror(box, half)
+        self.count += 1
+        self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], name=f"{net}_{self.count}",
+                               netname=net))
+        self.design.append(Text(xy=[(x0 + x1) // 2, (y0 + y1) // 2], layer=[layer, "label"], text=net,
+                                name=f"t{self.count}"))
+
+    def label(self, net, layer, xy):
+        self.count += 1
+        self.design.append(Text(xy=list(xy), layer=[layer, "label"], text=net, name=f"t{self.count}"))
+
+    # frame
+    def _frame(self):
+        width = self.width
+        self.rect(("prBoundary", "boundary"), (0, 0, width, HEIGHT))
+        self.rect(("areaid.standardc", "drawing"), (0, 0, width, HEIGHT))
+        self.rect(("nwell", "drawing"), (-NWELL_SIDE, NWELL[0], width + NWELL_SIDE, NWELL[1]))
+        self.rect(("psdm", "drawing"), (0, PSDM[0], width, PSDM[1]))
+        for half in (0, 1):
+            self.rect(("nsdm", "drawing"), (0, NSDM[0], width, NSDM[1]), half)
+            # held back from the sides so that it clears a neighbour's band
+            self.rect(("npc", "drawing"), (NPC_INSET, NPC_BAND[0], width - NPC_INSET, NPC_BAND[1]), half)
+        for net, heights in RAILS.items():
+            for y in heights:
+                self.rect(("li1", "drawing"), (0, y - RAIL_LI1 // 2, width, y + RAIL_LI1 // 2), net=net)
+                self.rect(("met1", "drawing"), (0, y - RAIL_MET1 // 2, width, y + RAIL_MET1 // 2), net=net)
+                self.pin(net, "met1", (0, y - RAIL_MET1 // 2, width, y + RAIL_MET1 // 2))
+                for site in range(self.sites):
+                    x = tech.li1_track_x(site)
+                    half = RULES["mcon.size"] // 2
+                    self.rect(("mcon", "drawing"), (x - half, y - half, x + half, y + half))
+
+        # body pins on the well and the substrate
+        self.pin("VPB", "nwell", (0, NWELL[0], width, NWELL[1]))
+        self.pin("VNB", "pwell", (0, -RAIL_LI1 // 2, width, RAIL_LI1 // 2))
+
+    # devices
+    def device(self, kind, half, column, params, nets):
+        """Place a strip whose first column is `column` half-pitches from the left edge.
+
+        `nets` maps the strip's column index to the net of that contact or gate.
+        """
+        params = dict(params)
+        params["start"] = column % 2
+        template = self.templates["nmos" if kind == "n" else "pmos"]
+        self.count += 1
+        instance = template.generate(name=f"d{self.count}", transform="R0" if half == 0 else "MX",
+                                     params=params)
+        grid = self.grids["placement"]
+        self.design.place(inst=instance, grid=grid, mn=[column // 2, 0 if half == 0 else 2])
+        for index, width, length in mos.devices(kind, params):
+            self.devices.append((kind, nets.get(index), width, length))
+        return Strip(self, kind, half, column, mos.defaults(params), nets)
+
+    def poly_contact(self, x, y, half, gate_box=None):
+        """A licon on poly at (x, y) with its poly pad and li1 pad; returns the li1 pad."""
+        half_contact = RULES["licon.size"] // 2
+        enclosure = RULES["licon.poly_enclosure"]
+        end = RULES["licon.poly_enclosure_end"]
+        pad = (x - half_contact - enclosure, y - half_contact - end,
+               x + half_contact + enclosure, y + half_contact + end)
+        self.rect(("poly", "drawing"), pad, half)
+        self.rect(("licon1", "drawing"), (x - half_contact, y - half_contact, x + half_contact,
+                                          y + half_contact), half)
+        li = (x - half_contact, y - half_contact - RULES["li1.licon_enclosure_end"],
+              x + half_contact, y + half_contact + RULES["li1.licon_enclosure_end"])
+        self.rect(("li1", "drawing"), li, half)
+        return li
+
+    def npc(self, box, half):
+        self.rect(("npc", "drawing"), box, half)
+
+    def li(self, box, half, net=None):
+        self.rect(("li1", "drawing"), box, half, net)
+
+    def poly(self, box, half):
+        self.rect(("poly", "drawing"), box, half)
+
+    def signal_pin(self, net, box, half):
+        self.pin(net, "li1", box, half)
+        self.rect(("li1", "drawing"), box, half, net)
+
+
+class Strip:
+    """A placed device strip: where its gates and contacts are, in the cell's half frame."""
+
+    def __init__(self, layout, kind, half, column, params, nets):
+        self.layout = layout
+        self.kind = kind
+        self.half = half
+        self.column = column
+        self.params = params
+        self.nets = nets
+        self.bottom, self.top = mos.diff_span(kind, params)
+
+    def x(self, index):
+        return mos.PITCH * (self.column + index)
+
+    def contact_li(self, index):
+        for layer, box, role in mos.shapes(self.kind, self.params):
+            if role == ("c", index):
+                offset = mos.PITCH * (self.column - self.params["start"])
+                return (box[0] + offset, box[1], box[2] + offset, box[3])
+        raise KeyError(f"column {index} of the strip is not a contact")
+
+    def gate(self, index):
+        for layer, box, role in mos.shapes(self.kind, self.params):
+            if role == ("g", index):
+                offset = mos.PITCH * (self.column - self.params["start"])
+                return (box[0] + offset, box[1], box[2] + offset, box[3])
+        raise KeyError(f"column {index} of the strip is not a gate")
+
+
+def boxes_by_layer(design):
+    """Flatten a design into {(name, purpose): [(x0, y0, x1, y1), ...]} and its labels."""
+    shapes = {}
+    labels = []
+    for rect in design.rects.values():
+        shapes.setdefault(tuple(rect.layer), []).append(_box(rect.xy))
+    for pin in design.pins.values():
+        shapes.setdefault(tuple(pin.layer), []).append(_box(pin.xy))
+    for vinst in design.virtual_instances.values():
+        for element in vinst.native_elements.values():
+            if isinstance(element, Rect):
+                low, high = vinst.get_element_position(element)
+                shapes.setdefault(tuple(element.layer), []).append(_box(np.array([low, high])))
+    for text in design.texts.values():
+        labels.append((tuple(text.layer), text.text, tuple(int(v) for v in np.asarray(text.xy).ravel()[:2])))
+    return shapes, labels
+
+
+def _box(xy):
+    xy = np.asarray(xy, dtype=float)
+    x0, x1 = sorted((xy[0][0], xy[1][0]))
+    y0, y1 = sorted((xy[0][1], xy[1][1]))
+    return (int(round(x0)), int(round(y0)), int(round(x1)), int(round(y1)))
+
+
+def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
+    """Contact gate `index` of `strip` at `column` (half-pitches) on the row of poly contacts.
+
+    The pad may sit beside its gate; a poly bar joins them. Returns the li1 pad.
+    """
+    gate = strip.gate(index)
+    x = mos.PITCH * column
+    li = layout.poly_contact(x, y, half)
+    pad_half = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure"]
+    bar = (min(gate[0], x - pad_half), y - RULES["poly.width"] // 2,
+           max(gate[2], x + pad_half), y + RULES["poly.width"] // 2)
+    layout.poly(bar, half)
+    # gate poly reaches the row of contacts
+    if strip.kind == "n":
+        layout.poly((gate[0], gate[3], gate[2], y + RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]), half)
+    else:
+        layout.poly((gate[0], y - RULES["licon.size"] // 2 - RULES["licon.poly_enclosure_end"], gate[2], gate[1]), half)
+    return li
+
+
+def cross_contact(cell, gate, x, half, y=CROSS_Y):
+    """Carry a pull-up gate across the VPWR rail and contact it in the other half at (x, y).
+
+    `gate` is the gate box in the frame of the other half.
+    """
+    li = cell.poly_contact(x, y, half)
+    reach = y - RULES["licon.size"] // 2 - RULES["licon.poly_enclosure_end"]
+    if half == 0:
+        low, high = reach, HEIGHT - gate[1]
+    else:
+        low, high = gate[1], HEIGHT - reach
+    cell.poly((gate[0], low, gate[2], high), 0)
+    margin = RULES["licon.size"] // 2 + RULES["npc.licon_enclosure"]
+    cell.npc((x - margin, y - margin, x + margin, y + margin), half)
+    return li

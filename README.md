@@ -1,0 +1,36 @@
+# prism-rails
+
+prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization (Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
+
+The cells, their pins and the kit cell each one is compared with are listed in `prism/cells.py`. prism_dr_and2_1 and prism_dr_xor2_1 come first.
+
+## Building
+
+The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout, ngspice, netgen and `signoff`, the sign-off command that judges the library. The Python environment (`.venv`, from `requirements.txt`) is created on first use from the first Python 3.11 or newer with venv that the Makefile finds. Set `PYTHON` to pick one.
+
+| command | what it does |
+|---|---|
+| `make` | builds the GDS and LEF of every built cell under `build/` and runs `signoff run signoff/prism.toml` |
+| `make test` | runs the unit tests in `tests/` |
+| `make clean` | removes `build/` |
+
+CI runs `.ci/run`, which checks the tools, runs `make test` and then `make`, and prints the time of each stage and the pending list.
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `make` accepts those two lines when signoff exits 0, and fails on anything else, including `SIGNOFF PARTIAL` from a run with `--only`, a crash and output with no verdict. The decision is made by `prism/verdict.py` from `build/signoff.out` and `build/signoff.rc`.
+
+The open items are the rows of `signoff/pending`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `cells/CELL/` | schematic (CDL), layout generator, LEF, Verilog and datasheet of one cell |
+| `lib/`, `lef/` | Liberty per corner, the site LEF |
+| `prism/` | cell table, laygo2 technology module, layout, characteriser, checks, studies, block netlist |
+| `benches/` | SPICE benches of the specification rows |
+| `block/adder4/` | flow configuration of the test block |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests, with inputs in `tests/cases` and `tests/fixtures` and fault patches in `tests/faults` |
+| `doc/` | design review and results |
