@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Static output levels, supply current and contention level of the dual-rail gates."""
+
+import argparse
+import ast
+import concurrent.futures
+import dataclasses
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from prism import cells as cell_table  # noqa: E402
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+RATIO_BENCH = ROOT / "benches" / "pullup_ratio.sp"
+BUILD = ROOT / "build" / "levels"
+LOW_INPUT = 0.25
+# A safety net against a hung process only. An op on a few gates takes well under a second.
+RUN_LIMIT_S = 600
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"is not a valid .* line|^Undefined parameter|Unable to open|could not find a valid modelname|"
+                   r"^Too (few|many) parameters for subcircuit|Transient op")
+# An op that converged only through ngspice's transient fallback counts as an error, because a node
+# may be left floating or unsettled.
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class LevelsError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+# The kit's section fs holds the slow nfet and the fast pfet.
+CORNERS = (
+    Corner("tt_025C_1v80", "tt", 1.80, 25.0),
+    Corner("fs_100C_1v60", "fs", 1.60, 100.0),
+)
+
+
+# cell logic
+
+def gate(name):
+    """The cell from the table, if it is a dual-rail gate: every input and its output in pairs."""
+    try:
+        cell = cell_table.get(name)
+    except KeyError as error:
+        raise LevelsError(error.args[0]) from None
+    paired = {pin for pair in cell.pairs for pin in pair}
+    outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
+    if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1:
+        raise LevelsError(f"{name} is not a dual-rail gate")
+    return cell
+
+
+def is_gate(name):
+    try:
+        return bool(gate(name))
+    except LevelsError:
+        return False
+
+
+def input_pairs(cell):
+    return [pair for pair in cell.pairs if pair[0] in cell.inputs]
+
+
+def output_pair(cell):
+    return next(pair for pair in cell.pairs if pair[0] in cell.outputs)
+
+
+_ALLOWED = (ast.Expression, ast.BinOp, ast.BitAnd, ast.BitOr, ast.BitXor, ast.UnaryOp, ast.Invert, ast.IfExp,
+            ast.Name, ast.Load)
+
+
+def logic(cell):
+    """The cell's function as a Python function of the true input rails, giving 0 or 1."""
+    output, _, expression = cell.function.partition("=")
+    if output.strip() != output_pair(cell)[0]:
+        raise LevelsError(f"{cell.name}: the function {cell.function!r} does not give {output_pair(cell)[0]}")
+    text = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", expression).replace("!", "~")
+    try:
+        tree = ast.parse(text.strip(), mode="eval")
+    except SyntaxError:
+        raise LevelsError(f"{cell.name}: can't read the function {cell.function!r}") from None
+    names = {true for true, _ in input_pairs(cell)}
+    for node in ast.walk(tree):
+        if not isinstance(node, _ALLOWED) or isinstance(node, ast.Name) and node.id not in names:
+            raise LevelsError(f"{cell.name}: can't read the function {cell.function!r}")
+    code = compile(tree, cell.name, "eval")
+    return lambda values: eval(code, {"__builtins__": {}}, dict(values)) & 1
+
+
+def vectors(cell):
+    """Every legal input vector, as {true rail: 0 or 1}."""
+    names = [true for true, _ in input_pairs(cell)]
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def label(vector):
+    return " ".join(f"{name}={value}" for name, value in vector.items())
+
+
+def stack_depth(cell):
+    """The deepest stack of a minimised network that some legal vector conducts through.
+
+    A vector conducts through the shortest product that covers it, that is the fewest of its
+    inputs that fix the output on their own.
+    """
+    function, every = logic(cell), vectors(cell)
+    deepest = 0
+    for vector in every:
+        output = function(vector)
+        for size in range(len(vector) + 1):
+            if any(all(function(other) == output for other in every if all(other[name] == vector[name] for name in fixed))
+                   for fixed in itertools.combinations(vector, size)):
+                break
+        deepest = max(deepest, size)
+    return deepest
+
+
+# netlist
+
+def find_netlist(name, given=None):
+    if given is not None:
+        path = Path(given)
+        if not path.is_file():
+            raise LevelsError(f"no netlist {path}")
+        return path
+    for path in (ROOT / "build" / "extracted" / f"{name}.spice", ROOT / "cells" / name / f"{name}.cdl"):
+        if path.is_file():
+            return path
+    raise LevelsError(f"no netlist of {name}: neither build/extracted/{name}.spice nor cells/{name}/{name}.cdl exists")
+
+
+def subckt_ports(path, name):
+    text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    raise LevelsError(f"{path} has no subcircuit {name}")
+
+
+def check_netlist(path, cell):
+    ports = subckt_ports(path, cell.name)
+    if [port.upper() for port in ports] != list(cell.ports):
+        raise LevelsError(f"{path}: {cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
+
+
+def ratio_bench(path=RATIO_BENCH):
+    """The ratio bench's circuit lines and control lines, without its title and .end."""
+    if not path.is_file():
+        raise LevelsError(f"no ratio bench {path}")
+    circuit, control, inside = [], [], False
+    for line in path.read_text().split("\n")[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if re.match(r"\.(lib|temp)\b|\.options?\b.*\btemp\s*=|\.param\s+vdd\s*=", line.strip().lower()):
+            raise LevelsError(f"{path}: '{line.strip()}': models, temperature and vdd come from the corner")
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif word != ".end":
+            (control if inside else circuit).append(line)
+    if not any(line.strip().lower() in ("op", "run") for line in control):
+        raise LevelsError(f"{path} runs no analysis")
+    return circuit, control
+
+
+# deck
+
+def levels(cell, vector, vdd):
+    """{input pin: volts} for a vector."""
+    found = {}
+    for true, complement in input_pairs(cell):
+        high, low = (true, complement) if vector[true] else (complement, true)
+        found |= {high: vdd, low: LOW_INPUT}
+    return found
+
+
+def deck(cell, netlist, corner, every, ratio, pdk_root):
+    true, complement = output_pair(cell)
+    circuit, control = ratio
+    start = levels(cell, every[0], "{vdd}")
+    lines = [
+        f"* {cell.name} static levels at {corner.name}",
+        f'.lib "{pdk_root}/{MODELS}" {corner.section}',
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f'.include "{netlist}"',
+        *circuit,
+        "",
+    ]
+    lines += [f"v_{pin.lower()} {pin.lower()} 0 {'{vdd}' if pin in ('VPWR', 'VPB') else 0}" for pin in cell_table.SUPPLIES]
+    lines += [f"v_{pin.lower()} {pin.lower()} 0 {start[pin]}" for pin in cell.inputs]
+    lines += [f"xdut {' '.join(pin.lower() for pin in cell.ports)} {cell.name}", ".control", *control]
+    for index, vector in enumerate(every):
+        lines.append(f"* {label(vector)}")
+        lines += [f"alter v_{pin.lower()} dc = {volts:g}" for pin, volts in levels(cell, vector, corner.vdd).items()]
+        lines += [
+            "op",
+            f"let v{index}_{true.lower()} = v({true.lower()})",
+            f"let v{index}_{complement.lower()} = v({complement.lower()})",
+            f"let v{index}_supply = -i(v_vpwr)",
+            f"print v{index}_{true.lower()} v{index}_{complement.lower()} v{index}_supply",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+# results
+
+def figures(text):
+    """{name: value} of the lines 'name = value'. A value that is no finite number stays text."""
+    found = {}
+    for line in text.split("\n"):
+        if match := FIGURE.match(line):
+            number = re.fullmatch(NUMBER, match[2]) and math.isfinite(float(match[2]))
+            found[match[1].lower()] = float(match[2]) if number else match[2]
+    return found
+
+
+def check_log(text, corner):
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if errors:
+        raise LevelsError(f"ngspice at {corner.name}: {errors[0]}")
+    for temperature in TEMPERATURE.findall(text):
+        if abs(float(temperature) - corner.temp) > 0.01:
+            raise LevelsError(f"ngspice ran at {temperature} C, not {corner.temp:g} C")
+
+
+def summarize(cell, every, found, depth):
+    """The worst levels and the largest supply current over the vectors, and the contention level."""
+    if not found:
+        raise LevelsError("ngspice printed no measurement")
+    function, (true, complement) = logic(cell), output_pair(cell)
+
+    def figure(name):
+        if name not in found:
+            raise LevelsError(f"ngspice printed no {name}")
+        if isinstance(found[name], str):
+            raise LevelsError(f"ngspice printed {name} = {found[name]}, which is no number")
+        return found[name]
+
+    rows = []
+    for index, vector in enumerate(every):
+        high, low = (true, complement) if function(vector) else (complement, true)
+        rows.append({
+            "vector": label(vector),
+            "high_rail": high,
+            "high_v": figure(f"v{index}_{high.lower()}"),
+            "low_v": figure(f"v{index}_{low.lower()}"),
+            "supply_a": figure(f"v{index}_supply"),
+        })
+    low = max(rows, key=lambda row: row["low_v"])
+    high = min(rows, key=lambda row: row["high_v"])
+    current = max(rows, key=lambda row: row["supply_a"])
+    return {
+        "low_max_v": low["low_v"],
+        "low_vector": low["vector"],
+        "high_min_v": high["high_v"],
+        "high_vector": high["vector"],
+        "supply_max_a": current["supply_a"],
+        "supply_vector": current["vector"],
+        "contention_v": figure(f"contention_{depth}"),
+        "contention_by_depth_v": {name.split("_")[1]: figure(name) for name in found if re.fullmatch(r"contention_\d+", name)},
+        "vectors": rows,
+    }
+
+
+# runs
+
+def run_corner(cell, netlist, corner, folder, ngspice=("ngspice",), ratio=None):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, MODELS).is_file():
+        raise LevelsError(f"no kit models at $PDK_ROOT/{MODELS}")
+    every, depth = vectors(cell), stack_depth(cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "run.sp").write_text(deck(cell, Path(netlist).resolve(), corner, every, ratio or ratio_bench(), pdk_root))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([*ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              errors="replace", timeout=RUN_LIMIT_S)
+    except FileNotFoundError:
+        raise LevelsError(f"no {ngspice[0]} on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LevelsError(f"ngspice at {corner.name} did not finish in {RUN_LIMIT_S} s") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    try:
+        check_log(text, corner)
+        if done.returncode:
+            raise LevelsError(f"ngspice at {corner.name} exited with {done.returncode}")
+        result = summarize(cell, every, figures(text), depth)
+    except LevelsError as error:
+        raise LevelsError(f"{cell.name} at {corner.name}: {error} (see {folder / 'run.log'})") from None
+    return {"section": corner.section, "vdd": corner.vdd, "temp": corner.temp} | result
+
+
+def measure(names, netlist=None, corners=CORNERS, out=BUILD, ngspice=("ngspice",)):
+    """{cell: {netlist, corners: {corner: figures}}}, one ngspice process per cell and corner."""
+    if netlist is not None and len(names) != 1:
+        raise LevelsError("a netlist can be given for one cell only")
+    if not names:
+        raise LevelsError("no cell to measure")
+    cells = [gate(name) for name in names]
+    paths = {cell.name: find_netlist(cell.name, netlist) for cell in cells}
+    for cell in cells:
+        (out / f"{cell.name}.json").unlink(missing_ok=True)
+        check_netlist(paths[cell.name], cell)
+    ratio = ratio_bench()
+    jobs = [(cell, corner) for cell in cells for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        futures = {job: pool.submit(run_corner, job[0], paths[job[0].name], job[1], out / job[0].name / job[1].name,
+                                    ngspice, ratio) for job in jobs}
+    errors = [str(future.exception()) for future in futures.values() if future.exception()]
+    if errors:
+        raise LevelsError("\n".join(errors))
+    results = {}
+    for cell in cells:
+        results[cell.name] = {
+            "netlist": shown(paths[cell.name]),
+            "stack_depth": stack_depth(cell),
+            "corners": {corner.name: futures[(cell, corner)].result() for corner in corners},
+        }
+        (out / f"{cell.name}.json").write_text(json.dumps({"cell": cell.name} | results[cell.name], indent=2) + "\n")
+    return results
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def table(name, result):
+    lines = [f"{name}  ({result['netlist']}, stack {result['stack_depth']} deep)",
+             f"{'corner':14} {'low max V':>10} {'high min V':>11} {'supply max A':>13}  {'at vector':10} {'contention V':>12}"]
+    for corner, row in result["corners"].items():
+        lines.append(f"{corner:14} {row['low_max_v']:10.3e} {row['high_min_v']:11.4f} {row['supply_max_a']:13.3e}  "
+                     f"{row['supply_vector']:10} {row['contention_v']:12.4f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells of the cell table (default: every built dual-rail gate)")
+    parser.add_argument("--netlist", help="netlist of the one cell (default: build/extracted/CELL.spice, else its CDL)")
+    parser.add_argument("--corner", action="append", choices=[corner.name for corner in CORNERS],
+                        help="one corner (default: all)")
+    parser.add_argument("--out", type=Path, default=BUILD, help="folder for runs and CELL.json")
+    arguments = parser.parse_args(argv)
+    names = arguments.cells or [cell.name for cell in cell_table.built() if is_gate(cell.name)]
+    corners = [corner for corner in CORNERS if not arguments.corner or corner.name in arguments.corner]
+    try:
+        results = measure(names, arguments.netlist, corners, arguments.out)
+    except LevelsError as error:
+        print(f"levels: {error}", file=sys.stderr)
+        return 1
+    for name, result in results.items():
+        print(table(name, result) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
