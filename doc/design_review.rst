@@ -102,8 +102,9 @@ names the part, and the part is open in ``signoff/pending`` until it lands.
      - The pull-up is sized at the skewed corner and the completion check holds the
        low level there. Since then the pull-ups are cross-coupled (case 3 of the
        second table), so a settled low rail is no longer ratioed.
-     - The low-level case of the completion check at the skewed corner. Comes with
-       the completion check.
+     - ``benches/levels.py`` reports the contention level and the settled levels
+       of every drawn gate at the skewed corner. The low-level case of the
+       completion check, which gates them, comes with the completion check.
    * - 9
      - Each gate draws about 35 uA at tt (63 uW) through its always-on pull-up,
        some seven orders of magnitude above the leakage of and2_1. The E-PTL
@@ -168,7 +169,9 @@ built yet, and the third has been fixed.
        1.73 V.
      - fixed
      - Each pull-up is gated from the opposite output rail (cross-coupled, as in
-       DCVSL). The same bench then leaves at most 0.15 V on the lower of the two
-       rails.
-     - The project bench ``benches/chain.sp``, a specification row of
+       DCVSL). The same schematic bench then leaves at most 0.15 V on the lower of
+       the two rails. On the extracted netlists signoff measures 11.5 % of VDD at
+       tt and 12.6 % at ss.
+     - The project bench ``benches/chain.sp`` and the rows ``chain_overlap`` (at
+       most 50 % of VDD) and ``chain_swing`` (the second gate still switches) of
        ``signoff/prism.toml``.
