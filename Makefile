@@ -29,7 +29,7 @@ endef
 
 LAYOUT_SOURCES := $(shell find prism cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef signoff test clean
+.PHONY: all venv python gds lef signoff levels test clean
 
 all: signoff
 
@@ -69,6 +69,13 @@ signoff: $(BUILD)/lef/.built
 	{ status=0; signoff run signoff/prism.toml 2>&1 || status=$$?; echo $$status > $(BUILD)/signoff.rc; } \
 		| tee $(BUILD)/signoff.out
 	$(PY) -m prism.verdict $(BUILD)/signoff.out $(BUILD)/signoff.rc
+
+# Static levels of the built gates on their extracted netlists
+# Extraction logs go to a folder of their own, because signoff empties its output folder
+# and build/signoff/prism holds the last sign-off report.
+levels: $(BUILD)/gds/.built
+	signoff extract signoff/prism.toml --out $(BUILD)/signoff/extract
+	$(PY) benches/levels.py
 
 # Unit tests
 test: $(VENV)/.installed

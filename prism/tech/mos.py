@@ -20,7 +20,9 @@ from laygo2.object.template import UserDefinedTemplate
 from .rules import RULES
 
 PITCH = 230
-NMOS_BOTTOM = 265
+NMOS_BOTTOM = 235
+# lowest licon bottom of an nfet strip: li1 enclosure and spacing above the VGND rail
+LICON_FLOOR = 85 + 170 + 80
 PMOS_TOP = 2485
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
@@ -50,7 +52,7 @@ def diff_span(kind, params):
     return top - params["w"], top
 
 
-def contact_rows(params, bottom, top):
+def contact_rows(params, bottom, top, floor=0):
     """Centres of the licons that fit in a contact column."""
     rules = params["rules"]
     size, space = rules["licon.size"], rules["licon.space"]
@@ -58,6 +60,11 @@ def contact_rows(params, bottom, top):
     count = max(1, (room + space) // (size + space))
     height = count * size + (count - 1) * space
     first = bottom + (top - bottom - height) // 2 + size // 2
+    floor += size // 2
+    if first < floor:
+        first = floor
+        if first + (count - 1) * (size + space) + size // 2 > top - rules["licon.diff_enclosure"]:
+            raise ValueError(f"no room for {count} licons between {floor} and {top}")
     return [first + k * (size + space) for k in range(count)]
 
 
@@ -84,7 +91,7 @@ def shapes(kind, params):
                              (x - half_gate, bottom - endcap, x + half_gate, top + endcap),
                              ("g", index)))
         elif column == "c":
-            centres = contact_rows(params, bottom, top)
+            centres = contact_rows(params, bottom, top, LICON_FLOOR if kind == "n" else 0)
             for y in centres:
                 elements.append((("licon1", "drawing"),
                                  (x - half_contact, y - half_contact,
