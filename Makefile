@@ -29,7 +29,7 @@ endef
 
 LAYOUT_SOURCES := $(shell find prism cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef signoff levels test clean
+.PHONY: all venv python gds lef update-lef signoff levels test clean
 
 all: signoff
 
@@ -61,6 +61,10 @@ $(BUILD)/lef/.built: $(BUILD)/gds/.built
 	rm -rf $(BUILD)/lef
 	$(PY) -m prism.layout.lef --gds $(BUILD)/gds --out $(BUILD)/lef
 	@touch $@
+
+# Committed abstracts, after a layout change; signoff's rebuilt check compares them
+update-lef: $(BUILD)/lef/.built
+	for lef in $(BUILD)/lef/*.lef; do cell=$$(basename $$lef .lef); cp $$lef cells/$$cell/; done
 
 # Sign-off
 # The exit code is written from inside the group, so tee cannot hide it.

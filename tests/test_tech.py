@@ -198,3 +198,21 @@ def test_gds_holds_the_drawn_layers(tmp_path):
     assert {(65, 20), (66, 20), (66, 44), (67, 20), (68, 20), (64, 20), (81, 4), (235, 4)} <= layers
     assert {label.text for label in cell.labels} >= {"A", "A_N", "B", "B_N", "Y", "Y_N", "VPWR", "VGND"}
     assert dataclasses.is_dataclass(cells.get("prism_dr_and2_1"))
+
+
+def test_lef_needs_the_gds(tmp_path):
+    from prism.layout import lef
+
+    with pytest.raises(FileNotFoundError, match="no GDS"):
+        lef.write("prism_dr_and2_1", tmp_path / "gds", tmp_path / "lef")
+
+
+def test_lef_port_classes():
+    from prism.layout import lef
+
+    table = {name: (direction, use) for name, direction, use in lef.port_table(cells.get("prism_dr_xor2_1"))}
+    assert table["A_N"] == ("input", "signal")
+    assert table["Y_N"] == ("output", "signal")
+    assert table["VGND"] == ("inout", "ground")
+    assert table["VPB"] == ("inout", "power")
+    assert list(table) == list(cells.get("prism_dr_xor2_1").ports)

@@ -2,7 +2,14 @@
 
 prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization (Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
 
-The cells, their pins and the kit cell each one is compared with are listed in `prism/cells.py`. prism_dr_and2_1 and prism_dr_xor2_1 come first.
+The cells, their pins and the kit cell each one is compared with are listed in `prism/cells.py`. Two are drawn so far, and each has a datasheet in its folder.
+
+| cell | function | size (um) | area against the kit cell | datasheet |
+|---|---|---|---|---|
+| prism_dr_and2_1 | Y = A & B | 3.22 by 5.44 | 17.52 um2, and2_1 6.26 um2 | `cells/prism_dr_and2_1/README.rst` |
+| prism_dr_xor2_1 | Y = A ^ B | 5.52 by 5.44 | 30.03 um2, xor2_1 8.76 um2 | `cells/prism_dr_xor2_1/README.rst` |
+
+The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml` at commit 99f5867.
 
 ## Building
 
@@ -12,6 +19,8 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 |---|---|
 | `make` | builds the GDS and LEF of every built cell under `build/` and runs `signoff run signoff/prism.toml` |
 | `make test` | runs the unit tests in `tests/` |
+| `make levels` | extracts the built gates and reports their static levels, supply current and contention level at tt and at the skewed corner |
+| `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and then `make`, and prints the time of each stage and the pending list.
