@@ -155,18 +155,17 @@ class Strip:
         return mos.PITCH * (self.column + index)
 
     def contact_li(self, index):
-        for layer, box, role in mos.shapes(self.kind, self.params):
-            if role == ("c", index):
-                offset = mos.PITCH * (self.column - self.params["start"])
-                return (box[0] + offset, box[1], box[2] + offset, box[3])
-        raise KeyError(f"column {index} of the strip is not a contact")
+        return self._box(("c", index), "contact")
 
     def gate(self, index):
-        for layer, box, role in mos.shapes(self.kind, self.params):
-            if role == ("g", index):
-                offset = mos.PITCH * (self.column - self.params["start"])
+        return self._box(("g", index), "gate")
+
+    def _box(self, role, what):
+        offset = mos.PITCH * (self.column - self.params["start"])
+        for layer, box, found in mos.shapes(self.kind, self.params):
+            if found == role:
                 return (box[0] + offset, box[1], box[2] + offset, box[3])
-        raise KeyError(f"column {index} of the strip is not a gate")
+        raise KeyError(f"column {role[1]} of the strip is not a {what}")
 
 
 def boxes_by_layer(design):
