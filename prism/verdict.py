@@ -31,17 +31,23 @@ def last_line(output):
     return None
 
 
+# signoff's last line: the verdict, then the design and a summary ("SIGNOFF OPEN prism (not signed off): ...")
+VERDICT = re.compile(r"(SIGNOFF [A-Z]+)(?:$| \S|:)")
+
+
 def judge(output, returncode):
     line = last_line(output)
     if line is None:
         return Verdict(False, f"signoff printed nothing (exit code {returncode})")
 
-    if line in ACCEPTED:
+    line = line.rstrip("\r")
+    match = VERDICT.match(line)
+    head = match.group(1) if match else None
+    if head in ACCEPTED and not line.startswith(head + ":"):
         if returncode != 0:
-            return Verdict(False, f"{line} but signoff exited with code {returncode}")
-        return Verdict(True, f"{line}: {ACCEPTED[line]}")
+            return Verdict(False, f"{head} but signoff exited with code {returncode}")
+        return Verdict(True, f"{head}: {ACCEPTED[head]}")
 
-    head = line.split(":", 1)[0]
     if head in REFUSED:
         return Verdict(False, f"{head}: {REFUSED[head]} (exit code {returncode})")
 

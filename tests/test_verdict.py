@@ -16,7 +16,7 @@ def run(output, returncode):
 
 # Passing runs
 @pytest.mark.parametrize("output", ["pass.out", "open.out", "pass_trailing_blank.out",
-                                    "open_trailing_blank.out"])
+                                    "open_trailing_blank.out", "open_summary.out", "pass_summary.out"])
 def test_pass_and_open_with_exit_zero_pass(output):
     verdict = run(output, "0.rc")
     assert verdict.passed, verdict.reason
@@ -34,6 +34,9 @@ def test_open_is_not_called_signed_off():
     ("partial.out", "0.rc", "--only"),
     ("fail.out", "0.rc", "SIGNOFF FAIL"),
     ("error.out", "0.rc", "SIGNOFF ERROR"),
+    ("fail_summary.out", "1.rc", "SIGNOFF FAIL"),
+    ("fail_summary.out", "0.rc", "SIGNOFF FAIL"),
+    ("partial_summary.out", "0.rc", "--only"),
 ])
 def test_refused_verdicts_fail(output, returncode, words):
     verdict = run(output, returncode)
@@ -41,7 +44,7 @@ def test_refused_verdicts_fail(output, returncode, words):
     assert words in verdict.reason
 
 
-@pytest.mark.parametrize("output", ["pass.out", "open.out"])
+@pytest.mark.parametrize("output", ["pass.out", "open.out", "open_summary.out"])
 @pytest.mark.parametrize("returncode", ["1.rc", "2.rc"])
 def test_accepted_line_with_nonzero_exit_fails(output, returncode):
     verdict = run(output, returncode)
@@ -70,7 +73,8 @@ def test_garbled_last_line_fails(output):
 
 @pytest.mark.parametrize("line", [
     "SIGNOFF PASSED", "SIGNOFF PAS", "signoff pass", " SIGNOFF PASS", "SIGNOFF PASS ",
-    "SIGNOFF  PASS", "SIGNOFF PASS: 3 checks", "SIGNOFF OPEN.", "SIGNOFF",
+    "SIGNOFF  PASS", "SIGNOFF PASS: 3 checks", "SIGNOFF OPEN.", "SIGNOFF", "SIGNOFF OPENED prism",
+    "SIGNOFF OPEN\tprism", "xSIGNOFF OPEN prism",
 ])
 def test_near_verdicts_fail(line):
     assert not judge(f"checks done\n{line}\n", 0).passed
