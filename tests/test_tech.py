@@ -216,3 +216,26 @@ def test_lef_port_classes():
     assert table["VGND"] == ("inout", "ground")
     assert table["VPB"] == ("inout", "power")
     assert list(table) == list(cells.get("prism_dr_xor2_1").ports)
+
+
+# fingers: short gates share contacts on the 230 nm pitch, long ones take two pitches
+def test_fingers_of_short_gates():
+    assert mos.defaults({"fingers": 3})["columns"] == "cgcgcgc"
+    assert mos.check_strip("n", {"fingers": 3}) == []
+
+
+def test_fingers_of_long_gates():
+    params = {"fingers": 2, "l": 320, "w": 420}
+    assert mos.defaults(params)["columns"] == "c-g-c-g-c"
+    assert mos.check_strip("p", params) == []
+
+
+def test_longest_gate_on_one_pitch():
+    # 230 = 170 / 2 + 55 + l / 2 holds up to l = 180
+    assert mos.fingers(1, 180) == "cgc" and mos.check_strip("n", {"fingers": 1, "l": 180}) == []
+    assert mos.fingers(1, 190) == "c-g-c"
+
+
+def test_no_fingers_is_refused():
+    with pytest.raises(ValueError, match="finger"):
+        mos.fingers(0)

@@ -27,8 +27,18 @@ PMOS_TOP = 2485
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
+def fingers(count, length=150):
+    """Columns of `count` parallel fingers with alternating source and drain contacts."""
+    if count < 1:
+        raise ValueError(f"a device needs at least one finger, not {count}")
+    unit = "gc" if length + RULES["licon.size"] + 2 * RULES["licon.gate_space"] <= 2 * PITCH else "-g-c"
+    return "c" + unit * count
+
+
 def defaults(params):
     full = {"w": 650, "l": 150, "columns": "cgc", "start": 1, "rules": RULES}
+    if params and "fingers" in params and "columns" not in params:
+        full["columns"] = fingers(params["fingers"], params.get("l", 150))
     full.update(params or {})
     if set(full["columns"]) - set("cg-"):
         raise ValueError(f"device columns {full['columns']!r} may hold only c, g and -")
