@@ -7,11 +7,11 @@ PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 
 
 def draw():
-    cell = CellLayout("prism_dr_and2_1", sites=7)
+    cell = CellLayout("prism_dr_and2_1", sites=6)
 
     # Y_N = !(A & B): series stack, then its pull-up gated by Y
     stack = cell.device("n", BOTTOM, 2, {"columns": "cg--g-c"}, {0: "VGND", 1: "B", 4: "A", 6: "Y_N"})
-    pullup_n = cell.device("p", BOTTOM, 8, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
+    pullup_n = cell.device("p", BOTTOM, 6, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
 
     # Y = !(A_N | B_N): parallel pair sharing the output contact
     pair = cell.device("n", TOP, 2, {"columns": "cg-c-gc"}, {0: "VGND", 1: "A_N", 3: "Y", 5: "B_N", 6: "VGND"})
@@ -35,21 +35,21 @@ def draw():
     cell.signal_pin("A_N", gate_pad(cell, pair, 1, 3, TOP), TOP)
     cell.signal_pin("B_N", gate_pad(cell, pair, 5, 7, TOP), TOP)
 
-    # Y_N: stack output up to its pull-up, across to the gate of Y's pull-up
-    bottom_contact = stack.contact_li(6)
-    top_contact = pullup_n.contact_li(0)
-    cell.li((bottom_contact[0], bottom_contact[3], top_contact[2], top_contact[1]), BOTTOM)
-    gate = pullup.gate(2)
-    cross = cross_contact(cell, gate, 920, BOTTOM)
-    cell.li((cross[0], 2110, top_contact[2], 2440), BOTTOM)
-    cell.signal_pin("Y_N", (bottom_contact[0], 1400, 2155, 1900), BOTTOM)
+    # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
+    output = stack.contact_li(6)
+    drain = pullup_n.contact_li(0)
+    cell.li((output[0], output[3], output[2], 1785), BOTTOM)
+    cell.li((drain[0], 1615, output[2], 1785), BOTTOM)
+    cell.li((drain[0], 1615, drain[2], drain[1]), BOTTOM)
+    cross = cross_contact(cell, pullup.gate(2), 910, BOTTOM)
+    cell.li((cross[0], drain[1], drain[2], drain[3]), BOTTOM)
+    cell.signal_pin("Y_N", (output[0], 1105, 2155, 1615), BOTTOM)
 
     # Y: pair output up to its pull-up, across to the gate of Y_N's pull-up
-    bottom_contact = pair.contact_li(3)
-    top_contact = pullup.contact_li(4)
-    cell.li((bottom_contact[0], bottom_contact[3], bottom_contact[2], top_contact[3]), TOP)
-    gate = pullup_n.gate(2)
-    cross = cross_contact(cell, gate, 2300, TOP)
-    cell.li((bottom_contact[0], 2110, cross[2], 2440), TOP)
-    cell.signal_pin("Y", (bottom_contact[0], 1400, bottom_contact[2], 1900), TOP)
+    output = pair.contact_li(3)
+    drain = pullup.contact_li(4)
+    cell.li((output[0], output[3], output[2], drain[3]), TOP)
+    cross = cross_contact(cell, pullup_n.gate(2), 1850, TOP)
+    cell.li((output[0], drain[1], cross[2], drain[3]), TOP)
+    cell.signal_pin("Y", (output[0], 1400, output[2], 1900), TOP)
     return cell

@@ -5,7 +5,7 @@ Gate lines of A, B and A_N run through both halves. B_N has one line in each hal
 meet on a met1 strap in the bottom half.
 """
 
-from prism.layout.frame import CellLayout, cross_contact, gate_pad
+from prism.layout.frame import CONTACT_ZONE, CROSS_Y, CellLayout, cross_contact, gate_pad
 from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
@@ -14,15 +14,15 @@ PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 
 
 def draw():
-    cell = CellLayout("prism_dr_xor2_1", sites=12)
+    cell = CellLayout("prism_dr_xor2_1", sites=11)
 
     pullup = cell.device("p", TOP, 2, PULLUP, {0: "VPWR", 2: "Y_N", 4: "Y"})
     pullup_n = cell.device("p", BOTTOM, 6, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
 
     # Y_N = !(A & B_N | A_N & B), Y = !(A & B | A_N & B_N)
-    lower = cell.device("n", BOTTOM, 10, {"columns": "cg-gcg-gc"},
+    lower = cell.device("n", BOTTOM, 9, {"columns": "cg-gcg-gc"},
                         {0: "VGND", 1: "B_N", 3: "A", 4: "Y_N", 5: "B", 7: "A_N", 8: "VGND"})
-    upper = cell.device("n", TOP, 12, {"columns": "cg-gcg--gc"},
+    upper = cell.device("n", TOP, 11, {"columns": "cg-gcg--gc"},
                         {0: "VGND", 1: "A", 3: "B", 4: "Y", 5: "A_N", 8: "B_N", 9: "VGND"})
 
     # supplies
@@ -39,48 +39,47 @@ def draw():
         top = HEIGHT - upper.gate(high_index)[3]
         cell.poly((gate[0], gate[3], gate[2], top), BOTTOM)
 
-    # inputs
-    cell.signal_pin("A", gate_pad(cell, upper, 1, 13, TOP), TOP)
-    cell.signal_pin("A_N", gate_pad(cell, lower, 7, 17, BOTTOM), BOTTOM)
-    b_gate = lower.gate(5)
-    b_pad = cell.poly_contact((b_gate[0] + b_gate[2]) // 2, 2275, BOTTOM)
+    # inputs; pads reach over to the nearest li1 track where the gate line is off one
+    pad = gate_pad(cell, upper, 1, 12, TOP)
+    cell.signal_pin("A", (pad[0] - 230, pad[1], pad[2], pad[3]), TOP)
+    pad = gate_pad(cell, lower, 7, 16, BOTTOM)
+    cell.signal_pin("A_N", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
+    x = sum(lower.gate(5)[0::2]) // 2
+    pad = cell.poly_contact(x, CROSS_Y, BOTTOM)
     margin = RULES["licon.size"] // 2 + RULES["npc.licon_enclosure"]
-    x = (b_gate[0] + b_gate[2]) // 2
-    cell.npc((x - margin, 2275 - margin, x + margin, 2275 + margin), BOTTOM)
-    cell.signal_pin("B", b_pad, BOTTOM)
+    cell.npc((x - margin, CROSS_Y - margin, x + margin, CROSS_Y + margin), BOTTOM)
+    cell.signal_pin("B", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
 
     # B_N: the bottom line's pad is the pin, the top line comes down to a pad of its own
-    pin = gate_pad(cell, lower, 1, 11, BOTTOM)
-    cell.signal_pin("B_N", pin, BOTTOM)
+    pin = gate_pad(cell, lower, 1, 10, BOTTOM)
+    cell.signal_pin("B_N", (pin[0], pin[1], pin[2] + 230, pin[3]), BOTTOM)
     line = upper.gate(8)
-    far = gate_pad_y_low()
-    cell.poly((line[0], far, line[2], HEIGHT - line[3]), BOTTOM)
-    second = cell.poly_contact((line[0] + line[2]) // 2, 1270, BOTTOM)
+    cell.poly((line[0], CONTACT_ZONE - pad_reach(), line[2], HEIGHT - line[3]), BOTTOM)
+    second = cell.poly_contact(sum(line[0::2]) // 2, CONTACT_ZONE, BOTTOM)
     strap(cell, pin, second)
 
-    # Y_N: stack output, across to its pull-up and to the gate of Y's pull-up
-    contact = lower.contact_li(4)
+    # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
+    output = lower.contact_li(4)
     drain = pullup_n.contact_li(0)
-    cell.li((contact[0], contact[3], contact[2], 1785), BOTTOM)
-    cell.li((drain[0], 1615, contact[2], 1785), BOTTOM)
+    cell.li((output[0], output[3], output[2], 1785), BOTTOM)
+    cell.li((drain[0], 1615, output[2], 1785), BOTTOM)
     cell.li((drain[0], 1615, drain[2], drain[1]), BOTTOM)
     cross = cross_contact(cell, pullup.gate(2), 910, BOTTOM)
     cell.li((cross[0], drain[1], drain[2], drain[3]), BOTTOM)
-    cell.signal_pin("Y_N", (2905, 1150, contact[2], 1615), BOTTOM)
+    cell.signal_pin("Y_N", (output[0], 1150, output[2], 1615), BOTTOM)
 
-    # Y: stack output, across to its pull-up and to the gate of Y_N's pull-up
-    contact = upper.contact_li(4)
+    # Y: stack output up to its pull-up, across to the gate of Y_N's pull-up
+    output = upper.contact_li(4)
     drain = pullup.contact_li(4)
-    cross = cross_contact(cell, pullup_n.gate(2), 1850, TOP)
-    cell.li((contact[0], contact[3], contact[2], drain[3]), TOP)
-    cell.li((drain[0], drain[1], contact[2], drain[3]), TOP)
+    cross_contact(cell, pullup_n.gate(2), 1850, TOP)
+    cell.li((output[0], output[3], output[2], drain[3]), TOP)
+    cell.li((drain[0], drain[1], output[2], drain[3]), TOP)
     cell.signal_pin("Y", (2445, drain[1], 2615, drain[3]), TOP)
-    del cross
     return cell
 
 
-def gate_pad_y_low():
-    return 1270 - RULES["licon.size"] // 2 - RULES["licon.poly_enclosure_end"]
+def pad_reach():
+    return RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
 
 
 def strap(cell, first, second):
