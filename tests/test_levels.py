@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -195,3 +196,41 @@ def test_levels_of_a_resistor_divider(tmp_path):
         assert result["supply_vector"] == "A=0 B=0"
         assert result["high_min_v"] == pytest.approx(corner.vdd, rel=0.02)
     assert (tmp_path / "prism_dr_and2_1.json").exists()
+
+
+# second simulation of the contention level: the cell itself, with Y held at 0 V so that the
+# pull-up of Y_N stays fully on while A & B conduct
+def test_contention_against_the_cell_with_its_output_held(tmp_path):
+    import os
+    import subprocess
+
+    corner = levels.CORNERS[1]
+    cdl = levels.ROOT / "cells" / "prism_dr_and2_1" / "prism_dr_and2_1.cdl"
+    deck = tmp_path / "held.sp"
+    deck.write_text(f"""and2 with Y held low
+.lib "{os.environ['PDK_ROOT']}/{levels.MODELS}" {corner.section}
+.include "{cdl}"
+.option temp={corner.temp}
+vpwr vpwr 0 {corner.vdd}
+va a 0 {corner.vdd}
+vb b 0 {corner.vdd}
+van a_n 0 {levels.LOW_INPUT}
+vbn b_n 0 {levels.LOW_INPUT}
+vy y 0 0
+x1 a a_n b b_n 0 0 vpwr vpwr y y_n prism_dr_and2_1
+.control
+set num_threads=1
+op
+print v(y_n)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    found = re.search(r"v\(y_n\)\s*=\s*(\S+)", run.stdout)
+    assert run.returncode == 0 and found, run.stdout[-2000:]
+    held = float(found.group(1))
+
+    results = levels.measure(["prism_dr_and2_1"], cdl, corners=(corner,), out=tmp_path / "levels")
+    bench = results["prism_dr_and2_1"]["corners"][corner.name]["contention_v"]
+    assert 0.1 < held < 0.25
+    assert bench == pytest.approx(held, rel=0.03)
