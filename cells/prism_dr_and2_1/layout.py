@@ -1,6 +1,6 @@
 """Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
 
-from prism.layout.frame import CellLayout, cross_contact, gate_pad
+from prism.layout.frame import CellLayout, cross_contact, gate_pad, output_to_pullup
 
 BOTTOM, TOP = 0, 1
 PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
@@ -38,11 +38,7 @@ def draw():
     # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
     output = stack.contact_li(6)
     drain = pullup_n.contact_li(0)
-    cell.li((output[0], output[3], output[2], 1785), BOTTOM)
-    cell.li((drain[0], 1615, output[2], 1785), BOTTOM)
-    cell.li((drain[0], 1615, drain[2], drain[1]), BOTTOM)
-    cross = cross_contact(cell, pullup.gate(2), 910, BOTTOM)
-    cell.li((cross[0], drain[1], drain[2], drain[3]), BOTTOM)
+    output_to_pullup(cell, output, drain, pullup.gate(2), 910)
     cell.signal_pin("Y_N", (output[0], 1105, 2155, 1615), BOTTOM)
 
     # Y: pair output up to its pull-up, across to the gate of Y_N's pull-up

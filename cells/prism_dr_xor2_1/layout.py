@@ -5,7 +5,7 @@ Gate lines of A, B and A_N run through both halves. B_N has one line in each hal
 meet on a met1 strap in the bottom half.
 """
 
-from prism.layout.frame import CONTACT_ZONE, CROSS_Y, CellLayout, cross_contact, gate_pad
+from prism.layout.frame import CONTACT_ZONE, CROSS_Y, CellLayout, cross_contact, gate_pad, output_to_pullup
 from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
@@ -61,11 +61,7 @@ def draw():
     # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
     output = lower.contact_li(4)
     drain = pullup_n.contact_li(0)
-    cell.li((output[0], output[3], output[2], 1785), BOTTOM)
-    cell.li((drain[0], 1615, output[2], 1785), BOTTOM)
-    cell.li((drain[0], 1615, drain[2], drain[1]), BOTTOM)
-    cross = cross_contact(cell, pullup.gate(2), 910, BOTTOM)
-    cell.li((cross[0], drain[1], drain[2], drain[3]), BOTTOM)
+    output_to_pullup(cell, output, drain, pullup.gate(2), 910)
     cell.signal_pin("Y_N", (output[0], 1150, output[2], 1615), BOTTOM)
 
     # Y: stack output up to its pull-up, across to the gate of Y_N's pull-up

@@ -228,3 +228,17 @@ def cross_contact(cell, gate, x, half, y=CROSS_Y):
     margin = RULES["licon.size"] // 2 + RULES["npc.licon_enclosure"]
     cell.npc((x - margin, y - margin, x + margin, y + margin), half)
     return li
+
+
+def output_to_pullup(cell, output, drain, gate, x, half=0, jog=(1615, 1785)):
+    """Dogleg on li1 from a stack's output contact to its pull-up's drain on the left.
+
+    The gate line of the other pull-up comes across the VPWR rail and is contacted at x,
+    left of the drain, on the same li1.
+    """
+    low, high = jog
+    cell.li((output[0], output[3], output[2], high), half)
+    cell.li((drain[0], low, output[2], high), half)
+    cell.li((drain[0], low, drain[2], drain[1]), half)
+    cross = cross_contact(cell, gate, x, half)
+    cell.li((cross[0], drain[1], drain[2], drain[3]), half)
