@@ -239,3 +239,16 @@ def test_longest_gate_on_one_pitch():
 def test_no_fingers_is_refused():
     with pytest.raises(ValueError, match="finger"):
         mos.fingers(0)
+
+
+# the licons of an nfet strip sit above the li1 VGND rail, so a narrow strip may not fit two
+def test_nfet_contacts_clear_the_rail():
+    for layer, box, role in mos.shapes("n", STACK):
+        if layer == ("licon1", "drawing"):
+            assert box[1] >= mos.LICON_FLOOR
+    assert mos.LICON_FLOOR == 335
+
+
+def test_nfet_contacts_without_room_are_refused():
+    with pytest.raises(ValueError, match="no room"):
+        mos.shapes("n", dict(STACK, w=650, bottom=-100))

@@ -1,9 +1,9 @@
 """Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
 
-from prism.layout.frame import CellLayout, cross_contact, gate_pad, output_to_pullup
+from prism import tech
+from prism.layout.frame import PULLUP, CellLayout, cross_contact, gate_pad, output_to_pullup
 
 BOTTOM, TOP = 0, 1
-PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 
 
 def draw():
@@ -26,7 +26,7 @@ def draw():
     for strip in (pullup_n, pullup):
         index = 4 if strip is pullup_n else 0
         x0, y0, x1, y1 = strip.contact_li(index)
-        cell.li((x0, y1, x1, 2720), strip.half)
+        cell.li((x0, y1, x1, tech.ROW_HEIGHT), strip.half)
 
     # inputs
     cell.signal_pin("B", gate_pad(cell, stack, 1, 3, BOTTOM), BOTTOM)

@@ -5,12 +5,12 @@ Gate lines of A, B and A_N run through both halves. B_N has one line in each hal
 meet on a met1 strap in the bottom half.
 """
 
-from prism.layout.frame import CONTACT_ZONE, CROSS_Y, CellLayout, cross_contact, gate_pad, output_to_pullup
+from prism import tech
+from prism.layout.frame import (CONTACT_ZONE, CROSS_Y, HEIGHT, PAD_REACH, PULLUP, CellLayout, cross_contact,
+                               gate_pad, output_to_pullup)
 from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
-HEIGHT = 5440
-PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 
 
 def draw():
@@ -31,7 +31,7 @@ def draw():
         cell.li((x0, 0, x1, y0), strip.half)
     for strip, index in ((pullup, 0), (pullup_n, 4)):
         x0, y0, x1, y1 = strip.contact_li(index)
-        cell.li((x0, y1, x1, 2720), strip.half)
+        cell.li((x0, y1, x1, tech.ROW_HEIGHT), strip.half)
 
     # gate lines shared by the two halves
     for low_index, high_index in ((3, 1), (5, 3), (7, 5)):
@@ -45,16 +45,14 @@ def draw():
     pad = gate_pad(cell, lower, 7, 16, BOTTOM)
     cell.signal_pin("A_N", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
     x = sum(lower.gate(5)[0::2]) // 2
-    pad = cell.poly_contact(x, CROSS_Y, BOTTOM)
-    margin = RULES["licon.size"] // 2 + RULES["npc.licon_enclosure"]
-    cell.npc((x - margin, CROSS_Y - margin, x + margin, CROSS_Y + margin), BOTTOM)
+    pad = cell.poly_contact(x, CROSS_Y, BOTTOM, npc=True)
     cell.signal_pin("B", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
 
     # B_N: the bottom line's pad is the pin, the top line comes down to a pad of its own
     pin = gate_pad(cell, lower, 1, 10, BOTTOM)
     cell.signal_pin("B_N", (pin[0], pin[1], pin[2] + 230, pin[3]), BOTTOM)
     line = upper.gate(8)
-    cell.poly((line[0], CONTACT_ZONE - pad_reach(), line[2], HEIGHT - line[3]), BOTTOM)
+    cell.poly((line[0], CONTACT_ZONE - PAD_REACH, line[2], HEIGHT - line[3]), BOTTOM)
     second = cell.poly_contact(sum(line[0::2]) // 2, CONTACT_ZONE, BOTTOM)
     strap(cell, pin, second)
 
@@ -72,10 +70,6 @@ def draw():
     cell.li((drain[0], drain[1], output[2], drain[3]), TOP)
     cell.signal_pin("Y", (2445, drain[1], 2615, drain[3]), TOP)
     return cell
-
-
-def pad_reach():
-    return RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
 
 
 def strap(cell, first, second):

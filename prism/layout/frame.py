@@ -24,6 +24,10 @@ PSDM = (1355, HEIGHT - 1355)
 CONTACT_ZONE = 1270  # centre of the row of poly contacts between the strips
 NPC_BAND = (1085, 1455)
 NPC_INSET = RULES["npc.space"]
+# half height of a poly pad: licon and its end enclosure
+PAD_REACH = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
+# the library's pull-up; its length sets the ratio against the deepest stack
+PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 CROSS_Y = 2275  # poly contacts beside a pfet strip, on the row of its source and drain contacts
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
@@ -110,19 +114,23 @@ class CellLayout:
             self.devices.append((kind, nets.get(index), width, length))
         return Strip(self, kind, half, column, mos.defaults(params), nets)
 
-    def poly_contact(self, x, y, half, gate_box=None):
-        """A licon on poly at (x, y) with its poly pad and li1 pad; returns the li1 pad."""
+    def poly_contact(self, x, y, half, npc=False):
+        """A licon on poly at (x, y) with its poly pad and li1 pad; returns the li1 pad.
+
+        Off the npc bands, `npc` draws the licon's own npc.
+        """
         half_contact = RULES["licon.size"] // 2
         enclosure = RULES["licon.poly_enclosure"]
-        end = RULES["licon.poly_enclosure_end"]
-        pad = (x - half_contact - enclosure, y - half_contact - end,
-               x + half_contact + enclosure, y + half_contact + end)
+        pad = (x - half_contact - enclosure, y - PAD_REACH, x + half_contact + enclosure, y + PAD_REACH)
         self.rect(("poly", "drawing"), pad, half)
         self.rect(("licon1", "drawing"), (x - half_contact, y - half_contact, x + half_contact,
                                           y + half_contact), half)
         li = (x - half_contact, y - half_contact - RULES["li1.licon_enclosure_end"],
               x + half_contact, y + half_contact + RULES["li1.licon_enclosure_end"])
         self.rect(("li1", "drawing"), li, half)
+        if npc:
+            margin = half_contact + RULES["npc.licon_enclosure"]
+            self.npc((x - margin, y - margin, x + margin, y + margin), half)
         return li
 
     def npc(self, box, half):
@@ -207,9 +215,9 @@ def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
     layout.poly(bar, half)
     # gate poly reaches the row of contacts
     if strip.kind == "n":
-        layout.poly((gate[0], gate[3], gate[2], y + RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]), half)
+        layout.poly((gate[0], gate[3], gate[2], y + PAD_REACH), half)
     else:
-        layout.poly((gate[0], y - RULES["licon.size"] // 2 - RULES["licon.poly_enclosure_end"], gate[2], gate[1]), half)
+        layout.poly((gate[0], y - PAD_REACH, gate[2], gate[1]), half)
     return li
 
 
@@ -218,15 +226,13 @@ def cross_contact(cell, gate, x, half, y=CROSS_Y):
 
     `gate` is the gate box in the frame of the other half.
     """
-    li = cell.poly_contact(x, y, half)
-    reach = y - RULES["licon.size"] // 2 - RULES["licon.poly_enclosure_end"]
+    li = cell.poly_contact(x, y, half, npc=True)
+    reach = y - PAD_REACH
     if half == 0:
         low, high = reach, HEIGHT - gate[1]
     else:
         low, high = gate[1], HEIGHT - reach
     cell.poly((gate[0], low, gate[2], high), 0)
-    margin = RULES["licon.size"] // 2 + RULES["npc.licon_enclosure"]
-    cell.npc((x - margin, y - margin, x + margin, y + margin), half)
     return li
 
 

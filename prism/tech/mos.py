@@ -21,8 +21,8 @@ from .rules import RULES
 
 PITCH = 230
 NMOS_BOTTOM = 235
-# lowest licon bottom of an nfet strip: li1 enclosure and spacing above the VGND rail
-LICON_FLOOR = 85 + 170 + 80
+# lowest licon bottom of an nfet strip: li1 enclosure and spacing above the li1 VGND rail
+LICON_FLOOR = RULES["li1.width"] // 2 + RULES["li1.space"] + RULES["li1.licon_enclosure_end"]
 PMOS_TOP = 2485
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
