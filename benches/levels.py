@@ -7,10 +7,8 @@ import concurrent.futures
 import dataclasses
 import itertools
 import json
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,22 +17,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from prism import cells as cell_table  # noqa: E402
+from prism import spice  # noqa: E402
 
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = spice.MODELS
 RATIO_BENCH = ROOT / "benches" / "pullup_ratio.sp"
 BUILD = ROOT / "build" / "levels"
 LOW_INPUT = 0.25
-# A safety net against a hung process only. An op on a few gates takes well under a second.
-RUN_LIMIT_S = 600
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|"
-                   r"is not a valid .* line|^Undefined parameter|Unable to open|could not find a valid modelname|"
-                   r"^Too (few|many) parameters for subcircuit|Transient op")
-# An op that converged only through ngspice's transient fallback counts as an error, because a node
-# may be left floating or unsettled.
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
 class LevelsError(Exception):
@@ -165,6 +153,24 @@ def check_netlist(path, cell):
         raise LevelsError(f"{path}: {cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
 
 
+def devices(line):
+    """The bench line with PULLUP and STACKn replaced by the devices of the sizing rule."""
+    words = line.split()
+    if not words or words[0].startswith("*"):
+        return line
+    last = words[-1]
+    if last == "PULLUP":
+        device = cell_table.PULLUP
+    elif re.fullmatch(r"STACK\d+", last):
+        depth = int(last[5:])
+        if depth not in cell_table.STACK:
+            raise LevelsError(f"the sizing rule has no stack {depth} deep")
+        device = cell_table.STACK[depth]
+    else:
+        return line
+    return " ".join(words[:-1] + [device.spice()])
+
+
 def ratio_bench(path=RATIO_BENCH):
     """The ratio bench's circuit lines and control lines, without its title and .end."""
     if not path.is_file():
@@ -179,7 +185,7 @@ def ratio_bench(path=RATIO_BENCH):
         elif word == ".endc":
             inside = False
         elif word != ".end":
-            (control if inside else circuit).append(line)
+            (control if inside else circuit).append(devices(line))
     if not any(line.strip().lower() in ("op", "run") for line in control):
         raise LevelsError(f"{path} runs no analysis")
     return circuit, control
@@ -228,22 +234,14 @@ def deck(cell, netlist, corner, every, ratio, pdk_root):
 # results
 
 def figures(text):
-    """{name: value} of the lines 'name = value'. A value that is no finite number stays text."""
-    found = {}
-    for line in text.split("\n"):
-        if match := FIGURE.match(line):
-            number = re.fullmatch(NUMBER, match[2]) and math.isfinite(float(match[2]))
-            found[match[1].lower()] = float(match[2]) if number else match[2]
-    return found
+    return spice.figures(text)
 
 
 def check_log(text, corner):
-    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if errors:
-        raise LevelsError(f"ngspice at {corner.name}: {errors[0]}")
-    for temperature in TEMPERATURE.findall(text):
-        if abs(float(temperature) - corner.temp) > 0.01:
-            raise LevelsError(f"ngspice ran at {temperature} C, not {corner.temp:g} C")
+    try:
+        spice.check_log(text, corner.temp, f"ngspice at {corner.name}")
+    except spice.SpiceError as error:
+        raise LevelsError(str(error)) from None
 
 
 def summarize(cell, every, found, depth):
@@ -288,30 +286,17 @@ def summarize(cell, every, found, depth):
 # runs
 
 def run_corner(cell, netlist, corner, folder, ngspice=("ngspice",), ratio=None):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, MODELS).is_file():
-        raise LevelsError(f"no kit models at $PDK_ROOT/{MODELS}")
+    try:
+        pdk_root = spice.models().parents[3]
+    except spice.SpiceError as error:
+        raise LevelsError(str(error)) from None
     every, depth = vectors(cell), stack_depth(cell)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "run.sp").write_text(deck(cell, Path(netlist).resolve(), corner, every, ratio or ratio_bench(), pdk_root))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    run_deck = deck(cell, Path(netlist).resolve(), corner, every, ratio or ratio_bench(), pdk_root)
     try:
-        done = subprocess.run([*ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              errors="replace", timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise LevelsError(f"no {ngspice[0]} on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LevelsError(f"ngspice at {corner.name} did not finish in {RUN_LIMIT_S} s") from None
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    try:
-        check_log(text, corner)
-        if done.returncode:
-            raise LevelsError(f"ngspice at {corner.name} exited with {done.returncode}")
+        text = spice.run(run_deck, folder, corner.temp, ngspice, f"ngspice at {corner.name}")
         result = summarize(cell, every, figures(text), depth)
-    except LevelsError as error:
-        raise LevelsError(f"{cell.name} at {corner.name}: {error} (see {folder / 'run.log'})") from None
+    except (spice.SpiceError, LevelsError) as error:
+        raise LevelsError(f"{cell.name} at {corner.name}: {error}") from None
     return {"section": corner.section, "vdd": corner.vdd, "temp": corner.temp} | result
 
 

@@ -3,6 +3,34 @@
 from dataclasses import dataclass, field
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor of the sizing rule; sizes in nm, w per finger."""
+    model: str
+    w: int
+    l: int
+    fingers: int = 1
+
+    @property
+    def total_w(self):
+        return self.w * self.fingers
+
+    def spice(self):
+        return f"{self.model} w={self.total_w / 1000:g} l={self.l / 1000:g}"
+
+
+# Gate sizing rule: every dual-rail gate has this pull-up, and a network device in a stack of
+# `depth` series devices has the size STACK[depth]. CONTENTION_LIMIT is the highest level, as a
+# share of VDD, at which the deepest stack may hold its rail against a fully-on pull-up.
+PULLUP = Device(PFET_HVT, 420, 180)
+STACK = {1: Device(NFET, 650, 150), 2: Device(NFET, 650, 150), 3: Device(NFET, 650, 150, fingers=2)}
+DEEPEST_STACK = 3
+CONTENTION_LIMIT = 0.4
 
 
 @dataclass(frozen=True)
@@ -16,6 +44,8 @@ class Cell:
     pairs: tuple = ()
     clock: str = ""
     built: bool = False
+    # the kit cell of the complement output, whose area with kit_cell bounds a gate's area
+    kit_complement: str = ""
     notes: str = field(default="", compare=False)
 
     @property
@@ -50,9 +80,9 @@ def _rails(*names):
 
 CELLS = [
     Cell("prism_dr_and2_1", _rails("A", "B"), _rails("Y"), "Y = A & B", "and2_1",
-         pairs=_pairs("A", "B", "Y"), built=True),
+         pairs=_pairs("A", "B", "Y"), built=True, kit_complement="nand2_1"),
     Cell("prism_dr_xor2_1", _rails("A", "B"), _rails("Y"), "Y = A ^ B", "xor2_1",
-         pairs=_pairs("A", "B", "Y"), built=True),
+         pairs=_pairs("A", "B", "Y"), built=True, kit_complement="xnor2_1"),
     Cell("prism_dr_maj3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A & B | A & C | B & C",
          "maj3_1", pairs=_pairs("A", "B", "C", "Y")),
     Cell("prism_s2d_2", ("A",), _rails("Y"), "Y = A", "buf_2", drive=2, pairs=_pairs("Y")),

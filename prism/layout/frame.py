@@ -10,7 +10,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, Text
 
-from prism import tech
+from prism import cells, tech
 from prism.tech import mos
 from prism.tech.rules import RULES
 
@@ -26,8 +26,10 @@ NPC_BAND = (1085, 1455)
 NPC_INSET = RULES["npc.space"]
 # half height of a poly pad: licon and its end enclosure
 PAD_REACH = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
-# the library's pull-up; its length sets the ratio against the deepest stack
-PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
+# the library's pull-up, drawn with room for a gate up to 0.32 um long
+PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "columns": "c-g-c"}
+# high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
+HVTP = (1250, HEIGHT - 1250)
 CROSS_Y = 2275  # poly contacts beside a pfet strip, on the row of its source and drain contacts
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
@@ -78,6 +80,8 @@ class CellLayout:
         self.rect(("areaid.standardc", "drawing"), (0, 0, width, HEIGHT))
         self.rect(("nwell", "drawing"), (-NWELL_SIDE, NWELL[0], width + NWELL_SIDE, NWELL[1]))
         self.rect(("psdm", "drawing"), (0, PSDM[0], width, PSDM[1]))
+        if cells.PULLUP.model == cells.PFET_HVT:
+            self.rect(("hvtp", "drawing"), (0, HVTP[0], width, HVTP[1]))
         for half in (0, 1):
             self.rect(("nsdm", "drawing"), (0, NSDM[0], width, NSDM[1]), half)
             # held back from the sides so that it clears a neighbour's band

@@ -1,0 +1,83 @@
+"""ngspice in batch mode: one deck in its own folder, one thread, its log checked and its figures read."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+# A safety net against a hung process only; every deck of the project finishes in well under it.
+RUN_LIMIT_S = 600
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# .meas lines carry their trig and targ times after the value
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:targ|trig|at|from|to)\s*=.*)?$")
+# An op that converged only through ngspice's transient fallback counts as an error, because a node
+# may be left floating or unsettled.
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"is not a valid .* line|^Undefined parameter|Unable to open|could not find a valid modelname|"
+                   r"^Too (few|many) parameters for subcircuit|Transient op")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+class SpiceError(Exception):
+    pass
+
+
+def models():
+    """The kit's combined model file, which loads several times faster than libs.tech/ngspice's."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_file():
+        raise SpiceError(f"no kit models at $PDK_ROOT/{MODELS}")
+    return Path(root, MODELS)
+
+
+def figures(text, pattern=FIGURE):
+    """{name: value} of the lines 'name = value'. A value that is no finite number stays text.
+
+    With pattern=MEASURE, the lines of .meas with their trig and targ times count too.
+    """
+    found = {}
+    for line in text.split("\n"):
+        if match := pattern.match(line):
+            number = re.fullmatch(NUMBER, match[2]) and math.isfinite(float(match[2]))
+            found[match[1].lower()] = float(match[2]) if number else match[2]
+    return found
+
+
+def check_log(text, temp=None, what="ngspice"):
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if errors:
+        raise SpiceError(f"{what}: {errors[0]}")
+    if temp is not None:
+        for temperature in TEMPERATURE.findall(text):
+            if abs(float(temperature) - temp) > 0.01:
+                raise SpiceError(f"{what} ran at {temperature} C, not {temp:g} C")
+
+
+def run(deck, folder, temp=None, ngspice=("ngspice",), what="ngspice"):
+    """Write deck to folder/run.sp, run it there on one thread and return its checked log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([*ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              errors="replace", timeout=RUN_LIMIT_S)
+    except FileNotFoundError:
+        raise SpiceError(f"no {ngspice[0]} on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{what} did not finish in {RUN_LIMIT_S} s") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    try:
+        check_log(text, temp, what)
+        if done.returncode:
+            raise SpiceError(f"{what} exited with {done.returncode}")
+    except SpiceError as error:
+        raise SpiceError(f"{error} (see {folder / 'run.log'})") from None
+    return text
