@@ -27,9 +27,9 @@ if [ -z "$$found" ]; then \
 fi
 endef
 
-LAYOUT_SOURCES := $(shell find prism cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
+LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef update-lef signoff levels test clean
+.PHONY: all venv python gds lef update-lef signoff levels compare sizing contention test clean
 
 all: signoff
 
@@ -80,6 +80,21 @@ signoff: $(BUILD)/lef/.built
 levels: $(BUILD)/gds/.built
 	signoff extract signoff/prism.toml --out $(BUILD)/signoff/extract
 	$(PY) benches/levels.py
+
+# Built gates beside their kit cells on one bench; writes doc/results/compare.rst
+compare: $(BUILD)/gds/.built
+	$(PY) -m prism.studies.compare
+
+# Pull-up and network sizes of the dual-rail gates on schematic netlists, beside the kit gates;
+# writes doc/results/sizing.rst and sizing.csv
+sizing: $(VENV)/.installed
+	$(PY) -m prism.studies.sizing
+
+# Contention of the sizing rule, and every transition of the built gates in a fanout-of-four chain
+# at the skewed corner with mismatch. Extraction logs go to the bench's own folder, as for levels.
+contention: $(BUILD)/gds/.built
+	signoff extract signoff/prism.toml --out $(BUILD)/contention/extract
+	$(PY) -m prism.checks.contention
 
 # Unit tests
 test: $(VENV)/.installed

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -27,8 +28,8 @@ class Device:
 # Gate sizing rule: every dual-rail gate has this pull-up, and a network device in a stack of
 # `depth` series devices has the size STACK[depth]. CONTENTION_LIMIT is the highest level, as a
 # share of VDD, at which the deepest stack may hold its rail against a fully-on pull-up.
-PULLUP = Device(PFET_HVT, 420, 180)
-STACK = {1: Device(NFET, 650, 150), 2: Device(NFET, 650, 150), 3: Device(NFET, 650, 150, fingers=2)}
+PULLUP = Device(PFET_HVT, 420, 150)
+STACK = {depth: Device(NFET_LVT, 650, 150) for depth in (1, 2, 3)}
 DEEPEST_STACK = 3
 CONTENTION_LIMIT = 0.4
 

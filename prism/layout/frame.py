@@ -30,6 +30,9 @@ PAD_REACH = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
 PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "columns": "c-g-c"}
 # high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
 HVTP = (1250, HEIGHT - 1250)
+# low-threshold implant over the nfet strips, kept inside the cell so that a kit neighbour's
+# nfets stay standard
+LVTN = (0, 1065)
 CROSS_Y = 2275  # poly contacts beside a pfet strip, on the row of its source and drain contacts
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
@@ -82,6 +85,9 @@ class CellLayout:
         self.rect(("psdm", "drawing"), (0, PSDM[0], width, PSDM[1]))
         if cells.PULLUP.model == cells.PFET_HVT:
             self.rect(("hvtp", "drawing"), (0, HVTP[0], width, HVTP[1]))
+        if cells.STACK[1].model == cells.NFET_LVT:
+            for half in (0, 1):
+                self.rect(("lvtn", "drawing"), (0, LVTN[0], width, LVTN[1]), half)
         for half in (0, 1):
             self.rect(("nsdm", "drawing"), (0, NSDM[0], width, NSDM[1]), half)
             # held back from the sides so that it clears a neighbour's band
