@@ -252,3 +252,29 @@ def test_nfet_contacts_clear_the_rail():
 def test_nfet_contacts_without_room_are_refused():
     with pytest.raises(ValueError, match="no room"):
         mos.shapes("n", dict(STACK, w=650, bottom=-100))
+
+
+# pins and side contacts from the frame's helpers
+def test_pad_between_tracks_reaches_either_track():
+    pad = (1295, 1105, 1465, 1435)
+    assert frame.reach_track(pad, -1) == (1065, 1105, 1465, 1435)
+    assert frame.reach_track(pad, 1) == (1295, 1105, 1695, 1435)
+
+
+def test_pad_on_a_track_is_kept():
+    pad = (1065, 1105, 1235, 1435)
+    assert frame.reach_track(pad, -1) == pad and frame.reach_track(pad, 1) == pad
+
+
+def test_route_pin_takes_the_nearest_track():
+    assert frame.track_piece((1295, 2110, 3535, 2440)) == (2445, 2110, 2615, 2440)
+
+
+def test_side_contact_clears_the_diffusion():
+    layout = frame.CellLayout("nokit_cell", sites=4)
+    strip = layout.device("p", 0, 2, frame.PULLUP, {})
+    diff = strip.diff()
+    for side in (-1, 1):
+        x = frame.beside(strip, side)
+        gap = diff[0] - (x + frame.PAD_SIDE) if side < 0 else (x - frame.PAD_SIDE) - diff[2]
+        assert gap == RULES["licon.poly_diff_space"]

@@ -1,9 +1,11 @@
 """Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
 
 from prism import tech
-from prism.layout.frame import PULLUP, CellLayout, cross_contact, gate_pad, output_to_pullup
+from prism.layout.frame import (JOG, OUTPUT_PIN, PAD_ROW, PULLUP, CellLayout, beside, cross_contact, gate_pad,
+                               output_to_pullup, reach_track)
 
 BOTTOM, TOP = 0, 1
+LEFT, RIGHT = -1, 1
 
 
 def draw():
@@ -30,22 +32,21 @@ def draw():
 
     # inputs
     cell.signal_pin("B", gate_pad(cell, stack, 1, 3, BOTTOM), BOTTOM)
-    pad = gate_pad(cell, stack, 4, 6, BOTTOM)
-    cell.signal_pin("A", (1065, pad[1], pad[2], pad[3]), BOTTOM)
+    cell.signal_pin("A", reach_track(gate_pad(cell, stack, 4, 6, BOTTOM), LEFT), BOTTOM)
     cell.signal_pin("A_N", gate_pad(cell, pair, 1, 3, TOP), TOP)
     cell.signal_pin("B_N", gate_pad(cell, pair, 5, 7, TOP), TOP)
 
     # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
     output = stack.contact_li(6)
     drain = pullup_n.contact_li(0)
-    output_to_pullup(cell, output, drain, pullup.gate(2), 910)
-    cell.signal_pin("Y_N", (output[0], 1105, 2155, 1615), BOTTOM)
+    output_to_pullup(cell, output, drain, pullup.gate(2), beside(pullup_n, LEFT))
+    cell.signal_pin("Y_N", reach_track((output[0], PAD_ROW[0], output[2], JOG[0]), RIGHT), BOTTOM)
 
     # Y: pair output up to its pull-up, across to the gate of Y_N's pull-up
     output = pair.contact_li(3)
     drain = pullup.contact_li(4)
     cell.li((output[0], output[3], output[2], drain[3]), TOP)
-    cross = cross_contact(cell, pullup_n.gate(2), 1850, TOP)
+    cross = cross_contact(cell, pullup_n.gate(2), beside(pullup, RIGHT), TOP)
     cell.li((output[0], drain[1], cross[2], drain[3]), TOP)
-    cell.signal_pin("Y", (output[0], 1400, output[2], 1900), TOP)
+    cell.signal_pin("Y", (output[0], OUTPUT_PIN[0], output[2], OUTPUT_PIN[1]), TOP)
     return cell

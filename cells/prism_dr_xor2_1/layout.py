@@ -6,11 +6,12 @@ meet on a met1 strap in the bottom half.
 """
 
 from prism import tech
-from prism.layout.frame import (CONTACT_ZONE, CROSS_Y, HEIGHT, PAD_REACH, PULLUP, CellLayout, cross_contact,
-                               gate_pad, output_to_pullup)
+from prism.layout.frame import (CONTACT_ZONE, CROSS_Y, HEIGHT, OUTPUT_PIN_SHORT, PAD_REACH, PULLUP, CellLayout,
+                               beside, cross_contact, gate_pad, output_to_pullup, reach_track, track_piece)
 from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
+LEFT, RIGHT = -1, 1
 
 
 def draw():
@@ -40,17 +41,15 @@ def draw():
         cell.poly((gate[0], gate[3], gate[2], top), BOTTOM)
 
     # inputs; pads reach over to the nearest li1 track where the gate line is off one
-    pad = gate_pad(cell, upper, 1, 12, TOP)
-    cell.signal_pin("A", (pad[0] - 230, pad[1], pad[2], pad[3]), TOP)
-    pad = gate_pad(cell, lower, 7, 16, BOTTOM)
-    cell.signal_pin("A_N", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
+    cell.signal_pin("A", reach_track(gate_pad(cell, upper, 1, 12, TOP), LEFT), TOP)
+    cell.signal_pin("A_N", reach_track(gate_pad(cell, lower, 7, 16, BOTTOM), RIGHT), BOTTOM)
     x = sum(lower.gate(5)[0::2]) // 2
     pad = cell.poly_contact(x, CROSS_Y, BOTTOM, npc=True)
-    cell.signal_pin("B", (pad[0], pad[1], pad[2] + 230, pad[3]), BOTTOM)
+    cell.signal_pin("B", reach_track(pad, RIGHT), BOTTOM)
 
     # B_N: the bottom line's pad is the pin, the top line comes down to a pad of its own
     pin = gate_pad(cell, lower, 1, 10, BOTTOM)
-    cell.signal_pin("B_N", (pin[0], pin[1], pin[2] + 230, pin[3]), BOTTOM)
+    cell.signal_pin("B_N", reach_track(pin, RIGHT), BOTTOM)
     line = upper.gate(8)
     cell.poly((line[0], CONTACT_ZONE - PAD_REACH, line[2], HEIGHT - line[3]), BOTTOM)
     second = cell.poly_contact(sum(line[0::2]) // 2, CONTACT_ZONE, BOTTOM)
@@ -59,16 +58,17 @@ def draw():
     # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
     output = lower.contact_li(4)
     drain = pullup_n.contact_li(0)
-    output_to_pullup(cell, output, drain, pullup.gate(2), 910)
-    cell.signal_pin("Y_N", (output[0], 1150, output[2], 1615), BOTTOM)
+    output_to_pullup(cell, output, drain, pullup.gate(2), beside(pullup_n, LEFT))
+    cell.signal_pin("Y_N", (output[0], OUTPUT_PIN_SHORT[0], output[2], OUTPUT_PIN_SHORT[1]), BOTTOM)
 
     # Y: stack output up to its pull-up, across to the gate of Y_N's pull-up
     output = upper.contact_li(4)
     drain = pullup.contact_li(4)
-    cross_contact(cell, pullup_n.gate(2), 1850, TOP)
+    cross_contact(cell, pullup_n.gate(2), beside(pullup, RIGHT), TOP)
     cell.li((output[0], output[3], output[2], drain[3]), TOP)
-    cell.li((drain[0], drain[1], output[2], drain[3]), TOP)
-    cell.signal_pin("Y", (2445, drain[1], 2615, drain[3]), TOP)
+    route = (drain[0], drain[1], output[2], drain[3])
+    cell.li(route, TOP)
+    cell.signal_pin("Y", track_piece(route), TOP)
     return cell
 
 

@@ -5,6 +5,8 @@ is the same frame flipped about the middle VPWR rail (y -> 5440 - y). Devices co
 MOS templates of prism.tech and are placed on the placement grid; wires are li1 rectangles.
 """
 
+import math
+
 import numpy as np
 
 from laygo2.object.database import Design
@@ -24,8 +26,13 @@ PSDM = (1355, HEIGHT - 1355)
 CONTACT_ZONE = 1270  # centre of the row of poly contacts between the strips
 NPC_BAND = (1085, 1455)
 NPC_INSET = RULES["npc.space"]
+LI1_HALF = RULES["li1.width"] // 2
 # half height of a poly pad: licon and its end enclosure
 PAD_REACH = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
+# half width of a poly pad
+PAD_SIDE = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure"]
+# half height of the li1 on a poly contact
+PAD_LI = RULES["licon.size"] // 2 + RULES["li1.licon_enclosure_end"]
 # the library's pull-up, drawn with room for a gate up to 0.32 um long
 PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "columns": "c-g-c"}
 # high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
@@ -33,7 +40,17 @@ HVTP = (1250, HEIGHT - 1250)
 # low-threshold implant over the nfet strips, kept inside the cell so that a kit neighbour's
 # nfets stay standard
 LVTN = (0, 1065)
-CROSS_Y = 2275  # poly contacts beside a pfet strip, on the row of its source and drain contacts
+# poly contacts beside a pfet strip, on the row of its source and drain contacts
+CROSS_Y = mos.contact_rows(mos.defaults(PULLUP), *mos.diff_span("p", PULLUP))[0]
+
+# li1 of the row of poly contacts, on the track at y = 1.19 um
+PAD_ROW = (CONTACT_ZONE - PAD_LI, CONTACT_ZONE + PAD_LI)
+# output dogleg under a pull-up, just above the track at y = 1.53 um that the pins hold
+PIN_TRACK_Y = tech.li1_track_y(4)
+JOG = (PIN_TRACK_Y + LI1_HALF, PIN_TRACK_Y + LI1_HALF + RULES["li1.width"])
+# pin windows on a vertical output route, each over the track at y = 1.53 um
+OUTPUT_PIN = (1400, 1900)
+OUTPUT_PIN_SHORT = (1150, JOG[0])
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
 
@@ -130,13 +147,10 @@ class CellLayout:
         Off the npc bands, `npc` draws the licon's own npc.
         """
         half_contact = RULES["licon.size"] // 2
-        enclosure = RULES["licon.poly_enclosure"]
-        pad = (x - half_contact - enclosure, y - PAD_REACH, x + half_contact + enclosure, y + PAD_REACH)
-        self.rect(("poly", "drawing"), pad, half)
+        self.rect(("poly", "drawing"), (x - PAD_SIDE, y - PAD_REACH, x + PAD_SIDE, y + PAD_REACH), half)
         self.rect(("licon1", "drawing"), (x - half_contact, y - half_contact, x + half_contact,
                                           y + half_contact), half)
-        li = (x - half_contact, y - half_contact - RULES["li1.licon_enclosure_end"],
-              x + half_contact, y + half_contact + RULES["li1.licon_enclosure_end"])
+        li = (x - half_contact, y - PAD_LI, x + half_contact, y + PAD_LI)
         self.rect(("li1", "drawing"), li, half)
         if npc:
             margin = half_contact + RULES["npc.licon_enclosure"]
@@ -172,17 +186,22 @@ class Strip:
     def x(self, index):
         return mos.PITCH * (self.column + index)
 
+    def diff(self):
+        return self._box(None, "diffusion", ("diff", "drawing"))
+
     def contact_li(self, index):
         return self._box(("c", index), "contact")
 
     def gate(self, index):
         return self._box(("g", index), "gate")
 
-    def _box(self, role, what):
+    def _box(self, role, what, layer=None):
         offset = mos.PITCH * (self.column - self.params["start"])
-        for layer, box, found in mos.shapes(self.kind, self.params):
-            if found == role:
+        for found_layer, box, found in mos.shapes(self.kind, self.params):
+            if found == role and layer in (None, found_layer):
                 return (box[0] + offset, box[1], box[2] + offset, box[3])
+        if role is None:
+            raise KeyError(f"the strip has no {what}")
         raise KeyError(f"column {role[1]} of the strip is not a {what}")
 
 
@@ -219,9 +238,8 @@ def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
     gate = strip.gate(index)
     x = mos.PITCH * column
     li = layout.poly_contact(x, y, half)
-    pad_half = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure"]
-    bar = (min(gate[0], x - pad_half), y - RULES["poly.width"] // 2,
-           max(gate[2], x + pad_half), y + RULES["poly.width"] // 2)
+    bar = (min(gate[0], x - PAD_SIDE), y - RULES["poly.width"] // 2,
+           max(gate[2], x + PAD_SIDE), y + RULES["poly.width"] // 2)
     layout.poly(bar, half)
     # gate poly reaches the row of contacts
     if strip.kind == "n":
@@ -246,7 +264,7 @@ def cross_contact(cell, gate, x, half, y=CROSS_Y):
     return li
 
 
-def output_to_pullup(cell, output, drain, gate, x, half=0, jog=(1615, 1785)):
+def output_to_pullup(cell, output, drain, gate, x, half=0, jog=JOG):
     """Dogleg on li1 from a stack's output contact to its pull-up's drain on the left.
 
     The gate line of the other pull-up comes across the VPWR rail and is contacted at x,
@@ -258,3 +276,27 @@ def output_to_pullup(cell, output, drain, gate, x, half=0, jog=(1615, 1785)):
     cell.li((drain[0], low, drain[2], drain[1]), half)
     cross = cross_contact(cell, gate, x, half)
     cell.li((cross[0], drain[1], drain[2], drain[3]), half)
+
+
+def beside(strip, side):
+    """x of a poly contact beside the diffusion of `strip`, on `side` (-1 left, 1 right).
+
+    The poly pad, not only its licon, keeps the licon-to-diffusion space.
+    """
+    diff = strip.diff()
+    reach = RULES["licon.poly_diff_space"] + PAD_SIDE
+    return diff[0] - reach if side < 0 else diff[2] + reach
+
+
+def reach_track(box, side):
+    """Widen an li1 box to the nearest li1 track on `side` (-1 left, 1 right) of its centre."""
+    position = ((box[0] + box[2]) / 2 - tech.TRACK_X0) / tech.TRACK_X
+    x = tech.li1_track_x(math.floor(position) if side < 0 else math.ceil(position))
+    return (min(box[0], x - LI1_HALF), box[1], max(box[2], x + LI1_HALF), box[3])
+
+
+def track_piece(route):
+    """The piece of a horizontal li1 route over the li1 track nearest its middle."""
+    position = ((route[0] + route[2]) / 2 - tech.TRACK_X0) / tech.TRACK_X
+    x = tech.li1_track_x(round(position))
+    return (x - LI1_HALF, route[1], x + LI1_HALF, route[3])
