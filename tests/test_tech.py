@@ -19,7 +19,8 @@ def rules(**changes):
 
 
 # strips as the cells draw them
-@pytest.mark.parametrize("kind, params", [("n", STACK), ("n", {"columns": "cg--g-c"}), ("p", PULLUP)])
+@pytest.mark.parametrize("kind, params", [("n", STACK), ("n", {"columns": "cg-gc"}), ("n", {"columns": "cgcgc"}),
+                                          ("p", PULLUP), ("p", frame.PULLUP)])
 def test_strips_meet_the_rules(kind, params):
     assert mos.check_strip(kind, params) == []
 

@@ -1,52 +1,58 @@
-"""Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
+"""Layout of prism_dr_and2_1: Y_N network and its pull-up below the VPWR rail, Y network above.
+
+Each output rises from its network straight to the drain of its pull-up. The two pull-ups are
+offset by two columns, and each gate line jogs between the pfet strips to clear the other.
+"""
 
 from prism import tech
-from prism.layout.frame import (JOG, OUTPUT_PIN, PAD_ROW, PULLUP, CellLayout, beside, cross_contact, gate_pad,
-                               output_to_pullup, reach_track)
+from prism.layout.frame import PULLUP, CellLayout, beside, cross_gate, gate_pad, reach_track, track_piece
+from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
 LEFT, RIGHT = -1, 1
 
 
 def draw():
-    cell = CellLayout("prism_dr_and2_1", sites=6)
+    cell = CellLayout("prism_dr_and2_1", sites=4)
 
-    # Y_N = !(A & B): series stack, then its pull-up gated by Y
-    stack = cell.device("n", BOTTOM, 2, {"columns": "cg--g-c"}, {0: "VGND", 1: "B", 4: "A", 6: "Y_N"})
-    pullup_n = cell.device("p", BOTTOM, 6, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
+    # Y_N = !(A & B): series stack, its pull-up gated by Y over the stack's middle
+    stack = cell.device("n", BOTTOM, 2, {"columns": "cg-gc"}, {0: "VGND", 1: "B", 3: "A", 4: "Y_N"})
+    pullup_n = cell.device("p", BOTTOM, 4, PULLUP, {0: "Y_N", 1: "Y", 2: "VPWR"})
 
-    # Y = !(A_N | B_N): parallel pair sharing the output contact
-    pair = cell.device("n", TOP, 2, {"columns": "cg-c-gc"}, {0: "VGND", 1: "A_N", 3: "Y", 5: "B_N", 6: "VGND"})
-    pullup = cell.device("p", TOP, 2, PULLUP, {0: "VPWR", 2: "Y_N", 4: "Y"})
+    # Y = !(A_N | B_N): parallel pair sharing the output contact, its pull-up gated by Y_N
+    pair = cell.device("n", TOP, 2, {"columns": "cgcgc"}, {0: "VGND", 1: "A_N", 2: "Y", 3: "B_N", 4: "VGND"})
+    pullup = cell.device("p", TOP, 2, PULLUP, {0: "VPWR", 1: "Y_N", 2: "Y"})
 
     # supplies
-    x0, y0, x1, y1 = stack.contact_li(0)
-    cell.li((x0, 0, x1, y0), BOTTOM)
-    for index in (0, 6):
-        x0, y0, x1, y1 = pair.contact_li(index)
-        cell.li((x0, 0, x1, y0), TOP)
-    for strip in (pullup_n, pullup):
-        index = 4 if strip is pullup_n else 0
+    for strip, index in ((stack, 0), (pair, 0), (pair, 4)):
+        x0, y0, x1, y1 = strip.contact_li(index)
+        cell.li((x0, 0, x1, y0), strip.half)
+    for strip, index in ((pullup_n, 2), (pullup, 0)):
         x0, y0, x1, y1 = strip.contact_li(index)
         cell.li((x0, y1, x1, tech.ROW_HEIGHT), strip.half)
 
-    # inputs
-    cell.signal_pin("B", gate_pad(cell, stack, 1, 3, BOTTOM), BOTTOM)
-    cell.signal_pin("A", reach_track(gate_pad(cell, stack, 4, 6, BOTTOM), LEFT), BOTTOM)
-    cell.signal_pin("A_N", gate_pad(cell, pair, 1, 3, TOP), TOP)
-    cell.signal_pin("B_N", gate_pad(cell, pair, 5, 7, TOP), TOP)
+    # inputs, each pad on the outer side of its gate
+    cell.signal_pin("B", reach_track(gate_pad(cell, stack, 1, 2, BOTTOM), LEFT), BOTTOM)
+    cell.signal_pin("A", reach_track(gate_pad(cell, stack, 3, 6, BOTTOM), RIGHT), BOTTOM)
+    cell.signal_pin("A_N", reach_track(gate_pad(cell, pair, 1, 2, TOP), LEFT), TOP)
+    cell.signal_pin("B_N", reach_track(gate_pad(cell, pair, 3, 6, TOP), RIGHT), TOP)
 
-    # Y_N: stack output over to its pull-up, across to the gate of Y's pull-up
-    output = stack.contact_li(6)
+    # Y_N: over the A gate from the stack's end, up to the pull-up's drain, across to Y's pull-up
+    output = stack.contact_li(4)
     drain = pullup_n.contact_li(0)
-    output_to_pullup(cell, output, drain, pullup.gate(2), beside(pullup_n, LEFT))
-    cell.signal_pin("Y_N", reach_track((output[0], PAD_ROW[0], output[2], JOG[0]), RIGHT), BOTTOM)
+    cross = cross_gate(cell, pullup, 1, beside(pullup_n, LEFT))
+    cell.li((drain[0], output[3] - RULES["li1.width"], output[2], output[3]), BOTTOM)
+    cell.li((drain[0], output[3] - RULES["li1.width"], drain[2], drain[1]), BOTTOM)
+    route = (cross[0], drain[1], drain[2], drain[3])
+    cell.li(route, BOTTOM)
+    cell.signal_pin("Y_N", track_piece(route), BOTTOM)
 
-    # Y: pair output up to its pull-up, across to the gate of Y_N's pull-up
-    output = pair.contact_li(3)
-    drain = pullup.contact_li(4)
-    cell.li((output[0], output[3], output[2], drain[3]), TOP)
-    cross = cross_contact(cell, pullup_n.gate(2), beside(pullup, RIGHT), TOP)
-    cell.li((output[0], drain[1], cross[2], drain[3]), TOP)
-    cell.signal_pin("Y", (output[0], OUTPUT_PIN[0], output[2], OUTPUT_PIN[1]), TOP)
+    # Y: up from the shared contact to the pull-up's drain, across to Y_N's pull-up
+    output = pair.contact_li(2)
+    drain = pullup.contact_li(2)
+    cross = cross_gate(cell, pullup_n, 1, beside(pullup, RIGHT))
+    cell.li((output[0], output[3], output[2], drain[1]), TOP)
+    route = (drain[0], drain[1], cross[2], drain[3])
+    cell.li(route, TOP)
+    cell.signal_pin("Y", track_piece(route), TOP)
     return cell

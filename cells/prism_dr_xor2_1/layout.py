@@ -17,8 +17,9 @@ LEFT, RIGHT = -1, 1
 def draw():
     cell = CellLayout("prism_dr_xor2_1", sites=11)
 
-    pullup = cell.device("p", TOP, 2, PULLUP, {0: "VPWR", 2: "Y_N", 4: "Y"})
-    pullup_n = cell.device("p", BOTTOM, 6, PULLUP, {0: "Y_N", 2: "Y", 4: "VPWR"})
+    long_pullup = dict(PULLUP, columns="c-g-c")
+    pullup = cell.device("p", TOP, 2, long_pullup, {0: "VPWR", 2: "Y_N", 4: "Y"})
+    pullup_n = cell.device("p", BOTTOM, 6, long_pullup, {0: "Y_N", 2: "Y", 4: "VPWR"})
 
     # Y_N = !(A & B_N | A_N & B), Y = !(A & B | A_N & B_N)
     lower = cell.device("n", BOTTOM, 9, {"columns": "cg-gcg-gc"},

@@ -33,8 +33,8 @@ PAD_REACH = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure_end"]
 PAD_SIDE = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure"]
 # half height of the li1 on a poly contact
 PAD_LI = RULES["licon.size"] // 2 + RULES["li1.licon_enclosure_end"]
-# the library's pull-up, drawn with room for a gate up to 0.32 um long
-PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "columns": "c-g-c"}
+# the library's pull-up
+PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "fingers": cells.PULLUP.fingers}
 # high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
 HVTP = (1250, HEIGHT - 1250)
 # low-threshold implant over the nfet strips, kept inside the cell so that a kit neighbour's
@@ -43,13 +43,13 @@ LVTN = (0, 1065)
 # poly contacts beside a pfet strip, on the row of its source and drain contacts
 CROSS_Y = mos.contact_rows(mos.defaults(PULLUP), *mos.diff_span("p", PULLUP))[0]
 
-# li1 of the row of poly contacts, on the track at y = 1.19 um
-PAD_ROW = (CONTACT_ZONE - PAD_LI, CONTACT_ZONE + PAD_LI)
+# horizontal poly between the two pfet strips, centred on the VPWR rail
+GAP_JOG = (tech.ROW_HEIGHT - RULES["poly.width"] // 2, tech.ROW_HEIGHT + RULES["poly.width"] // 2)
+
 # output dogleg under a pull-up, just above the track at y = 1.53 um that the pins hold
 PIN_TRACK_Y = tech.li1_track_y(4)
 JOG = (PIN_TRACK_Y + LI1_HALF, PIN_TRACK_Y + LI1_HALF + RULES["li1.width"])
-# pin windows on a vertical output route, each over the track at y = 1.53 um
-OUTPUT_PIN = (1400, 1900)
+# pin window on a vertical output route, over the track at y = 1.53 um
 OUTPUT_PIN_SHORT = (1150, JOG[0])
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
@@ -238,9 +238,8 @@ def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
     gate = strip.gate(index)
     x = mos.PITCH * column
     li = layout.poly_contact(x, y, half)
-    bar = (min(gate[0], x - PAD_SIDE), y - RULES["poly.width"] // 2,
-           max(gate[2], x + PAD_SIDE), y + RULES["poly.width"] // 2)
-    layout.poly(bar, half)
+    # the bar is as tall as the pad, so a pad beside its gate leaves no notch
+    layout.poly((min(gate[0], x - PAD_SIDE), y - PAD_REACH, max(gate[2], x + PAD_SIDE), y + PAD_REACH), half)
     # gate poly reaches the row of contacts
     if strip.kind == "n":
         layout.poly((gate[0], gate[3], gate[2], y + PAD_REACH), half)
@@ -262,6 +261,22 @@ def cross_contact(cell, gate, x, half, y=CROSS_Y):
         low, high = gate[1], HEIGHT - reach
     cell.poly((gate[0], low, gate[2], high), 0)
     return li
+
+
+def cross_gate(cell, strip, index, x):
+    """Carry gate `index` of a pfet strip across the VPWR rail and contact it at x in the other half.
+
+    The line jogs to x between the two pfet strips, so the other half's strip may sit under
+    the gate. Returns the li1 pad of the contact.
+    """
+    gate = strip.gate(index)
+    other = 1 - strip.half
+    low, high = GAP_JOG
+    cell.poly((gate[0], gate[3], gate[2], high), strip.half)
+    cell.poly((min(gate[0], x - PAD_SIDE), low, max(gate[2], x + PAD_SIDE), high), strip.half)
+    # as wide as the pad down to it, so the end of the gate leaves no notch beside the pad
+    cell.poly((x - PAD_SIDE, CROSS_Y, x + PAD_SIDE, high), other)
+    return cell.poly_contact(x, CROSS_Y, other, npc=True)
 
 
 def output_to_pullup(cell, output, drain, gate, x, half=0, jog=JOG):
