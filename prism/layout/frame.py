@@ -49,8 +49,6 @@ GAP_JOG = (tech.ROW_HEIGHT - RULES["poly.width"] // 2, tech.ROW_HEIGHT + RULES["
 # output dogleg under a pull-up, just above the track at y = 1.53 um that the pins hold
 PIN_TRACK_Y = tech.li1_track_y(4)
 JOG = (PIN_TRACK_Y + LI1_HALF, PIN_TRACK_Y + LI1_HALF + RULES["li1.width"])
-# pin window on a vertical output route, over the track at y = 1.53 um
-OUTPUT_PIN_SHORT = (1150, JOG[0])
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
 
@@ -248,21 +246,6 @@ def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
     return li
 
 
-def cross_contact(cell, gate, x, half, y=CROSS_Y):
-    """Carry a pull-up gate across the VPWR rail and contact it in the other half at (x, y).
-
-    `gate` is the gate box in the frame of the other half.
-    """
-    li = cell.poly_contact(x, y, half, npc=True)
-    reach = y - PAD_REACH
-    if half == 0:
-        low, high = reach, HEIGHT - gate[1]
-    else:
-        low, high = gate[1], HEIGHT - reach
-    cell.poly((gate[0], low, gate[2], high), 0)
-    return li
-
-
 def cross_gate(cell, strip, index, x):
     """Carry gate `index` of a pfet strip across the VPWR rail and contact it at x in the other half.
 
@@ -279,18 +262,18 @@ def cross_gate(cell, strip, index, x):
     return cell.poly_contact(x, CROSS_Y, other, npc=True)
 
 
-def output_to_pullup(cell, output, drain, gate, x, half=0, jog=JOG):
+def output_to_pullup(cell, output, drain, cross, half, jog=JOG):
     """Dogleg on li1 from a stack's output contact to its pull-up's drain on the left.
 
-    The gate line of the other pull-up comes across the VPWR rail and is contacted at x,
-    left of the drain, on the same li1.
+    `cross` is the li1 pad of the other pull-up's gate, beside the drain; li1 joins them.
     """
     low, high = jog
     cell.li((output[0], output[3], output[2], high), half)
     cell.li((drain[0], low, output[2], high), half)
     cell.li((drain[0], low, drain[2], drain[1]), half)
-    cross = cross_contact(cell, gate, x, half)
-    cell.li((cross[0], drain[1], drain[2], drain[3]), half)
+    route = (min(cross[0], drain[0]), drain[1], max(cross[2], drain[2]), drain[3])
+    cell.li(route, half)
+    return route
 
 
 def beside(strip, side):
