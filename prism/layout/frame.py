@@ -46,9 +46,11 @@ CROSS_Y = mos.contact_rows(mos.defaults(PULLUP), *mos.diff_span("p", PULLUP))[0]
 # horizontal poly between the two pfet strips, centred on the VPWR rail
 GAP_JOG = (tech.ROW_HEIGHT - RULES["poly.width"] // 2, tech.ROW_HEIGHT + RULES["poly.width"] // 2)
 
-# output dogleg under a pull-up, just above the track at y = 1.53 um that the pins hold
+# output dogleg between the poly contacts and the pfet strip, just above the track at y = 1.53 um
 PIN_TRACK_Y = tech.li1_track_y(4)
 JOG = (PIN_TRACK_Y + LI1_HALF, PIN_TRACK_Y + LI1_HALF + RULES["li1.width"])
+# met1 strap between two gate lines, just clear of the pins on the row of poly contacts
+STRAP_Y = CONTACT_ZONE + PAD_LI + RULES["mcon.size"] // 2 + RULES["met1.mcon_enclosure"]
 
 RAILS = {"VGND": (0, HEIGHT), "VPWR": (tech.ROW_HEIGHT,)}
 
@@ -228,14 +230,15 @@ def _box(xy):
     return (int(round(x0)), int(round(y0)), int(round(x1)), int(round(y1)))
 
 
-def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE):
+def gate_pad(layout, strip, index, column, half, y=CONTACT_ZONE, npc=False):
     """Contact gate `index` of `strip` at `column` (half-pitches) on the row of poly contacts.
 
-    The pad may sit beside its gate; a poly bar joins them. Returns the li1 pad.
+    The pad may sit beside its gate; a poly bar joins them. Off the npc band, `npc` draws the
+    contact's own npc. Returns the li1 pad.
     """
     gate = strip.gate(index)
     x = mos.PITCH * column
-    li = layout.poly_contact(x, y, half)
+    li = layout.poly_contact(x, y, half, npc)
     # the bar is as tall as the pad, so a pad beside its gate leaves no notch
     layout.poly((min(gate[0], x - PAD_SIDE), y - PAD_REACH, max(gate[2], x + PAD_SIDE), y + PAD_REACH), half)
     # gate poly reaches the row of contacts
@@ -262,18 +265,18 @@ def cross_gate(cell, strip, index, x):
     return cell.poly_contact(x, CROSS_Y, other, npc=True)
 
 
-def output_to_pullup(cell, output, drain, cross, half, jog=JOG):
-    """Dogleg on li1 from a stack's output contact to its pull-up's drain on the left.
-
-    `cross` is the li1 pad of the other pull-up's gate, beside the drain; li1 joins them.
-    """
-    low, high = jog
-    cell.li((output[0], output[3], output[2], high), half)
-    cell.li((drain[0], low, output[2], high), half)
-    cell.li((drain[0], low, drain[2], drain[1]), half)
-    route = (min(cross[0], drain[0]), drain[1], max(cross[2], drain[2]), drain[3])
-    cell.li(route, half)
-    return route
+def strap(cell, first, second, half):
+    """Join two li1 pads on one row with met1."""
+    size = RULES["mcon.size"] // 2
+    y = (first[1] + first[3]) // 2
+    ends = []
+    for pad in (first, second):
+        x = (pad[0] + pad[2]) // 2
+        cell.rect(("mcon", "drawing"), (x - size, y - size, x + size, y + size), half)
+        ends.append(x)
+    side, end = RULES["met1.mcon_enclosure"], RULES["met1.mcon_enclosure_end"]
+    cell.rect(("met1", "drawing"), (min(ends) - size - end, y - size - side, max(ends) + size + end, y + size + side),
+              half)
 
 
 def beside(strip, side):
