@@ -6,10 +6,10 @@ The cells, their pins and the kit cell each one is compared with are listed in `
 
 | cell | function | size (um) | area against the kit cell | datasheet |
 |---|---|---|---|---|
-| prism_dr_and2_1 | Y = A & B | 2.76 by 5.44 | 15.01 um2, and2_1 6.26 um2 | `cells/prism_dr_and2_1/README.rst` |
-| prism_dr_xor2_1 | Y = A ^ B | 5.06 by 5.44 | 27.53 um2, xor2_1 8.76 um2 | `cells/prism_dr_xor2_1/README.rst` |
+| prism_dr_and2_1 | Y = A & B | 1.84 by 5.44 | 10.01 um2, and2_1 6.26 um2 | `cells/prism_dr_and2_1/README.rst` |
+| prism_dr_xor2_1 | Y = A ^ B | 3.68 by 5.44 | 20.02 um2, xor2_1 8.76 um2 | `cells/prism_dr_xor2_1/README.rst` |
 
-The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml` at commit ab521ac.
+The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, at commit 85b762b for prism_dr_and2_1 and aa398ff for prism_dr_xor2_1.
 
 ## Building
 
