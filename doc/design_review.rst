@@ -1,11 +1,13 @@
 Design review
 =============
 
-The design review of the plan worked each case with the kit's models in ngspice
-and found nine faults, and the plan was changed to fix them. The first table
-gives each failing case with its severity, the fix, and the test or run that
-covers it. Where that test comes with a part that is not built yet, the table
-names the part, and the part is open in ``signoff/pending`` until it lands.
+The plan was reviewed before any design work, with each case worked in ngspice on
+the kit's models, and changed to fix what was found. Findings 1 to 9 come from that
+review. Findings 10 to 18 came later, from a second review of the plan, from
+measuring the first drawn gates, and from a review of the changed plan. The table
+gives each failing case, its severity, the fix and the test or run that covers it.
+Where that test comes with a part that is not built yet, the row says so, and the
+part is open in ``signoff/pending`` until it lands.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -24,10 +26,10 @@ names the part, and the part is open in ``signoff/pending`` until it lands.
        offset runs, resolving rows and error study would measure an amplifier that
        is switched off.
      - blocker
-     - An nfet_01v8 input pair with a clocked NMOS tail, internal nodes reset high
-       while CLK is low, evaluation and sampling on the rising edge. The feedback
-       devices are narrow and long and are sized as a tap. The datasheet gives the
-       pair's current at the common mode at ss and at the study supply.
+     - The first fix, an nfet_01v8 input pair, was reversed by finding 11. The
+       pair is a pfet_01v8 pair again, short enough to conduct at VDD/2 and at the
+       rails' crossing, and the datasheet gives its current at both common modes
+       at ss and at the study supply.
      - The locked rows ``sa_resolve`` and ``sadfe_resolve`` (stated input, wrong
        decisions over 30 mismatch samples, decision time) and ``make mc``. Comes
        with prism_sa_1 and prism_sadfe_1.
@@ -100,8 +102,8 @@ names the part, and the part is open in ``signoff/pending`` until it lands.
        the next gate's nfet threshold, and signoff runs only tt and ss.
      - major
      - The pull-up is sized at the skewed corner and the completion check holds the
-       low level there. Since then the pull-ups are cross-coupled (case 3 of the
-       second table), so a settled low rail is no longer ratioed.
+       low level there. Since then the pull-ups are cross-coupled (finding 10),
+       so a settled low rail is no longer ratioed.
      - ``benches/levels.py`` reports the contention level and the settled levels
        of every drawn gate at the skewed corner. The low-level case of the
        completion check, which gates them, comes with the completion check.
@@ -117,61 +119,107 @@ names the part, and the part is open in ``signoff/pending`` until it lands.
        the comparison run.
      - ``make compare``, whose table gives static power beside the kit's leakage.
        Comes with the comparison with the kit.
-
-Four further cases were worked and showed no fault: the n-well band from 1.305 to
-4.135 um matches an R0 kit row under an MX row, the rail widths and li1 tracks
-match the platform's, OpenROAD's row code starts every double row on an R0 row,
-and each output rail depends only on its own network's rails, so arcs taken with
-paired ramps stay valid when the rails arrive skewed.
-
-Cases from a second review of the plan
---------------------------------------
-
-Project issue 6 adds three cases. The first two are rules for parts that are not
-built yet, and the third has been fixed.
-
-.. list-table:: Cases from a second review of the plan
-   :header-rows: 1
-   :widths: 3 30 12 33 22
-
-   * - No.
-     - Failing case
-     - State
-     - Rule or fix
-     - Covered by
-   * - 1
-     - The tap is sized from omega alone, while the resolving rows state an input
-       of 50 mV. A tap that moves the threshold further than the stated input
-       leaves after the mismatch offset makes the register misjudge a stated input
-       that repeats its stored decision.
-     - not built yet, open in ``signoff/pending``
-     - The register's datasheet sizes the tap as the stated input less the worst
-       mismatch offset, and states the largest omega that tap corrects. The
-       interference of ``dfe_reversal`` comes from an extracted network at that
-       omega, never from tuning the pattern.
-     - ``sadfe_resolve``, ``dfe_reversal`` and ``make mc``. Comes with
+   * - 10
+     - Tied-on pull-ups lift both outputs of a gate whose input pair is low on both
+       rails for a moment. A schematic xor2 with 20 fF per rail driving one with
+       4 fF per rail brings both outputs of the second gate to 1.73 V at tt.
+     - major
+     - Each pull-up is gated by the opposite output rail (cross-coupled, as in
+       DCVSL), so a gate with both inputs low keeps its output. A settled low rail
+       sits at VGND and the static current is leakage.
+     - The rows ``chain_overlap`` (at most 50 % of VDD) and ``chain_swing`` (the
+       second gate still switches) of ``signoff/prism.toml``, on
+       ``benches/chain.sp``. The completion check's heavy-into-light case comes
+       with the completion check.
+   * - 11
+     - Cross-coupled pull-ups let the falling rail discharge almost fully before
+       the other rises, so an extracted xor2's rails cross at 0.13 to 0.18 V at tt
+       and below 0.05 V at 1.0 V. The nfet input pair of finding 1 carries
+       picoamps there and is blind for 124 to 155 ps after the crossing at tt.
+     - blocker
+     - A pfet_01v8 input pair with a PMOS tail driven by an inverted CLK made in
+       the cell, nodes reset low, a NOR SR latch. The pair's length is chosen so
+       that it conducts both at the crossing and at VDD/2 at ss.
+     - ``sa_resolve`` and ``sadfe_resolve`` at VDD/2, a project row at the crossing
+       common mode, and ``dfe_reversal``. Comes with prism_sa_1 and
        prism_sadfe_1.
-   * - 2
-     - Rails that have not settled cross below the assumed common mode, where an
-       nfet input pair is nearly off, so benches driven with ideal ramps at that
-       common mode miss the slow decisions.
-     - not built yet, open in ``signoff/pending``
-     - The register benches and the tap and offset runs are driven with rail
-       waveforms taken from an extracted gate, including late repeats, at the
-       corners and at the study supply. Note that the gates now have cross-coupled
-       pull-ups, so their outputs swing from rail to rail.
-     - The register benches, ``make mc`` and the error study. Comes with prism_sa_1
-       and prism_sadfe_1.
-   * - 3
-     - Chained gates drive both rails high. A schematic simulation with the kit's
-       models at tt of a ratioed xor2 (pull-ups gated from VGND) driving 20 fF into
-       a second xor2 loaded with 4 fF brings both outputs of the second gate to
-       1.73 V.
-     - fixed
-     - Each pull-up is gated from the opposite output rail (cross-coupled, as in
-       DCVSL). The same schematic bench then leaves at most 0.15 V on the lower of
-       the two rails. On the extracted netlists signoff measures 11.5 % of VDD at
-       tt and 12.6 % at ss.
-     - The project bench ``benches/chain.sp`` and the rows ``chain_overlap`` (at
-       most 50 % of VDD) and ``chain_swing`` (the second gate still switches) of
-       ``signoff/prism.toml``.
+   * - 12
+     - A tap sized at omega times the settled input (155 mV) moves the threshold
+       past the stated 50 mV input, so a repeated symbol after a stored 1 is
+       decided wrong. A pattern tuned until one reversed symbol fails would pass
+       ``dfe_reversal`` with a tap that cancels almost nothing.
+     - blocker
+     - The tap is at most the stated input less the worst offset (about 35 mV), the
+       datasheet states the omega it cancels at the study supply, and
+       ``dfe_reversal`` takes its interference from an extracted chain.
+     - ``sadfe_resolve`` over 30 mismatch samples after either decision,
+       ``dfe_reversal`` and its M2-removed fault. Comes with prism_sadfe_1.
+   * - 13
+     - The pull-up kept from the ratioed design (0.42 by 0.32 um) makes every rise
+       slow. At tt a fanout-of-four stage of and2 took 454/381 ps against 99/104 ps
+       for and2_1, and energy per transition at 5 fF per rail was 40.5 fJ against
+       14.6 fJ.
+     - major
+     - Pull-ups and stacks sized for delay and energy from the sizing study. The
+       functional limit is that the deepest stack of the library pulls its rail
+       below 0.4 VDD against a fully-on pull-up, and every transition completes at
+       the skewed corner over 30 mismatch samples.
+     - ``make contention``, a CI stage, and ``make compare``. The sizing study
+       (``make sizing``) records the choice. At commit 874f31a the
+       fanout-of-four stage of and2 takes 207/192 ps against 135/163 ps for the
+       extracted and2_1, and the unmet ratios are rows of ``signoff/pending``.
+   * - 14
+     - The tap is bounded at VDD/2 but used at the crossing. A 0.42 by 0.5 um
+       feedback device shifts the threshold by -16 mV at VDD/2 but +4 mV, the wrong
+       way, at the crossing at ss. Short devices that meet the bound give 2 to 5 mV
+       there, which covers about 1.5 ps of arrival.
+     - blocker
+     - A tap that tracks the pair, simulated at both levels and at the study supply
+       before sizing, with arms of equal capacitance. ``dfe_reversal`` sums its
+       errors over several clock periods that span the stated omega range.
+     - ``sadfe_resolve`` at VDD/2, a project row at the crossing, and
+       ``dfe_reversal`` with the M2-removed fault. Comes with prism_sadfe_1.
+   * - 15
+     - With cross-coupled pull-ups Y rises only after Y_N falls, which needs A, so
+       Liberty arcs into Y only from A_N and B_N let OpenSTA place an edge 456 ps
+       early. The Verilog model gave both outputs high with both rails of A low.
+     - major
+     - Arcs from both rails of every pair with explicit sense, each measured with
+       the other rail already switched. The Verilog model holds its outputs while a
+       pair is low on both rails. A three-stage chain timed by OpenSTA is compared
+       with its transistor simulation.
+     - The characteriser's chain comparison and signoff's logic and arcs checks.
+       Comes with the characteriser.
+   * - 16
+     - Contention grows as the supply falls. Three 0.65 by 0.15 um nfets against a
+       0.42 by 0.15 um pull-up held on give 0.495 VDD at 1.6 V but 0.858 VDD at
+       1.0 V on the skewed corner.
+     - major
+     - The 0.4 VDD rule holds from 1.6 V down to the error study's floor at tt and
+       at the skewed corner. Until the study sets the floor it is taken as 1.0 V,
+       and the study's supply search is bounded by it.
+     - ``make contention`` from 1.6 V down to 1.0 V, at tt and the skewed corner.
+       At commit 874f31a the worst is 0.27 VDD, a three-deep stack at 1.0 V
+       on the skewed corner. The floor itself comes with the error study.
+   * - 17
+     - Two separately routed slices cannot isolate the effect of feedback, because
+       2 fF of different wiring on five nets moves their crossings about 1 ns apart
+       at 1.0 V while a tap acts within 150 to 260 ps of the crossing.
+     - major
+     - Each slice is simulated twice on the same vectors and parasitics, once with
+       prism_sadfe_1 and once with prism_sa_1 in its register positions.
+     - The error study's report. Comes with the error study.
+   * - 18
+     - The completion check's mismatch run had no line in the CI budget. Every
+       transition of every cell over 30 samples takes about 26 minutes on one core.
+     - major
+     - CI samples mismatch only on each cell's deepest-stack transitions, and the
+       full sweep runs under ``make completion-mc`` with its report committed.
+     - The completion check's stage time in CI. Comes with the completion check.
+
+Several cases were worked and held: the n-well band from 1.305 to 4.135 um matches
+an R0 kit row under an MX row, the rail widths and li1 tracks match the platform's,
+and OpenROAD's row code starts every double row on an R0 row. The first review also
+held that each output rail depends only on its own network's rails, so that arcs
+taken with paired ramps stay valid with skewed rails. That held only for tied-on
+pull-ups and is withdrawn (finding 15).

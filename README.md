@@ -2,14 +2,14 @@
 
 prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization (Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
 
-The cells, their pins and the kit cell each one is compared with are listed in `prism/cells.py`. Two are drawn so far, and each has a datasheet in its folder.
+The cells, their pins, the kit cell each one is compared with and the sizing rule of the gates (an hvt pull-up of 0.42 by 0.15 um over lvt network devices of 0.65 by 0.15 um) are in `prism/cells.py`. Two cells are drawn so far, and each has a datasheet in its folder.
 
-| cell | function | size (um) | area against the kit cell | datasheet |
-|---|---|---|---|---|
-| prism_dr_and2_1 | Y = A & B | 1.84 by 5.44 | 10.01 um2, and2_1 6.26 um2 | `cells/prism_dr_and2_1/README.rst` |
-| prism_dr_xor2_1 | Y = A ^ B | 3.68 by 5.44 | 20.02 um2, xor2_1 8.76 um2 | `cells/prism_dr_xor2_1/README.rst` |
+| cell | function | size (um) | area | fanout-of-four delay, rise/fall | energy per transition at 5 fF | datasheet |
+|---|---|---|---|---|---|---|
+| prism_dr_and2_1 | Y = A & B | 1.84 by 5.44 | 10.01 um2, and2_1 6.26 um2 | 207/192 ps, and2_1 135/163 ps | 36.8 fJ, and2_1 18.5 fJ | `cells/prism_dr_and2_1/README.rst` |
+| prism_dr_xor2_1 | Y = A ^ B | 3.68 by 5.44 | 20.02 um2, xor2_1 8.76 um2 | 385/383 ps, xor2_1 376/210 ps | 39.6 fJ, xor2_1 19.4 fJ | `cells/prism_dr_xor2_1/README.rst` |
 
-The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, at commit 85b762b for prism_dr_and2_1 and aa398ff for prism_dr_xor2_1.
+The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, and the delays and energies come from `make compare` on the extracted netlists of both the prism and the kit cells, at tt with 50 ps input ramps, both at commit 874f31a. The full comparison is `doc/results/compare.rst`, and the study that chose the sizes is `doc/results/sizing.rst`.
 
 ## Building
 
@@ -20,10 +20,13 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make` | builds the GDS and LEF of every built cell under `build/` and runs `signoff run signoff/prism.toml` |
 | `make test` | runs the unit tests in `tests/` |
 | `make levels` | extracts the built gates and reports their static levels, supply current and contention level at tt and at the skewed corner |
+| `make contention` | holds the sizing rule (every stack up to three deep below 0.4 VDD against a fully-on pull-up, tt and the skewed corner, 1.6 V down to 1.0 V) and runs fanout-of-four chains of every built gate over 30 mismatch samples at the skewed corner |
+| `make compare` | extracts the built gates and their kit cells and writes `doc/results/compare.rst` (delay, energy, leakage and area on one bench) |
+| `make sizing` | runs the sizing study of the gates on schematic netlists and writes `doc/results/sizing.rst` and `sizing.csv` |
 | `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which checks the tools, runs `make test` and then `make`, and prints the time of each stage and the pending list.
+CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention` and then `make`, and prints the time of each stage and the pending list.
 
 ## Sign-off
 
