@@ -2,7 +2,6 @@
 """Static output levels, supply current and contention level of the dual-rail gates."""
 
 import argparse
-import ast
 import concurrent.futures
 import dataclasses
 import itertools
@@ -47,16 +46,10 @@ CORNERS = (
 # cell logic
 
 def gate(name):
-    """The cell from the table, if it is a dual-rail gate: every input and its output in pairs."""
     try:
-        cell = cell_table.get(name)
-    except KeyError as error:
+        return cell_table.dual_rail_gate(name)
+    except cell_table.CellError as error:
         raise LevelsError(error.args[0]) from None
-    paired = {pin for pair in cell.pairs for pin in pair}
-    outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
-    if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1:
-        raise LevelsError(f"{name} is not a dual-rail gate")
-    return cell
 
 
 def is_gate(name):
@@ -66,40 +59,16 @@ def is_gate(name):
         return False
 
 
-def input_pairs(cell):
-    return [pair for pair in cell.pairs if pair[0] in cell.inputs]
-
-
-def output_pair(cell):
-    return next(pair for pair in cell.pairs if pair[0] in cell.outputs)
-
-
-_ALLOWED = (ast.Expression, ast.BinOp, ast.BitAnd, ast.BitOr, ast.BitXor, ast.UnaryOp, ast.Invert, ast.IfExp,
-            ast.Name, ast.Load)
+input_pairs = cell_table.input_pairs
+output_pair = cell_table.output_pair
+vectors = cell_table.vectors
 
 
 def logic(cell):
-    """The cell's function as a Python function of the true input rails, giving 0 or 1."""
-    output, _, expression = cell.function.partition("=")
-    if output.strip() != output_pair(cell)[0]:
-        raise LevelsError(f"{cell.name}: the function {cell.function!r} does not give {output_pair(cell)[0]}")
-    text = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", expression).replace("!", "~")
     try:
-        tree = ast.parse(text.strip(), mode="eval")
-    except SyntaxError:
-        raise LevelsError(f"{cell.name}: can't read the function {cell.function!r}") from None
-    names = {true for true, _ in input_pairs(cell)}
-    for node in ast.walk(tree):
-        if not isinstance(node, _ALLOWED) or isinstance(node, ast.Name) and node.id not in names:
-            raise LevelsError(f"{cell.name}: can't read the function {cell.function!r}")
-    code = compile(tree, cell.name, "eval")
-    return lambda values: eval(code, {"__builtins__": {}}, dict(values)) & 1
-
-
-def vectors(cell):
-    """Every legal input vector, as {true rail: 0 or 1}."""
-    names = [true for true, _ in input_pairs(cell)]
-    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+        return cell_table.logic(cell)
+    except cell_table.CellError as error:
+        raise LevelsError(error.args[0]) from None
 
 
 def label(vector):

@@ -1,5 +1,8 @@
 """The cell table: pins, rail pairs, function and nearest kit cell of every cell."""
 
+import ast
+import itertools
+import re
 from dataclasses import dataclass, field
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -113,3 +116,69 @@ def get(name):
 
 def built():
     return [cell for cell in CELLS if cell.built]
+
+
+# logic of the dual-rail gates
+
+class CellError(ValueError):
+    pass
+
+
+def input_pairs(cell):
+    return [pair for pair in cell.pairs if pair[0] in cell.inputs]
+
+
+def output_pair(cell):
+    return next(pair for pair in cell.pairs if pair[0] in cell.outputs)
+
+
+def check_dual_rail(cell):
+    """The cell, if it is a dual-rail gate: every input and its one output in pairs."""
+    paired = {pin for pair in cell.pairs for pin in pair}
+    outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
+    if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1:
+        raise CellError(f"{cell.name} is not a dual-rail gate")
+    return cell
+
+
+def dual_rail_gate(name):
+    try:
+        cell = get(name)
+    except KeyError as error:
+        raise CellError(error.args[0]) from None
+    return check_dual_rail(cell)
+
+
+_ALLOWED = (ast.Expression, ast.BinOp, ast.BitAnd, ast.BitOr, ast.BitXor, ast.UnaryOp, ast.Invert, ast.Not,
+            ast.IfExp, ast.Name, ast.Load)
+
+
+def expression(text, names):
+    """A function of {name: 0 or 1} giving 0 or 1, from a function such as 'S ? A1 : A0' or 'A & !B'."""
+    python = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", text).replace("!", "~")
+    try:
+        tree = ast.parse(python.strip(), mode="eval")
+    except SyntaxError:
+        raise CellError(f"can't read the function {text!r}") from None
+    for node in ast.walk(tree):
+        if not isinstance(node, _ALLOWED) or isinstance(node, ast.Name) and node.id not in names:
+            raise CellError(f"can't read the function {text!r}")
+    code = compile(tree, "function", "eval")
+    return lambda values: eval(code, {"__builtins__": {}}, dict(values)) & 1
+
+
+def logic(cell):
+    """The gate's function of its true input rails, {rail: 0 or 1}, giving 0 or 1."""
+    output, _, text = cell.function.partition("=")
+    if output.strip() != output_pair(cell)[0]:
+        raise CellError(f"{cell.name}: the function {cell.function!r} does not give {output_pair(cell)[0]}")
+    try:
+        return expression(text, {true for true, _ in input_pairs(cell)})
+    except CellError as error:
+        raise CellError(f"{cell.name}: {error}") from None
+
+
+def vectors(cell):
+    """Every legal input vector, as {true rail: 0 or 1}."""
+    names = [true for true, _ in input_pairs(cell)]
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]

@@ -188,13 +188,11 @@ class Plan:
 
 def gate(name):
     try:
-        cell = cell_table.get(name)
-    except KeyError as error:
+        cell = cell_table.dual_rail_gate(name)
+    except cell_table.CellError as error:
         raise ContentionError(error.args[0]) from None
-    paired = {pin for pair in cell.pairs for pin in pair}
-    outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
-    if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1 or len(cell.inputs) < 2:
-        raise ContentionError(f"{name} is not a dual-rail gate")
+    if len(cell.inputs) < 2:
+        raise ContentionError(f"{name} is not a dual-rail gate of two or more inputs")
     return cell
 
 
@@ -205,23 +203,15 @@ def is_gate(name):
         return False
 
 
-def input_pairs(cell):
-    return [pair for pair in cell.pairs if pair[0] in cell.inputs]
-
-
-def output_pair(cell):
-    return next(pair for pair in cell.pairs if pair[0] in cell.outputs)
+input_pairs = cell_table.input_pairs
+output_pair = cell_table.output_pair
 
 
 def logic(cell):
-    """The cell's function of {true input rail: 0 or 1}, from the cell table's text."""
-    output, _, expression = cell.function.partition("=")
-    names = {true for true, _ in input_pairs(cell)}
-    text = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", expression).replace("!", "~").strip()
-    if output.strip() != output_pair(cell)[0] or not set(re.findall(r"[A-Za-z_]\w*", text)) <= names | {"if", "else"}:
-        raise ContentionError(f"{cell.name}: can't read the function {cell.function!r}")
-    code = compile(text, cell.name, "eval")
-    return lambda vector: eval(code, {"__builtins__": {}}, dict(vector)) & 1
+    try:
+        return cell_table.logic(cell)
+    except cell_table.CellError as error:
+        raise ContentionError(error.args[0]) from None
 
 
 def tour(count):

@@ -1,6 +1,5 @@
 """One bench for a dual-rail gate and for its nearest kit cell: delay, energy, leakage and input capacitance."""
 
-import ast
 import itertools
 import re
 from dataclasses import dataclass, field
@@ -105,20 +104,11 @@ class Gate:
         return evaluate(self.function, values)
 
 
-_ALLOWED = (ast.Expression, ast.BinOp, ast.BitAnd, ast.BitOr, ast.BitXor, ast.UnaryOp, ast.Invert, ast.Not,
-            ast.IfExp, ast.Name, ast.Load)
-
-
-def evaluate(expression, values):
-    text = re.sub(r"(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)", r"(\2 if \1 else \3)", expression).replace("!", "~")
+def evaluate(text, values):
     try:
-        tree = ast.parse(text.strip(), mode="eval")
-    except SyntaxError:
-        raise BenchError(f"can't read the function {expression!r}") from None
-    for node in ast.walk(tree):
-        if not isinstance(node, _ALLOWED) or isinstance(node, ast.Name) and node.id not in values:
-            raise BenchError(f"can't read the function {expression!r}")
-    return eval(compile(tree, "function", "eval"), {"__builtins__": {}}, dict(values)) & 1
+        return cell_table.expression(text, values)(values)
+    except cell_table.CellError as error:
+        raise BenchError(error.args[0]) from None
 
 
 def subckt_ports(netlist, name):
@@ -131,17 +121,16 @@ def subckt_ports(netlist, name):
 
 
 def prism_gate(cell, ports):
-    paired = {pin for pair in cell.pairs for pin in pair}
-    outputs = [true for true, _ in cell.pairs if true in cell.outputs]
-    if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1:
-        raise BenchError(f"{cell.name} is not a dual-rail gate")
+    try:
+        cell_table.check_dual_rail(cell)
+        cell_table.logic(cell)
+    except cell_table.CellError as error:
+        raise BenchError(error.args[0]) from None
     if ports != cell.ports:
         raise BenchError(f"{cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
-    output, _, function = cell.function.partition("=")
-    if output.strip() != outputs[0]:
-        raise BenchError(f"{cell.name}: the function {cell.function!r} does not give {outputs[0]}")
-    inputs = tuple(true for true, _ in cell.pairs if true in cell.inputs)
-    return Gate(cell.name, inputs, outputs[0], function.strip(), ports, tuple(cell.pairs))
+    inputs = tuple(true for true, _ in cell_table.input_pairs(cell))
+    return Gate(cell.name, inputs, cell_table.output_pair(cell)[0], cell.function.partition("=")[2].strip(), ports,
+                tuple(cell.pairs))
 
 
 def kit_gate(name, ports):
