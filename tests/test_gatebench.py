@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -153,7 +152,6 @@ def test_missing_figure(tmp_path):
 
 # hand checks on ideal switches
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_switched_capacitor_against_hand_figures(tmp_path):
     """X charges through 2 kohm and discharges through 1 kohm; FO4 adds four 2 fF inputs to the 100 fF."""
     figures = gatebench.measure(CASES / "and2_switches.spice", KIT_AND2, tmp_path)
