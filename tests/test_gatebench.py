@@ -137,17 +137,17 @@ def test_silent_ngspice(tmp_path):
 
 def test_failed_measure(tmp_path):
     with pytest.raises(BenchError, match="the measure e1_ty of 'A fall, B=1' failed"):
-        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("failed_measure.log"))
+        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("failed_measure.out"))
 
 
 def test_figure_that_is_no_number(tmp_path):
     with pytest.raises(BenchError, match="e0_q = nan, which is no number"):
-        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("not_a_number.log"))
+        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("not_a_number.out"))
 
 
 def test_missing_figure(tmp_path):
     with pytest.raises(BenchError, match="printed no f0_ty"):
-        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("one_figure.log"))
+        gatebench.measure(AND2_CDL, "prism_dr_and2_1", tmp_path, ngspice=fake("one_figure.out"))
 
 
 # hand checks on ideal switches
