@@ -25,7 +25,13 @@ class Device:
         return self.w * self.fingers
 
     def spice(self):
-        return f"{self.model} w={self.total_w / 1000:g} l={self.l / 1000:g}"
+        """Instance text with one device per finger (m=), as the kit's netlists and an extraction have them.
+
+        One device of the total width bins differently in the kit's models and reads far stronger:
+        0.48 against 0.67 VDD for a three-deep stack of two 0.65 um fingers at fs, 1.0 V.
+        """
+        text = f"{self.model} w={self.w / 1000:g} l={self.l / 1000:g}"
+        return text + (f" m={self.fingers}" if self.fingers > 1 else "")
 
 
 # Gate sizing rule: every dual-rail gate has this pull-up, and a network device in a stack of

@@ -105,8 +105,8 @@ def test_every_sweep_point_writes_a_netlist_that_checks():
 
 
 def test_fingered_device_text():
-    assert sizing.fingered(TWO_FINGERS).spice() == f"{NFET} w=0.65 l=0.15 m=2"
-    assert sizing.fingered(NETWORK).spice() == f"{NFET_LVT} w=0.65 l=0.15"
+    assert TWO_FINGERS.spice() == f"{NFET} w=0.65 l=0.15 m=2"
+    assert NETWORK.spice() == f"{NFET_LVT} w=0.65 l=0.15"
 
 
 def test_tree_only_for_xor2_and_known_outputs():

@@ -129,27 +129,8 @@ def network_size(device):
     return text + (f" x{device.fingers}" if device.fingers > 1 else "")
 
 
-@dataclass(frozen=True)
-class Fingered(Device):
-    """A Device whose SPICE text keeps each finger as its own device.
-
-    Device.spice() writes two fingers of 0.65 um as one 1.3 um device, which the kit's models bin and
-    shift differently: under a 0.42 by 0.15 um pull-up at fs, 1.0 V the three-deep level is 0.48 VDD
-    that way and 0.67 VDD with two devices. The kit's netlists and an extracted layout have one device
-    per finger, and m= gives the same result.
-    """
-
-    def spice(self):
-        text = f"{self.model} w={self.w / 1000:g} l={self.l / 1000:g}"
-        return text + (f" m={self.fingers}" if self.fingers > 1 else "")
-
-
-def fingered(device):
-    return Fingered(device.model, device.w, device.l, device.fingers)
-
-
 def line(name, drain, gate, source, body, device):
-    return f"{name} {drain} {gate} {source} {body} {fingered(device).spice()}"
+    return f"{name} {drain} {gate} {source} {body} {device.spice()}"
 
 
 def netlist(variant, title=None):
@@ -598,7 +579,7 @@ class Study:
         """{(pull-up, device, where): volts} of three-deep stacks, two ngspice runs for all pairs."""
         _, contention = modules()
         wanted = [(pullup, device, where) for pullup, device in pairs for where in CONTENTION_POINTS]
-        found = contention.levels([contention.Point(*where, fingered(pullup), fingered(device), cells.DEEPEST_STACK)
+        found = contention.levels([contention.Point(*where, pullup, device, cells.DEEPEST_STACK)
                                    for pullup, device, where in wanted], folder, self.ngspice)
         return dict(zip(wanted, found))
 
