@@ -36,7 +36,8 @@ class Device:
 
 # Gate sizing rule: every dual-rail gate has this pull-up, and a network device in a stack of
 # `depth` series devices has the size STACK[depth]. CONTENTION_LIMIT is the highest level, as a
-# share of VDD, at which the deepest stack may hold its rail against a fully-on pull-up.
+# share of VDD, at which any stack may hold its rail against a fully-on pull-up, at tt and the
+# skewed corner from 1.6 V down to the error study's floor (make contention).
 PULLUP = Device(PFET_HVT, 420, 150)
 STACK = {depth: Device(NFET_LVT, 650, 150) for depth in (1, 2, 3)}
 DEEPEST_STACK = 3
