@@ -7,7 +7,6 @@ import dataclasses
 import itertools
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,9 +16,9 @@ if str(ROOT) not in sys.path:
 
 from prism import cells as cell_table  # noqa: E402
 from prism import spice  # noqa: E402
+from prism.checks import contention  # noqa: E402
 
 MODELS = spice.MODELS
-RATIO_BENCH = ROOT / "benches" / "pullup_ratio.sp"
 BUILD = ROOT / "build" / "levels"
 LOW_INPUT = 0.25
 
@@ -107,57 +106,11 @@ def find_netlist(name, given=None):
     raise LevelsError(f"no netlist of {name}: neither build/extracted/{name}.spice nor cells/{name}/{name}.cdl exists")
 
 
-def subckt_ports(path, name):
-    text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-    raise LevelsError(f"{path} has no subcircuit {name}")
-
-
 def check_netlist(path, cell):
-    ports = subckt_ports(path, cell.name)
-    if [port.upper() for port in ports] != list(cell.ports):
-        raise LevelsError(f"{path}: {cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
-
-
-def devices(line):
-    """The bench line with PULLUP and STACKn replaced by the devices of the sizing rule."""
-    words = line.split()
-    if not words or words[0].startswith("*"):
-        return line
-    last = words[-1]
-    if last == "PULLUP":
-        device = cell_table.PULLUP
-    elif re.fullmatch(r"STACK\d+", last):
-        depth = int(last[5:])
-        if depth not in cell_table.STACK:
-            raise LevelsError(f"the sizing rule has no stack {depth} deep")
-        device = cell_table.STACK[depth]
-    else:
-        return line
-    return " ".join(words[:-1] + [device.spice()])
-
-
-def ratio_bench(path=RATIO_BENCH):
-    """The ratio bench's circuit lines and control lines, without its title and .end."""
-    if not path.is_file():
-        raise LevelsError(f"no ratio bench {path}")
-    circuit, control, inside = [], [], False
-    for line in path.read_text().split("\n")[1:]:
-        word = line.split()[0].lower() if line.split() else ""
-        if re.match(r"\.(lib|temp)\b|\.options?\b.*\btemp\s*=|\.param\s+vdd\s*=", line.strip().lower()):
-            raise LevelsError(f"{path}: '{line.strip()}': models, temperature and vdd come from the corner")
-        if word == ".control":
-            inside = True
-        elif word == ".endc":
-            inside = False
-        elif word != ".end":
-            (control if inside else circuit).append(devices(line))
-    if not any(line.strip().lower() in ("op", "run") for line in control):
-        raise LevelsError(f"{path} runs no analysis")
-    return circuit, control
+    try:
+        spice.check_ports(path, cell)
+    except spice.SpiceError as error:
+        raise LevelsError(str(error)) from None
 
 
 # deck
@@ -171,9 +124,8 @@ def levels(cell, vector, vdd):
     return found
 
 
-def deck(cell, netlist, corner, every, ratio, pdk_root):
+def deck(cell, netlist, corner, every, pdk_root):
     true, complement = output_pair(cell)
-    circuit, control = ratio
     start = levels(cell, every[0], "{vdd}")
     lines = [
         f"* {cell.name} static levels at {corner.name}",
@@ -181,12 +133,11 @@ def deck(cell, netlist, corner, every, ratio, pdk_root):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{netlist}"',
-        *circuit,
         "",
     ]
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {'{vdd}' if pin in ('VPWR', 'VPB') else 0}" for pin in cell_table.SUPPLIES]
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {start[pin]}" for pin in cell.inputs]
-    lines += [f"xdut {' '.join(pin.lower() for pin in cell.ports)} {cell.name}", ".control", *control]
+    lines += [f"xdut {' '.join(pin.lower() for pin in cell.ports)} {cell.name}", ".control"]
     for index, vector in enumerate(every):
         lines.append(f"* {label(vector)}")
         lines += [f"alter v_{pin.lower()} dc = {volts:g}" for pin, volts in levels(cell, vector, corner.vdd).items()]
@@ -213,8 +164,8 @@ def check_log(text, corner):
         raise LevelsError(str(error)) from None
 
 
-def summarize(cell, every, found, depth):
-    """The worst levels and the largest supply current over the vectors, and the contention level."""
+def summarize(cell, every, found):
+    """The worst levels and the largest supply current over the vectors."""
     if not found:
         raise LevelsError("ngspice printed no measurement")
     function, (true, complement) = logic(cell), output_pair(cell)
@@ -246,24 +197,37 @@ def summarize(cell, every, found, depth):
         "high_vector": high["vector"],
         "supply_max_a": current["supply_a"],
         "supply_vector": current["vector"],
-        "contention_v": figure(f"contention_{depth}"),
-        "contention_by_depth_v": {name.split("_")[1]: figure(name) for name in found if re.fullmatch(r"contention_\d+", name)},
         "vectors": rows,
     }
 
 
 # runs
 
-def run_corner(cell, netlist, corner, folder, ngspice=("ngspice",), ratio=None):
+def contention_levels(corner, depth, folder, ngspice=("ngspice",)):
+    """Contention level of every stack of the sizing rule at the corner, and that of the cell's own depth."""
+    if depth not in cell_table.STACK:
+        raise LevelsError(f"the sizing rule has no stack {depth} deep")
+    points = [contention.Point(corner.section, corner.vdd, corner.temp, cell_table.PULLUP, device, stack)
+              for stack, device in sorted(cell_table.STACK.items())]
+    try:
+        volts = contention.levels(points, folder, ngspice)
+    except contention.ContentionError as error:
+        raise LevelsError(str(error)) from None
+    by_depth = {str(point.depth): value for point, value in zip(points, volts)}
+    return {"contention_v": by_depth[str(depth)], "contention_by_depth_v": by_depth}
+
+
+def run_corner(cell, netlist, corner, folder, ngspice=("ngspice",)):
     try:
         pdk_root = spice.models().parents[3]
     except spice.SpiceError as error:
         raise LevelsError(str(error)) from None
-    every, depth = vectors(cell), stack_depth(cell)
-    run_deck = deck(cell, Path(netlist).resolve(), corner, every, ratio or ratio_bench(), pdk_root)
+    every = vectors(cell)
+    run_deck = deck(cell, Path(netlist).resolve(), corner, every, pdk_root)
     try:
         text = spice.run(run_deck, folder, corner.temp, ngspice, f"ngspice at {corner.name}")
-        result = summarize(cell, every, figures(text), depth)
+        result = summarize(cell, every, figures(text))
+        result |= contention_levels(corner, stack_depth(cell), Path(folder) / "contention", ngspice)
     except (spice.SpiceError, LevelsError) as error:
         raise LevelsError(f"{cell.name} at {corner.name}: {error}") from None
     return {"section": corner.section, "vdd": corner.vdd, "temp": corner.temp} | result
@@ -280,11 +244,10 @@ def measure(names, netlist=None, corners=CORNERS, out=BUILD, ngspice=("ngspice",
     for cell in cells:
         (out / f"{cell.name}.json").unlink(missing_ok=True)
         check_netlist(paths[cell.name], cell)
-    ratio = ratio_bench()
     jobs = [(cell, corner) for cell in cells for corner in corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
         futures = {job: pool.submit(run_corner, job[0], paths[job[0].name], job[1], out / job[0].name / job[1].name,
-                                    ngspice, ratio) for job in jobs}
+                                    ngspice) for job in jobs}
     errors = [str(future.exception()) for future in futures.values() if future.exception()]
     if errors:
         raise LevelsError("\n".join(errors))

@@ -81,3 +81,20 @@ def run(deck, folder, temp=None, ngspice=("ngspice",), what="ngspice"):
     except SpiceError as error:
         raise SpiceError(f"{error} (see {folder / 'run.log'})") from None
     return text
+
+
+def subckt_ports(path, name):
+    """Ports of subcircuit `name` in a netlist, as written, with continuation lines joined."""
+    text = re.sub(r"\n\s*\+", " ", Path(path).read_text(errors="replace"))
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    raise SpiceError(f"{path} has no subcircuit {name}")
+
+
+def check_ports(path, cell):
+    """The netlist must define the cell with the ports of the cell table, in that order."""
+    ports = subckt_ports(path, cell.name)
+    if [port.upper() for port in ports] != list(cell.ports):
+        raise SpiceError(f"{path}: {cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")

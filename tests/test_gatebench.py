@@ -109,7 +109,7 @@ def test_missing_netlist(tmp_path):
 
 
 def test_netlist_without_the_subckt(tmp_path):
-    with pytest.raises(BenchError, match="has no subckt sky130_fd_sc_hd__and2_1"):
+    with pytest.raises(BenchError, match="has no subcircuit sky130_fd_sc_hd__and2_1"):
         gatebench.measure(CASES / "other_subckt.spice", KIT_AND2, tmp_path)
 
 

@@ -17,10 +17,9 @@ TT = levels.CORNERS[0]
 SILENT = (sys.executable, "-c", "pass")
 
 
-def printed(rows, contention=(0.05, 0.10, 0.15)):
+def printed(rows):
     """ngspice's lines for the and2 vectors 00, 01, 10 and 11, each row (y, y_n, supply)."""
     lines = ["Circuit: * levels", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
-    lines += [f"contention_{depth} = {value:e}" for depth, value in enumerate(contention, 1)]
     for index, (y, y_n, supply) in enumerate(rows):
         lines += [f"v{index}_y = {y:e}", f"v{index}_y_n = {y_n:e}", f"v{index}_supply = {supply:e}"]
     return "\n".join(lines) + "\n"
@@ -31,8 +30,8 @@ def replaced(text, old, new):
     return text.replace(old, new)
 
 
-def summary(text, depth=2):
-    return levels.summarize(AND2, levels.vectors(AND2), levels.figures(text), depth)
+def summary(text):
+    return levels.summarize(AND2, levels.vectors(AND2), levels.figures(text))
 
 
 # worst of the vectors
@@ -68,8 +67,10 @@ def test_largest_supply_current(first, last, worst, vector):
     assert result["supply_vector"] == vector
 
 
-def test_contention_of_the_cell_depth():
-    result = summary(printed([(0.01, 1.7, 1e-9)] * 4, contention=(0.05, 0.12, 0.2)))
+# The contention check prints the three depths of the sizing rule as level_0 to level_2.
+def test_contention_of_the_cell_depth(tmp_path):
+    fake = (sys.executable, "-c", "print('level_0 = 0.05'); print('level_1 = 0.12'); print('level_2 = 0.2')")
+    result = levels.contention_levels(TT, 2, tmp_path, fake)
     assert result["contention_v"] == 0.12
     assert result["contention_by_depth_v"] == {"1": 0.05, "2": 0.12, "3": 0.2}
 
@@ -99,9 +100,14 @@ def test_nan_figure_fails():
         summary(text)
 
 
-def test_stack_deeper_than_the_ratio_bench_fails():
-    with pytest.raises(levels.LevelsError, match="contention_4"):
-        summary(printed([(0.01, 1.7, 1e-9)] * 4), depth=4)
+def test_stack_deeper_than_the_sizing_rule_fails(tmp_path):
+    with pytest.raises(levels.LevelsError, match="no stack 4 deep"):
+        levels.contention_levels(TT, 4, tmp_path, SILENT)
+
+
+def test_contention_run_that_prints_nothing_fails(tmp_path):
+    with pytest.raises(levels.LevelsError, match="printed no figure"):
+        levels.contention_levels(TT, 2, tmp_path, SILENT)
 
 
 @pytest.mark.parametrize("line", [
@@ -152,11 +158,6 @@ def test_run_that_prints_an_error_fails(tmp_path):
         levels.measure(["prism_dr_and2_1"], CASES / "and2_switches.spice", out=tmp_path, ngspice=failing)
 
 
-def test_ratio_bench_with_its_own_temperature_fails():
-    with pytest.raises(levels.LevelsError, match="come from the corner"):
-        levels.ratio_bench(CASES / "ratio_with_temp.sp")
-
-
 def test_register_is_not_a_gate():
     with pytest.raises(levels.LevelsError, match="not a dual-rail gate"):
         levels.gate("prism_sadfe_1")
@@ -178,9 +179,9 @@ def test_stack_depth(name, depth):
 
 def test_deck_loads_models_once_and_steps_every_vector():
     every = levels.vectors(AND2)
-    text = levels.deck(AND2, Path("and2.spice"), TT, every, levels.ratio_bench(), "$PDK_ROOT")
+    text = levels.deck(AND2, Path("and2.spice"), TT, every, "$PDK_ROOT")
     assert text.count(".lib ") == 1
-    assert [line for line in text.split("\n") if line == "op"] == ["op"] * (len(every) + 1)
+    assert [line for line in text.split("\n") if line == "op"] == ["op"] * len(every)
     assert "alter v_a dc = 1.8" in text and "alter v_a_n dc = 0.25" in text
 
 

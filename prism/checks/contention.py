@@ -8,7 +8,6 @@ import itertools
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -462,7 +461,10 @@ def chain(netlist, cell, folder, section, vdd, temp, samples=0, seed=1, ngspice=
     if not isinstance(samples, int) or samples < 0:
         raise ContentionError(f"samples must be a count, not {samples!r}")
     cell = gate(cell)
-    _check_subckt(netlist, cell)
+    try:
+        spice.check_ports(netlist, cell)
+    except spice.SpiceError as error:
+        raise ContentionError(str(error)) from None
     plan = input_plan(cell, SETTLE_S, hold or hold_s(vdd))
     what = f"{cell.name} chain at {section} {vdd:g} V {temp:g} C"
     deck = chain_deck(plan, netlist.resolve(), section, vdd, temp, samples, seed, _models())
@@ -474,19 +476,6 @@ def chain(netlist, cell, folder, section, vdd, temp, samples=0, seed=1, ngspice=
     except (spice.SpiceError, ContentionError) as error:
         raise ContentionError(f"{what}: {error}") from None
     return analyse(plan, waves, vdd, samples, seed, what)
-
-
-def _check_subckt(path, cell):
-    text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.name.lower():
-            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            if [port.upper() for port in ports] != list(cell.ports):
-                raise ContentionError(f"{path}: {cell.name} has the ports {' '.join(ports)}, the cell table "
-                                      f"{' '.join(cell.ports)}")
-            return
-    raise ContentionError(f"{path} has no subcircuit {cell.name}")
 
 
 # bench

@@ -112,12 +112,10 @@ def evaluate(text, values):
 
 
 def subckt_ports(netlist, name):
-    text = re.sub(r"\n\s*\+", " ", Path(netlist).read_text(errors="replace"))
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return tuple(word.upper() for word in words[2:] if "=" not in word and word.lower() != "params:")
-    raise BenchError(f"{netlist} has no subckt {name}")
+    try:
+        return tuple(port.upper() for port in spice.subckt_ports(netlist, name))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def prism_gate(cell, ports):
