@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import dataclasses
 import itertools
 import json
 import os
@@ -27,19 +26,7 @@ class LevelsError(Exception):
     pass
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-
-# The kit's section fs holds the slow nfet and the fast pfet.
-CORNERS = (
-    Corner("tt_025C_1v80", "tt", 1.80, 25.0),
-    Corner("fs_100C_1v60", "fs", 1.60, 100.0),
-)
+CORNERS = (spice.TT, spice.SKEWED)
 
 
 # cell logic

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -25,6 +26,20 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 class SpiceError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A section of the kit's model file with a supply and a temperature."""
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+# The kit's section fs holds the slow nfet and the fast pfet.
+SKEWED = Corner("fs_100C_1v60", "fs", 1.6, 100.0)
 
 
 def models():

@@ -38,15 +38,8 @@ class BenchError(Exception):
     pass
 
 
-@dataclass
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-
-TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+Corner = spice.Corner
+TT = spice.TT
 
 
 @dataclass
