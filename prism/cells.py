@@ -43,6 +43,9 @@ STACK = {depth: Device(NFET_LVT, 650, 150) for depth in (1, 2, 3)}
 DEEPEST_STACK = 3
 CONTENTION_LIMIT = 0.4
 
+# load on each output rail, per unit of drive, at which datasheets and Verilog delays are given
+TYPICAL_LOAD_FF = 5.0
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -67,6 +70,10 @@ class Cell:
     def ports(self):
         """Port order of the schematic, the LEF and the extracted netlist."""
         return self.inputs + SUPPLIES + self.outputs
+
+    @property
+    def typical_load_ff(self):
+        return TYPICAL_LOAD_FF * self.drive
 
     @property
     def kit_name(self):
