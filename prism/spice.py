@@ -50,6 +50,47 @@ def models():
     return Path(root, MODELS)
 
 
+def section(name, library=None):
+    """The lines of one section of the kit's model file, its includes made absolute.
+
+    ngspice takes about 7 s to select a section with .lib, against 0.4 s to read the same files
+    as plain includes.
+    """
+    library = Path(library) if library else models()
+    try:
+        text = library.read_text(errors="replace")
+    except OSError as error:
+        raise SpiceError(f"can't read {library}: {error.strerror}") from None
+    lines, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == name.lower():
+            if inside or lines:
+                raise SpiceError(f"{library} holds section {name} twice")
+            inside = True
+        elif keyword == ".endl" and inside:
+            inside = False
+            if not lines:
+                raise SpiceError(f"section {name} of {library} is empty")
+        elif inside and keyword == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise SpiceError(f"section {name} of {library} includes {path}, which is missing")
+            lines.append(f'.include "{path}"')
+        elif inside and keyword in (".param", ".option", ".options"):
+            lines.append(line.strip())
+        elif inside:
+            raise SpiceError(f"section {name} of {library} has a line this reader does not take: {line.strip()}")
+    if inside:
+        raise SpiceError(f"section {name} of {library} has no .endl")
+    if not lines:
+        raise SpiceError(f"{library} has no section {name}")
+    return "\n".join(lines) + "\n"
+
+
 def figures(text, pattern=FIGURE):
     """{name: value} of the lines 'name = value'. A value that is no finite number stays text.
 
