@@ -29,7 +29,7 @@ endef
 
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef update-lef signoff levels compare sizing contention test clean
+.PHONY: all venv python gds lef update-lef char update-lib signoff levels compare sizing contention test clean
 
 all: signoff
 
@@ -66,9 +66,26 @@ $(BUILD)/lef/.built: $(BUILD)/gds/.built
 update-lef: $(BUILD)/lef/.built
 	for lef in $(BUILD)/lef/*.lef; do cell=$$(basename $$lef .lef); cp $$lef cells/$$cell/; done
 
+# Liberty of the built gates at every corner, from the netlists that signoff extract writes to
+# build/extracted; signoff's rebuilt check compares the committed files with these.
+CHAR_SOURCES := $(wildcard prism/char/*.py) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
+
+char: $(BUILD)/char/.built
+
+$(BUILD)/char/.built: $(BUILD)/gds/.built $(CHAR_SOURCES)
+	rm -rf $(BUILD)/char
+	signoff extract signoff/prism.toml --out $(BUILD)/char/extract
+	$(PY) -m prism.char.build --out $(BUILD)/char
+	@touch $@
+
+# Committed Liberty, after a change of the cells or the characteriser
+update-lib: $(BUILD)/char/.built
+	mkdir -p lib
+	cp $(BUILD)/char/lib/*.lib lib/
+
 # Sign-off
 # The exit code is written from inside the group, so tee cannot hide it.
-signoff: $(BUILD)/lef/.built
+signoff: $(BUILD)/lef/.built $(BUILD)/char/.built
 	@mkdir -p $(BUILD); rm -f $(BUILD)/signoff.out $(BUILD)/signoff.rc
 	{ status=0; signoff run signoff/prism.toml 2>&1 || status=$$?; echo $$status > $(BUILD)/signoff.rc; } \
 		| tee $(BUILD)/signoff.out

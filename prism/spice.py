@@ -114,8 +114,9 @@ def check_log(text, temp=None, what="ngspice"):
                 raise SpiceError(f"{what} ran at {temperature} C, not {temp:g} C")
 
 
-def run(deck, folder, temp=None, ngspice=("ngspice",), what="ngspice"):
-    """Write deck to folder/run.sp, run it there on one thread and return its checked log."""
+def run(deck, folder, temp=None, ngspice=("ngspice",), what="ngspice", check=True):
+    """Write deck to folder/run.sp, run it there on one thread and return its log, checked unless
+    the caller checks it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -131,7 +132,8 @@ def run(deck, folder, temp=None, ngspice=("ngspice",), what="ngspice"):
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     try:
-        check_log(text, temp, what)
+        if check:
+            check_log(text, temp, what)
         if done.returncode:
             raise SpiceError(f"{what} exited with {done.returncode}")
     except SpiceError as error:

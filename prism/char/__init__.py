@@ -1,0 +1,1 @@
+"""Characterisation of the dual-rail gates on their extracted netlists: Liberty and Verilog timing."""
