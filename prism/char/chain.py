@@ -14,6 +14,7 @@ from pathlib import Path
 
 from prism import cells as cell_table
 from prism import spice
+from prism.char import deck as decks
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
@@ -30,9 +31,8 @@ STAGES = ((AND2, 1), (XOR2, 0), (AND2, 1))
 
 CORNER = spice.TT
 SLEW_PS = 50.0
-# Liberty slews run from 20 to 80 % of the swing
-SLEW_SHARE = 0.6
-RAMP_PS = SLEW_PS / SLEW_SHARE
+# a ramp from 0 to VDD, as the characteriser drives the Liberty's slews
+RAMP_PS = SLEW_PS / decks.SLEW_SHARE
 LOAD_FF = 5.0
 SKEW_PS = 300.0
 # difference between OpenSTA and ngspice, as a share of the ngspice delay, above which it is reported
@@ -122,39 +122,12 @@ def outputs(case):
 
 # levels
 
-def read_level(text, vdd, what):
-    """A level of signoff's levels table: a number, 'vdd' or 'vdd - x'."""
-    if isinstance(text, (int, float)) and not isinstance(text, bool):
-        return float(text)
-    words = str(text).replace("-", " - ").split()
-    try:
-        if words == ["vdd"]:
-            return vdd
-        if len(words) == 3 and words[:2] == ["vdd", "-"]:
-            return vdd - float(words[2])
-    except ValueError:
-        pass
-    raise ChainError(f"can't read the level {text!r} of {what}")
-
-
 def levels(config, cell, vdd):
     """{pin: (low, high)} in volts, for every pin of the cell in the levels table of the sign-off configuration."""
-    table = config.get("library", {}).get("levels")
-    for entry in config.get("cell", []):
-        if entry.get("name") == cell.name and "levels" in entry:
-            table = entry["levels"]
-    if not isinstance(table, dict):
-        raise ChainError(f"the sign-off configuration has no levels table for {cell.name}")
-    found = {}
-    for pin in cell.pins:
-        pair = table.get(pin)
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise ChainError(f"the levels table has no [low, high] for {cell.name} pin {pin}")
-        low, high = (read_level(value, vdd, f"{cell.name} pin {pin}") for value in pair)
-        if not 0 <= low < high <= vdd:
-            raise ChainError(f"{cell.name} pin {pin}: levels {low:g} and {high:g} V lie outside 0 to {vdd:g} V")
-        found[pin] = (low, high)
-    return found
+    try:
+        return dict(decks.levels(config, cell, vdd, cell.pins).inputs)
+    except decks.DeckError as error:
+        raise ChainError(str(error)) from None
 
 
 def read_config(path):
@@ -180,11 +153,11 @@ def number(value):
     return f"{value:.6g}"
 
 
-def waveform(case, rail, low, high):
-    """PWL source text of one rail of the chain input, with its own levels."""
+def waveform(case, rail, low, high, vdd):
+    """PWL source text of one rail of the chain input, with its own levels and the slope of a ramp from 0 to VDD."""
     start = START_PS + case.delay_ps(rail)
     first, last = (low, high) if rail == case.rising else (high, low)
-    points = [(0.0, first), (start, first), (start + RAMP_PS, last)]
+    points = [(0.0, first), (start, first), (start + RAMP_PS * (high - low) / vdd, last)]
     return "pwl(" + " ".join(f"{number(time * 1e-12)} {number(volts)}" for time, volts in points) + ")"
 
 
@@ -219,7 +192,7 @@ def measures(case, vdd, pins):
         rail = port.rsplit("_", 1)[0]
         first, second = (0.2, 0.8) if edge == RISE else (0.8, 0.2)
         found += [
-            (f"delay_{case.index}_{rail}", f"trig v({last}) val={number((low + high) / 2)} {trigger}=1 td={after} "
+            (f"delay_{case.index}_{rail}", f"trig v({last}) val={number(vdd / 2)} {trigger}=1 td={after} "
                                            f"targ v({port}) val={number(vdd / 2)} {edge}=last"),
             (f"slew_{case.index}_{rail}", f"trig v({port}) val={number(first * vdd)} {edge}=last "
                                           f"targ v({port}) val={number(second * vdd)} {edge}=last"),
@@ -237,7 +210,7 @@ def deck(netlists, vdd, stage_pins, cases=CASES, step_ps=STEP_PS, corner=CORNER)
     for case in cases:
         lines.append(f"* case {case.index}: {case.label}")
         for rail in ("a", "a_n"):
-            lines.append(f"v{node(case, rail)} {node(case, rail)} 0 {waveform(case, rail, *stage_pins[0][rail.upper()])}")
+            lines.append(f"v{node(case, rail)} {node(case, rail)} 0 {waveform(case, rail, *stage_pins[0][rail.upper()], vdd)}")
         ports = " ".join(node(case, rail) for rail in ("a", "a_n", "y", "y_n"))
         lines.append(f"xcase_{case.index} {ports} vpwr prism_chain")
 
@@ -632,9 +605,9 @@ def rst(found, command, commit, liberty, low, high):
              "for the later of the two input rails. The input pair is therefore driven with its rails together, "
              f"with the rising rail {SKEW_PS:g} ps late and with the falling rail {SKEW_PS:g} ps late, for both "
              "directions. The input levels are those of the sign-off configuration (a low rail at "
-             f"{low:g} V and a high one at {high:g} V), and every ramp is straight with a {SLEW_PS:g} ps slew from 20 to 80 % of its swing. "
-             "A delay runs from the later input rail crossing the middle of its swing to the output rail crossing "
-             "VDD/2. In OpenSTA it is the arrival of the output edge less the input delay of the later rail, and "
+             f"{low:g} V and a high one at {high:g} V), and every ramp is straight with a {SLEW_PS:g} ps slew from 20 to 80 % of VDD, "
+             "as the characteriser drives its inputs. A delay runs from the later input rail crossing VDD/2 to the "
+             "output rail crossing VDD/2. In OpenSTA it is the arrival of the output edge less the input delay of the later rail, and "
              "the check fails if OpenSTA takes any output edge from the earlier rail.", "",
              "Results", "-------", "",
              f"The share is the difference as a share of the ngspice delay. A share above {LIMIT:.0%} is reported "

@@ -70,8 +70,8 @@ def read_level(text, vdd, what):
     raise DeckError(f"can't read the level {text!r} of {what}")
 
 
-def levels(config, cell, vdd):
-    """Drive levels of the cell's inputs from the sign-off configuration, as signoff drives them."""
+def levels(config, cell, vdd, pins=None):
+    """Levels of the cell's inputs (or of the pins given) from the sign-off configuration."""
     table = config.get("library", {}).get("levels")
     for entry in config.get("cell", []):
         if entry.get("name") == cell.name and "levels" in entry:
@@ -79,7 +79,7 @@ def levels(config, cell, vdd):
     if not isinstance(table, dict):
         raise DeckError(f"the configuration has no levels table for {cell.name}")
     found = []
-    for rail in cell.inputs:
+    for rail in pins or cell.inputs:
         pair = table.get(rail)
         if not isinstance(pair, list) or len(pair) != 2:
             raise DeckError(f"the levels table has no [low, high] for {cell.name} pin {rail}")
