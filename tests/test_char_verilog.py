@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,13 @@ from prism.char import reader
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char_verilog"
 SMALL = CASES / "small.lib"
+MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("prism_dr_and2_1", "prism_dr_xor2_1")]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, and this test needs it"
+    return path
 
 
 # reader
@@ -71,3 +80,47 @@ def test_a_missing_cell_or_pin_fails():
         reader.cell(library, "prism_dr_maj3_1")
     with pytest.raises(reader.LibertyError, match="cell prism_dr_and2_1 has no pin C"):
         reader.pin(reader.cell(library, "prism_dr_and2_1"), "C")
+
+
+# models
+
+HOLD = [
+    ("a1_b1", "10 01"),
+    ("a_spacer", "10 01"),
+    ("b0_under_a_spacer", "10 01"),
+    ("a0_b0", "01 01"),
+    ("a_clash", "xx xx"),
+    ("clash_to_spacer", "xx xx"),
+    ("a1_b0", "01 10"),
+    ("b_spacer", "01 10"),
+    ("a0_under_b_spacer", "01 10"),
+    ("a1_b1_again", "10 01"),
+    ("b_clash", "xx xx"),
+    ("a1_b1_after_clash", "10 01"),
+    ("a_x", "xx xx"),
+    ("a1_b0_after_x", "01 10"),
+    ("b_spacer_again", "01 10"),
+    ("a_x_under_b_spacer", "01 10"),
+]
+
+
+def simulate(models, folder, specify=False, step_ns=1):
+    program = folder / "hold.vvp"
+    flags = ["-gspecify"] if specify else []
+    subprocess.run([tool("iverilog"), "-g2012", *flags, f"-Phold_tb.STEP={step_ns}", "-o", str(program),
+                    str(CASES / "hold_tb.v"), *map(str, models)], check=True, capture_output=True, text=True)
+    run = subprocess.run([tool("vvp"), "-n", str(program)], check=True, capture_output=True, text=True)
+    return [tuple(line.split(" ", 1)) for line in run.stdout.splitlines() if "$finish" not in line]
+
+
+def test_models_hold_on_a_spacer_and_give_x_on_a_clash(tmp_path):
+    assert simulate(MODELS, tmp_path) == HOLD
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_yosys_reads_the_models(defines):
+    for model in MODELS:
+        name = model.stem
+        script = f"read_verilog {' '.join(defines)} {model}; hierarchy -top {name}; proc"
+        run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
