@@ -1,15 +1,19 @@
 import shutil
 import subprocess
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from prism.char import reader
+from prism import cells
+from prism.char import reader, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char_verilog"
 SMALL = CASES / "small.lib"
+AND2 = cells.get("prism_dr_and2_1")
+XOR2 = cells.get("prism_dr_xor2_1")
 MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("prism_dr_and2_1", "prism_dr_xor2_1")]
 
 
@@ -17,6 +21,13 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH, and this test needs it"
     return path
+
+
+def block(text):
+    lines = text.split("\n")
+    begin = next(number for number, line in enumerate(lines) if line.strip() == verilog.BEGIN)
+    end = next(number for number, line in enumerate(lines) if line.strip() == verilog.END)
+    return [line.strip() for line in lines[begin + 1:end]]
 
 
 # reader
@@ -82,6 +93,157 @@ def test_a_missing_cell_or_pin_fails():
         reader.pin(reader.cell(library, "prism_dr_and2_1"), "C")
 
 
+# table point
+
+@pytest.mark.parametrize("index, target, position", [
+    ([0.01, 0.04, 0.2], 0.05, 1),
+    ([0.01, 0.06, 0.2], 0.05, 1),
+    ([0.01, 0.03, 0.06], 0.05, 2),
+    ([0.002, 0.0045, 0.006], 0.005, 1),
+    ([0.002, 0.0055, 0.006], 0.005, 1),
+    ([0.02, 0.1], 0.5, 1),
+    ([0.1, 0.2], 0.05, 0),
+])
+def test_nearest_entry(index, target, position):
+    assert verilog.nearest(index, target) == position
+
+
+def test_delays_are_taken_at_the_nearest_point():
+    arcs = verilog.arcs(reader.read(SMALL), AND2)
+    delays = {arc.head(): arc.delays for arc in arcs}
+    # the template's indices: nearest below in slew, above in load
+    assert delays["(A => Y)"] == {"cell_rise": Decimal("1.11")}
+    assert delays["(B_N => Y)"] == {"cell_rise": Decimal("7.11"), "cell_fall": Decimal("8.11")}
+    # the table's own indices: nearest above in slew, below in load
+    assert delays["(A_N => Y)"] == {"cell_rise": Decimal("3.11"), "cell_fall": Decimal("4.11")}
+
+
+def test_a_library_in_picoseconds():
+    text = SMALL.read_text()
+    for old, new in (('time_unit : "1ns"', 'time_unit : "1ps"'),
+                     ('index_1 ("0.01, 0.04, 0.2")', 'index_1 ("10, 40, 200")')):
+        assert old in text
+        text = text.replace(old, new)
+    arcs = verilog.arcs(reader.parse(text, "small_ps.lib"), AND2)
+    assert arcs[0].delays == {"cell_rise": Decimal("0.00111")}
+
+
+# specify block
+
+def test_specify_block_of_both_gates(tmp_path):
+    written = verilog.generate(SMALL, tmp_path)
+    assert [path.name for path in written] == ["prism_dr_and2_1.v", "prism_dr_xor2_1.v"]
+    assert block((tmp_path / "prism_dr_and2_1.v").read_text()) == [
+        "specify",
+        "(A => Y) = 1.11;",
+        "(A_N => Y) = (3.11, 4.11);",
+        "(B => Y) = 2.11;",
+        "(B_N => Y) = (7.11, 8.11);",
+        "(A => Y_N) = (11.11, 12.11);",
+        "(A_N => Y_N) = 9.11;",
+        "(B => Y_N) = (13.11, 14.11);",
+        "(B_N => Y_N) = 10.11;",
+        "endspecify",
+    ]
+    assert block((tmp_path / "prism_dr_xor2_1.v").read_text()) == [
+        "specify",
+        "if (!B) (A => Y) = 20.11;",
+        "if (B_N) (A => Y) = 20.11;",
+        "if (B) (A => Y) = (21.11, 21.61);",
+        "if (B) (A_N => Y) = 22.11;",
+        "if (!B) (A_N => Y) = (23.11, 23.61);",
+        "if (A_N) (B => Y) = 24.11;",
+        "if (A & !A_N) (B => Y) = (25.11, 25.61);",
+        "if (A & !A_N) (B_N => Y) = 26.11;",
+        "if (!A & A_N) (B_N => Y) = (27.11, 27.61);",
+        # no when: the slowest of both groups, edge by edge, whichever group holds it
+        "(A => Y_N) = (31.11, 71.11);",
+        "(A_N => Y_N) = (33.11, 72.11);",
+        "(B => Y_N) = (35.11, 75.11);",
+        "(B_N => Y_N) = (37.11, 76.11);",
+        "endspecify",
+    ]
+
+
+def test_only_the_block_changes(tmp_path):
+    verilog.generate(SMALL, tmp_path, ["prism_dr_and2_1"])
+    template = MODELS[0].read_text().split("\n")
+    written = (tmp_path / "prism_dr_and2_1.v").read_text().split("\n")
+    assert written[0] == verilog.HEADER
+    begin = template.index(f"    {verilog.BEGIN}")
+    assert written[:begin + 1] == template[:begin + 1]
+    assert written[-(len(template) - begin - 1):] == template[begin + 1:]
+
+
+def test_a_filled_model_is_filled_again_unchanged(tmp_path):
+    verilog.generate(SMALL, tmp_path / "once")
+    for name in ("prism_dr_and2_1", "prism_dr_xor2_1"):
+        (tmp_path / "filled" / name).mkdir(parents=True)
+        shutil.copy(tmp_path / "once" / f"{name}.v", tmp_path / "filled" / name)
+    verilog.generate(SMALL, tmp_path / "twice", templates=tmp_path / "filled")
+    for name in ("prism_dr_and2_1", "prism_dr_xor2_1"):
+        assert (tmp_path / "twice" / f"{name}.v").read_text() == (tmp_path / "once" / f"{name}.v").read_text()
+
+
+@pytest.mark.parametrize("when, expected", [
+    ("B", ["B"]),
+    ("A B'", ["A & !B"]),
+    ("(A+B)'", ["!A & !B"]),
+    ("!(A_N)", ["!A_N"]),
+    ("A^B&B_N", ["A & !B & B_N", "!A & B & B_N"]),
+    ("A|B&1", ["A", "B"]),
+    ("A | A & B", ["A"]),
+    ("!(A^B)", ["A & B", "!A & !B"]),
+    ("1", [""]),
+])
+def test_when_becomes_products(when, expected):
+    assert verilog.condition(when, XOR2.inputs, "case") == expected
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A &", "it ends too early"),
+    ("C", "C is no input of the cell"),
+    ("(A | B", "a bracket is not closed"),
+    ("A )", "unexpected ')'"),
+    ("A & !A", "it is never true"),
+])
+def test_garbled_when_fails(when, message):
+    with pytest.raises(verilog.VerilogError) as error:
+        verilog.condition(when, XOR2.inputs, "case")
+    assert str(error.value) == f"case: can't read the when {when!r}: {message}"
+
+
+# failures write nothing
+
+@pytest.mark.parametrize("lib, names, message", [
+    ("absent.lib", [], "no Liberty file {lib}"),
+    ("missing_cell.lib", [], "{lib}:2: library small has no cell prism_dr_xor2_1"),
+    ("missing_arc.lib", [], "{lib}:14: cell prism_dr_and2_1 has no timing from B_N to Y"),
+    ("small.lib", ["prism_dr_maj4_1"], "no cell 'prism_dr_maj4_1' in the cell table"),
+    ("small.lib", ["prism_sa_1"], "prism_sa_1 is not a dual-rail gate, and the specify writer takes gates only"),
+])
+def test_a_missing_input_writes_nothing(tmp_path, lib, names, message):
+    with pytest.raises(verilog.VerilogError) as error:
+        verilog.generate(CASES / lib, tmp_path / "out", names)
+    assert str(error.value) == message.format(lib=CASES / lib)
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_template_without_markers_writes_nothing(tmp_path):
+    template = CASES / "no_markers" / "prism_dr_and2_1" / "prism_dr_and2_1.v"
+    with pytest.raises(verilog.VerilogError) as error:
+        verilog.generate(SMALL, tmp_path / "out", ["prism_dr_and2_1"], templates=CASES / "no_markers")
+    assert str(error.value) == (f"{template}: needs one line '// specify from Liberty: begin' "
+                                "and after it one line '// specify from Liberty: end'")
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_line_reports_a_failure(tmp_path, capsys):
+    assert verilog.main(["--lib", str(CASES / "missing_arc.lib"), "--out", str(tmp_path / "out")]) == 1
+    assert "has no timing from B_N to Y" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 # models
 
 HOLD = [
@@ -117,9 +279,17 @@ def test_models_hold_on_a_spacer_and_give_x_on_a_clash(tmp_path):
     assert simulate(MODELS, tmp_path) == HOLD
 
 
+# The case's delays run up to 76 ns, so 1 ns steps show them and 100 ns steps let them settle.
+def test_filled_models_simulate_with_their_delays(tmp_path):
+    written = verilog.generate(SMALL, tmp_path)
+    assert simulate(written, tmp_path, specify=True, step_ns=1)[0] == ("a1_b1", "xx xx")
+    assert simulate(written, tmp_path, specify=True, step_ns=100) == HOLD
+
+
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
-def test_yosys_reads_the_models(defines):
-    for model in MODELS:
+def test_yosys_reads_the_models(tmp_path, defines):
+    written = verilog.generate(SMALL, tmp_path)
+    for model in MODELS + written:
         name = model.stem
         script = f"read_verilog {' '.join(defines)} {model}; hierarchy -top {name}; proc"
         run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)

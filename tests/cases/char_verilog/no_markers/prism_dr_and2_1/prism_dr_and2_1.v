@@ -1,0 +1,42 @@
+// specify block filled by prism/char/verilog.py from the tt Liberty; the rest is written by hand
+`timescale 1ns / 1ps
+`default_nettype none
+
+// Dual-rail AND: Y = A & B and Y_N = !Y while every input pair has one rail high. A pair with both
+// rails low (the spacer that a slow driver leaves) turns both networks off, and the cross-coupled
+// pull-ups hold the outputs. Both rails high set the networks against each other, and the outputs
+// are x. Note that the circuit follows a low B during an A spacer at once, where the model waits for A.
+module prism_dr_and2_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB,
+`endif
+    input wire A,
+    input wire A_N,
+    input wire B,
+    input wire B_N,
+    output wire Y,
+    output wire Y_N
+);
+    reg y, clash, spacer;
+
+    // The pair states are worked out in the block itself, because continuous assignments may
+    // update after it has run and let an input spacer through.
+    // A rail at x or z gives x, unless another pair is a spacer and holds the outputs.
+    always @* begin
+        clash = (A & A_N) | (B & B_N);
+        spacer = !(A | A_N) | !(B | B_N);
+        if (clash !== 1'b0 || spacer === 1'bx)
+            y = 1'bx;
+        else if (!spacer)
+            y = A & B;
+    end
+
+    assign Y = y;
+    assign Y_N = !y;
+
+endmodule
+
+`default_nettype wire
