@@ -29,7 +29,7 @@ endef
 
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef update-lef char update-lib signoff levels compare sizing contention test clean
+.PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention test clean
 
 all: signoff
 
@@ -68,7 +68,7 @@ update-lef: $(BUILD)/lef/.built
 
 # Liberty of the built gates at every corner, from the netlists that signoff extract writes to
 # build/extracted; signoff's rebuilt check compares the committed files with these.
-CHAR_SOURCES := $(wildcard prism/char/*.py) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
+CHAR_SOURCES := $(wildcard prism/char/*.py) $(wildcard cells/*/*.v) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
 
 char: $(BUILD)/char/.built
 
@@ -76,12 +76,26 @@ $(BUILD)/char/.built: $(BUILD)/gds/.built $(CHAR_SOURCES)
 	rm -rf $(BUILD)/char
 	signoff extract signoff/prism.toml --out $(BUILD)/char/extract
 	$(PY) -m prism.char.build --out $(BUILD)/char
+	$(PY) -m prism.char.verilog --lib $(BUILD)/char/lib/prism_rails__tt_025C_1v80.lib --out $(BUILD)/char/verilog
 	@touch $@
 
-# Committed Liberty, after a change of the cells or the characteriser
+# Committed Liberty and Verilog, after a change of the cells or the characteriser
 update-lib: $(BUILD)/char/.built
 	mkdir -p lib
 	cp $(BUILD)/char/lib/*.lib lib/
+	for model in $(BUILD)/char/verilog/*.v; do cell=$$(basename $$model .v); cp $$model cells/$$cell/; done
+
+# Three gates in a row timed by OpenSTA from the tt Liberty against ngspice, which stands in for
+# signoff's arcs check on skewed rails; CI writes its report under build/
+CHAIN_REPORT ?= doc/results/chain.rst
+
+chain: $(BUILD)/char/.built
+	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --netlists $(BUILD)/extracted \
+		--out $(BUILD)/chain --report $(CHAIN_REPORT)
+
+# Delay and slew of the built gates and their kit cells from the tt Liberty files
+timing: $(VENV)/.installed
+	$(PY) -m prism.char.timing
 
 # Sign-off
 # The exit code is written from inside the group, so tee cannot hide it.

@@ -171,8 +171,9 @@ def test_only_the_block_changes(tmp_path):
     written = (tmp_path / "prism_dr_and2_1.v").read_text().split("\n")
     assert written[0] == verilog.HEADER
     begin = template.index(f"    {verilog.BEGIN}")
+    end = template.index(f"    {verilog.END}")
     assert written[:begin + 1] == template[:begin + 1]
-    assert written[-(len(template) - begin - 1):] == template[begin + 1:]
+    assert written[written.index(f"    {verilog.END}"):] == template[end:]
 
 
 def test_a_filled_model_is_filled_again_unchanged(tmp_path):

@@ -38,6 +38,24 @@ module prism_dr_xor2_1 (
     assign Y_N = !y;
 
     // specify from Liberty: begin
+    specify
+        if (B & !B_N) (A => Y) = (0.169265, 0.0555262);
+        if (!B & B_N) (A => Y) = 0.252088;
+        if (!B & B_N) (A_N => Y) = (0.131707, 0.0557417);
+        if (B & !B_N) (A_N => Y) = 0.270045;
+        if (A & !A_N) (B => Y) = (0.128204, 0.0547019);
+        if (!A & A_N) (B => Y) = 0.272156;
+        if (!A & A_N) (B_N => Y) = (0.175879, 0.0572313);
+        if (A & !A_N) (B_N => Y) = 0.248588;
+        if (!B & B_N) (A => Y_N) = (0.130001, 0.0552067);
+        if (B & !B_N) (A => Y_N) = 0.270119;
+        if (B & !B_N) (A_N => Y_N) = (0.168742, 0.0552507);
+        if (!B & B_N) (A_N => Y_N) = 0.248627;
+        if (!A & A_N) (B => Y_N) = (0.126977, 0.054388);
+        if (A & !A_N) (B => Y_N) = 0.267675;
+        if (A & !A_N) (B_N => Y_N) = (0.171112, 0.0559937);
+        if (!A & A_N) (B_N => Y_N) = 0.25173;
+    endspecify
     // specify from Liberty: end
 endmodule
 

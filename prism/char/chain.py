@@ -37,6 +37,9 @@ LOAD_FF = 5.0
 SKEW_PS = 300.0
 # difference between OpenSTA and ngspice, as a share of the ngspice delay, above which it is reported
 LIMIT = 0.10
+# A share over the limit fails the check unless the project lists it under this key with its figure.
+PENDING = ROOT / "signoff" / "pending"
+PENDING_KEY = "plan:check:chain_sta"
 
 # simulation
 START_PS = 500.0
@@ -658,6 +661,7 @@ def main(argv=None, ngspice=("ngspice",), sta=("sta",)):
     parser.add_argument("--out", type=Path, default=BUILD, help="folder for the runs and report.json")
     parser.add_argument("--report", type=Path, default=REPORT, help="generated reStructuredText report")
     parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with the input levels")
+    parser.add_argument("--pending", type=Path, default=PENDING, help="the project's list of open items")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     (arguments.out / "report.json").unlink(missing_ok=True)
@@ -682,7 +686,30 @@ def main(argv=None, ngspice=("ngspice",), sta=("sta",)):
     print(table(found) + "\n")
     print(f"chain: {verdict(worst(found))}")
     print(f"chain: done in {seconds:.1f} s, report in {shown(arguments.report)}")
+    if abs(worst(found).share) > LIMIT:
+        try:
+            listed = pending_row(arguments.pending)
+        except ChainError as error:
+            print(f"chain: {error}", file=sys.stderr)
+            return 1
+        if not listed:
+            print(f"chain: over the limit, and {shown(arguments.pending)} has no {PENDING_KEY} row", file=sys.stderr)
+            return 1
+        print(f"chain: open, listed in {shown(arguments.pending)}: {listed}")
     return 0
+
+
+def pending_row(path):
+    """The row of the pending list that holds the chain check open, or ''."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ChainError(f"can't read {path}: {error.strerror}") from None
+    for line in text.split("\n"):
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key == PENDING_KEY or key.startswith(PENDING_KEY + ":"):
+            return line.strip()
+    return ""
 
 
 if __name__ == "__main__":
