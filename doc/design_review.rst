@@ -44,8 +44,9 @@ part is open in ``signoff/pending`` until it lands.
        ``[models] differs`` is used only with evidence and a project bench for both
        states. Clock to Q gets no worst-of step.
      - signoff's arcs check on prism_sadfe_1, and a characteriser unit test with
-       unequal per-state values in both orders. Comes with prism_sadfe_1 and the
-       characteriser.
+       unequal per-state values in both orders. Comes with prism_sadfe_1's
+       sequential arcs. The gates' worst-of step over side states is tested so in
+       ``tests/test_char.py`` already.
    * - 3
      - prism_s2d_2 built from inverters puts both rails above VDD/2 for 21 to 51 ps
        on every falling input (tt and ss, 10 to 15 fF per rail). The completion
@@ -93,8 +94,10 @@ part is open in ``signoff/pending`` until it lands.
      - blocker
      - One ngspice process per cell and corner loads the models once and steps
        through the points with ``alter``. Constraint grids are 3 by 3.
-     - CI stage times, and a unit test that a generated deck loads the models once.
-       Comes with the characteriser.
+     - The CI stage ``characterisation`` (``make char``, one process per cell and
+       corner), and ``test_the_deck_loads_the_models_once_and_steps_every_point`` in
+       ``tests/test_char.py``. The deck reads the model section's files as plain
+       includes, which ngspice loads in about 0.4 s against 7 s through ``.lib``.
    * - 8
      - The 0.25 V low level was sized at ss, but the kit's skewed corner with slow
        nfets and fast pfets gives 0.386 V at 1.6 V and 100 C (0.316 V at 1.8 V and
@@ -188,8 +191,13 @@ part is open in ``signoff/pending`` until it lands.
        the other rail already switched. The Verilog model holds its outputs while a
        pair is low on both rails. A three-stage chain timed by OpenSTA is compared
        with its transistor simulation.
-     - The characteriser's chain comparison and signoff's logic and arcs checks.
-       Comes with the characteriser.
+     - ``make chain`` (a CI stage): OpenSTA from the tt Liberty against ngspice on
+       the extracted chain, rails together and either rail 300 ps late, within 2.4 %
+       at commit f0374e8. signoff's logic check passes. Its arcs check drives both
+       rails of a pair together, so its delay and slew items are 'tool:' rows of
+       ``signoff/pending`` and the chain check stands in. The Verilog models'
+       spacer and overlap states are tested with iverilog in
+       ``tests/test_char_verilog.py``.
    * - 16
      - Contention grows as the supply falls. Three 0.65 by 0.15 um nfets against a
        0.42 by 0.15 um pull-up held on give 0.495 VDD at 1.6 V but 0.858 VDD at

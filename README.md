@@ -11,22 +11,28 @@ The cells, their pins, the kit cell each one is compared with and the sizing rul
 
 The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, and the delays and energies come from `make compare` on the extracted netlists of both the prism and the kit cells, at tt with 50 ps input ramps, both at commit 874f31a. The full comparison is `doc/results/compare.rst`, and the study that chose the sizes is `doc/results/sizing.rst`.
 
+Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty. At a 0.05 ns input slew and 5 fF per rail, the slowest rise of prism_dr_and2_1 is 243 ps and its slowest fall 40 ps (and2_1: 132 and 163 ps), and prism_dr_xor2_1 gives 272 and 57 ps (xor2_1: 173 and 166 ps), from `make timing` at commit f0374e8 (`doc/results/timing.rst`).
+
 ## Building
 
 The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout, ngspice, netgen and `signoff`, the sign-off command that judges the library. The Python environment (`.venv`, from `requirements.txt`) is created on first use from the first Python 3.11 or newer with venv that the Makefile finds. Set `PYTHON` to pick one.
 
 | command | what it does |
 |---|---|
-| `make` | builds the GDS and LEF of every built cell under `build/` and runs `signoff run signoff/prism.toml` |
+| `make` | builds the GDS, LEF, Liberty and Verilog of every built cell under `build/` and runs `signoff run signoff/prism.toml` |
 | `make test` | runs the unit tests in `tests/` |
 | `make levels` | extracts the built gates and reports their static levels, supply current and contention level at tt and at the skewed corner |
 | `make contention` | holds the sizing rule (every stack up to three deep below 0.4 VDD against a fully-on pull-up, tt and the skewed corner, 1.6 V down to 1.0 V) and runs fanout-of-four chains of every built gate over 30 mismatch samples at the skewed corner |
 | `make compare` | extracts the built gates and their kit cells and writes `doc/results/compare.rst` (delay, energy, leakage and area on one bench) |
 | `make sizing` | runs the sizing study of the gates on schematic netlists and writes `doc/results/sizing.rst` and `sizing.csv` |
+| `make char` | extracts the built gates and characterises them at tt and ss into `build/char/lib`, and fills their Verilog specify blocks from the tt Liberty into `build/char/verilog` |
+| `make update-lib` | copies the Liberty and Verilog just written over the committed ones, after a change of the cells or the characteriser |
+| `make chain` | times and2 into xor2 into and2 with OpenSTA from the tt Liberty against ngspice on the extracted netlists, with skewed input rails, and writes `doc/results/chain.rst` |
+| `make timing` | writes `doc/results/timing.rst`, the gates' delays, slews and input capacitance from the Liberty beside the kit cells' |
 | `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention` and then `make`, and prints the time of each stage and the pending list.
+CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention`, `make char`, `make chain` and then `make`, and prints the time of each stage and the pending list.
 
 ## Sign-off
 
