@@ -194,15 +194,25 @@ def test_a_measurement_that_did_not_come_out_fails(tmp_path):
         characterise(tmp_path, ngspice=edit)
 
 
-def test_an_output_that_ends_at_the_wrong_rail_fails(tmp_path):
-    edit = (sys.executable, str(CASES / "edit_ngspice.py"), "p1_end_y=0.9")
-    with pytest.raises(measure.CharError, match="Y ends at 0.900 V"):
+# A rail must end within 5 % of VDD (90 mV) of its rail, and be flat within 1 % (18 mV) before the
+# related rail moves; the ideal cell's Y ends at 1.8 V in p1 and is at 0 V before p0.
+@pytest.mark.parametrize("end, fails", [(0.9, True), (1.70, True), (1.72, False)])
+def test_an_output_that_ends_short_of_its_rail_fails(tmp_path, end, fails):
+    edit = (sys.executable, str(CASES / "edit_ngspice.py"), f"p1_end_y={end}")
+    if fails:
+        with pytest.raises(measure.CharError, match=f"Y ends at {end:.3f} V"):
+            characterise(tmp_path, ngspice=edit)
+    else:
         characterise(tmp_path, ngspice=edit)
 
 
-def test_an_output_still_moving_when_the_related_rail_switches_fails(tmp_path):
-    edit = (sys.executable, str(CASES / "edit_ngspice.py"), "p0_held_y=0.3")
-    with pytest.raises(measure.CharError, match="still moves"):
+@pytest.mark.parametrize("held, fails", [(0.3, True), (0.02, True), (0.016, False)])
+def test_an_output_still_moving_when_the_related_rail_switches_fails(tmp_path, held, fails):
+    edit = (sys.executable, str(CASES / "edit_ngspice.py"), f"p0_held_y={held}")
+    if fails:
+        with pytest.raises(measure.CharError, match="still moves"):
+            characterise(tmp_path, ngspice=edit)
+    else:
         characterise(tmp_path, ngspice=edit)
 
 
@@ -304,3 +314,14 @@ def test_a_lef_without_a_size_fails(tmp_path):
 
 def test_the_area_is_the_lef_size():
     assert build.area(ROOT / "cells" / AND2.name / f"{AND2.name}.lef") == pytest.approx(1.84 * 5.44)
+
+
+# An edge that the related rail triggers must start on its own side of VDD/2 (0.9 V).
+@pytest.mark.parametrize("before, fails", [(0.91, True), (0.89, False)])
+def test_an_edge_already_past_vdd_half_before_the_related_rail_fails(tmp_path, before, fails):
+    edit = (sys.executable, str(CASES / "edit_ngspice.py"), f"p0_held_y={before}", f"p0_before_y={before}")
+    if fails:
+        with pytest.raises(measure.CharError, match="does not trigger this edge"):
+            characterise(tmp_path, ngspice=edit)
+    else:
+        characterise(tmp_path, ngspice=edit)

@@ -189,7 +189,8 @@ def test_worst_difference(first, second, worst):
 
 # A share over the limit fails unless the pending list holds the chain check open with its figure.
 @pytest.mark.parametrize("share, listed, code", [
-    (0.12, "", 1), (0.12, "plan:check:chain_sta  OpenSTA 12 % late on the xor2 chain", 0),
+    (0.12, "", 1), (0.105, "", 1), (0.095, "", 0), (-0.105, "", 1),
+    (0.12, "plan:check:chain_sta  OpenSTA 12 % late on the xor2 chain", 0),
     (0.12, "plan:check:chain_sta:prism_dr_xor2_1  OpenSTA 12 % late", 0),
     (0.12, "plan:check:chain_stack  another key", 1), (0.08, "", 0), (-0.12, "", 1)])
 def test_difference_over_the_limit_fails_unless_listed(tmp_path, capsys, share, listed, code):
