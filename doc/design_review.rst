@@ -98,6 +98,8 @@ part is open in ``signoff/pending`` until it lands.
        corner), and ``test_the_deck_loads_the_models_once_and_steps_every_point`` in
        ``tests/test_char.py``. The deck reads the model section's files as plain
        includes, which ngspice loads in about 0.4 s against 7 s through ``.lib``.
+       Two cells at two corners, 1176 points a corner, took 1 min 34 s in CI on 8
+       cores and 1 min 48 s under ``taskset -c 0,1`` at commit f0374e8.
    * - 8
      - The 0.25 V low level was sized at ss, but the kit's skewed corner with slow
        nfets and fast pfets gives 0.386 V at 1.6 V and 100 C (0.316 V at 1.8 V and

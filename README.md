@@ -15,7 +15,7 @@ Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project
 
 ## Building
 
-The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout, ngspice, netgen and `signoff`, the sign-off command that judges the library. The Python environment (`.venv`, from `requirements.txt`) is created on first use from the first Python 3.11 or newer with venv that the Makefile finds. Set `PYTHON` to pick one.
+The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout, ngspice, netgen, OpenSTA (`sta`), iverilog, yosys and `signoff`, the sign-off command that judges the library. The Python environment (`.venv`, from `requirements.txt`) is created on first use from the first Python 3.11 or newer with venv that the Makefile finds. Set `PYTHON` to pick one.
 
 | command | what it does |
 |---|---|
