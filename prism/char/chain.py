@@ -8,13 +8,12 @@ import shlex
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from prism import cells as cell_table
 from prism import spice
-from prism.char import deck as decks
+from prism.char import build, deck as decks
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
@@ -135,11 +134,9 @@ def levels(config, cell, vdd):
 
 def read_config(path):
     try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ChainError(f"can't read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ChainError(f"can't read {path}: {error}") from None
+        return build.read_config(path)
+    except build.BuildError as error:
+        raise ChainError(str(error)) from None
 
 
 def stage_levels(config, vdd):
