@@ -44,7 +44,7 @@ def measured(delays=None, skip=None, missing=None):
                                 (f"end_{case.index}_{rail}", end)):
                 if name == skip:
                     continue
-                lines.append(f"{name} = {chain.MISSING if name == missing else value:e}")
+                lines.append(f"{name} = {chain.decks.MISSING if name == missing else value:e}")
     return "\n".join(lines) + "\n"
 
 

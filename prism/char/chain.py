@@ -12,8 +12,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from prism import cells as cell_table
-from prism import spice
-from prism.char import build, deck as decks
+from prism import repository, spice
+from prism.char import arcs, build, deck as decks, measure
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
@@ -23,7 +23,7 @@ BUILD = ROOT / "build" / "chain"
 REPORT = ROOT / "doc" / "results" / "chain.rst"
 
 AND2, XOR2 = "prism_dr_and2_1", "prism_dr_xor2_1"
-RISE, FALL = "rise", "fall"
+RISE, FALL = arcs.RISE, arcs.FALL
 # Each stage with the value of its side input B. The xor2 holds B low, so every stage passes its
 # input on and y follows a.
 STAGES = ((AND2, 1), (XOR2, 0), (AND2, 1))
@@ -44,8 +44,6 @@ PENDING_KEY = "plan:check:chain_sta"
 START_PS = 500.0
 WINDOW_PS = 4000.0
 STEP_PS = 2.0
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7"
-MISSING = 1e99
 # A safety net against a hung OpenSTA only
 STA_LIMIT_S = 120
 
@@ -149,16 +147,12 @@ def node(case, rail):
     return f"{rail}_{case.index}"
 
 
-def number(value):
-    return f"{value:.6g}"
-
-
 def waveform(case, rail, low, high, vdd):
     """PWL source text of one rail of the chain input, with its own levels and the slope of a ramp from 0 to VDD."""
     start = START_PS + case.delay_ps(rail)
     first, last = (low, high) if rail == case.rising else (high, low)
     points = [(0.0, first), (start, first), (start + RAMP_PS * (high - low) / vdd, last)]
-    return "pwl(" + " ".join(f"{number(time * 1e-12)} {number(volts)}" for time, volts in points) + ")"
+    return "pwl(" + " ".join(f"{decks.number(time * 1e-12)} {decks.number(volts)}" for time, volts in points) + ")"
 
 
 def chain_subckt(stage_pins):
@@ -173,9 +167,9 @@ def chain_subckt(stage_pins):
                  "Y": outputs[0], "Y_N": outputs[1]}
         for pin, volts in held.items():
             nodes[pin] = f"side_{position}_{pin.lower()}"
-            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {number(volts)}")
+            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {decks.number(volts)}")
         lines.append(f"xstage_{position} {' '.join(nodes[pin] for pin in cell.ports)} {name}")
-        lines += [f"cload_{rail} {rail} 0 {number(LOAD_FF * 1e-15)}" for rail in outputs]
+        lines += [f"cload_{rail} {rail} 0 {decks.number(LOAD_FF * 1e-15)}" for rail in outputs]
         rails = outputs
     return lines + [".ends"]
 
@@ -185,17 +179,17 @@ def measures(case, vdd, pins):
     low, high = pins[case.last.upper()]
     last = node(case, case.last)
     trigger = RISE if case.last == case.rising else FALL
-    after = number((START_PS + case.delay_ps(case.last)) * 1e-12)
-    stop = number((START_PS + SKEW_PS + WINDOW_PS) * 1e-12)
+    after = decks.number((START_PS + case.delay_ps(case.last)) * 1e-12)
+    stop = decks.number((START_PS + SKEW_PS + WINDOW_PS) * 1e-12)
     found = []
     for port, edge in outputs(case):
         rail = port.rsplit("_", 1)[0]
         first, second = (0.2, 0.8) if edge == RISE else (0.8, 0.2)
         found += [
-            (f"delay_{case.index}_{rail}", f"trig v({last}) val={number(vdd / 2)} {trigger}=1 td={after} "
-                                           f"targ v({port}) val={number(vdd / 2)} {edge}=last"),
-            (f"slew_{case.index}_{rail}", f"trig v({port}) val={number(first * vdd)} {edge}=last "
-                                          f"targ v({port}) val={number(second * vdd)} {edge}=last"),
+            (f"delay_{case.index}_{rail}", f"trig v({last}) val={decks.number(vdd / 2)} {trigger}=1 td={after} "
+                                           f"targ v({port}) val={decks.number(vdd / 2)} {edge}=last"),
+            (f"slew_{case.index}_{rail}", f"trig v({port}) val={decks.number(first * vdd)} {edge}=last "
+                                          f"targ v({port}) val={decks.number(second * vdd)} {edge}=last"),
             (f"end_{case.index}_{rail}", f"find v({port}) at={stop}"),
         ]
     return found
@@ -205,8 +199,8 @@ def deck(netlists, vdd, stage_pins, cases=CASES, step_ps=STEP_PS, corner=CORNER)
     lines = [f"* prism chain check: {' into '.join(name for name, _ in STAGES)} at {corner.name}",
              spice.section(corner.section).rstrip("\n")]
     lines += [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
-    lines += [f".temp {corner.temp:g}", OPTIONS, "", *chain_subckt(stage_pins), "",
-              f"vpwr vpwr 0 {number(vdd)}"]
+    lines += [f".temp {corner.temp:g}", decks.OPTIONS, "", *chain_subckt(stage_pins), "",
+              f"vpwr vpwr 0 {decks.number(vdd)}"]
     for case in cases:
         lines.append(f"* case {case.index}: {case.label}")
         for rail in ("a", "a_n"):
@@ -215,11 +209,11 @@ def deck(netlists, vdd, stage_pins, cases=CASES, step_ps=STEP_PS, corner=CORNER)
         lines.append(f"xcase_{case.index} {ports} vpwr prism_chain")
 
     stop = START_PS + SKEW_PS + WINDOW_PS
-    step = number(step_ps * 1e-12)
-    lines += ["", ".control", "set noaskquit", f"tran {step} {number(stop * 1e-12)} 0 {step}"]
+    step = decks.number(step_ps * 1e-12)
+    lines += ["", ".control", "set noaskquit", f"tran {step} {decks.number(stop * 1e-12)} 0 {step}"]
     found = [item for case in cases for item in measures(case, vdd, stage_pins[0])]
     for name, text in found:
-        lines += [f"let {name} = {MISSING:g}", f"meas tran {name} {text}"]
+        lines += [f"let {name} = {decks.MISSING:g}", f"meas tran {name} {text}"]
     lines += [f'echo "{name} = $&{name}"' for name, _ in found]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -251,7 +245,9 @@ def simulate(netlists, folder, config=CONFIG, cases=CASES, step_ps=STEP_PS, ngsp
     stage_pins = stage_levels(read_config(config), vdd)
     what = f"chain at {CORNER.name}"
     try:
-        text = spice.run(deck(paths, vdd, stage_pins, cases, step_ps), folder, CORNER.temp, ngspice, what)
+        text = spice.run(deck(paths, vdd, stage_pins, cases, step_ps), folder, None, ngspice, what, check=False)
+        # a measurement that did not come out is judged below, by the value it leaves
+        measure.check_log(text, CORNER.temp, what)
     except spice.SpiceError as error:
         raise ChainError(str(error)) from None
     values = spice.figures(text)
@@ -263,7 +259,7 @@ def simulate(netlists, folder, config=CONFIG, cases=CASES, step_ps=STEP_PS, ngsp
         value = values.get(name)
         if value is None:
             raise ChainError(f"{what}: ngspice printed no {name} (see {Path(folder) / 'run.log'})")
-        if isinstance(value, str) or value >= MISSING:
+        if isinstance(value, str) or value >= decks.MISSING / 10:
             raise ChainError(f"{what}: the measurement {name} did not come out (see {Path(folder) / 'run.log'})")
         return value
 
@@ -626,16 +622,10 @@ def rst(found, command, commit, liberty, low, high):
 
 
 def commit():
-    """Short hash of HEAD, marked when the working tree differs from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        return "unknown"
-    if head.returncode:
-        return "unknown"
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+        return repository.commit()
+    except repository.RepositoryError as error:
+        raise ChainError(str(error)) from None
 
 
 def shown(path):

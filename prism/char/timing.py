@@ -2,14 +2,13 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from prism import cells as cell_table
+from prism import cells as cell_table, repository
 from prism.char import reader
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -78,8 +77,10 @@ def kit_library(corner):
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    try:
+        return repository.commit()
+    except repository.RepositoryError as error:
+        raise TimingError(str(error)) from None
 
 
 def edge_rows(library, kit):

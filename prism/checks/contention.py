@@ -8,13 +8,12 @@ import itertools
 import json
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from prism import cells as cell_table
-from prism import spice
+from prism import repository, spice
 from prism.cells import Device
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -622,10 +621,9 @@ SHOWN_FAILURES = 8
 
 def commit():
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
+        return repository.commit()
+    except repository.RepositoryError:
         return "unknown"
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
 def main(argv=None, ngspice=("ngspice",), corners=CHAIN_CORNERS):

@@ -10,7 +10,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from prism import cells as cell_table
+from prism import cells as cell_table, repository
 from prism.studies import gatebench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -177,12 +177,9 @@ def arc_table(prism, kit_figures):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                                text=True, check=True)
-    except (FileNotFoundError, subprocess.CalledProcessError):
-        raise CompareError("can't read the commit with git") from None
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+        return repository.commit()
+    except repository.RepositoryError as error:
+        raise CompareError(str(error)) from None
 
 
 INTRODUCTION = """\

@@ -9,14 +9,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from prism import cells
-from prism import spice
+from prism import repository, spice
 from prism.cells import NFET, NFET_LVT, PFET, PFET_HVT, Device
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -1175,12 +1174,9 @@ def partial(rows, kits, path):
 
 def commit_id():
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SizingError("no git to name the commit") from None
-    if result.returncode or not result.stdout.strip():
-        raise SizingError(f"git rev-parse failed: {result.stderr.strip()}")
-    return result.stdout.strip()
+        return repository.commit()
+    except repository.RepositoryError as error:
+        raise SizingError(str(error)) from None
 
 
 def main(argv=None):
