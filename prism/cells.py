@@ -142,6 +142,12 @@ def input_pairs(cell):
     return [pair for pair in cell.pairs if pair[0] in cell.inputs]
 
 
+def input_signals(cell):
+    """The true rail of every input pair and every single-rail input, in pin order."""
+    complements = {complement for _, complement in cell.pairs}
+    return [pin for pin in cell.inputs if pin not in complements]
+
+
 def output_pair(cell):
     return next(pair for pair in cell.pairs if pair[0] in cell.outputs)
 
@@ -152,6 +158,15 @@ def check_dual_rail(cell):
     outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
     if cell.clock or not set(cell.pins) <= paired or len(outputs) != 1:
         raise CellError(f"{cell.name} is not a dual-rail gate")
+    return cell
+
+
+def check_dual_rail_output(cell):
+    """The cell, if its outputs are one rail pair and it has no clock; inputs may be single rails,
+    as the converter prism_s2d_2 has."""
+    outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
+    if cell.clock or len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
+        raise CellError(f"{cell.name} has no dual-rail output")
     return cell
 
 
@@ -182,17 +197,17 @@ def expression(text, names):
 
 
 def logic(cell):
-    """The gate's function of its true input rails, {rail: 0 or 1}, giving 0 or 1."""
+    """The cell's function of its true and single input rails, {rail: 0 or 1}, giving 0 or 1."""
     output, _, text = cell.function.partition("=")
     if output.strip() != output_pair(cell)[0]:
         raise CellError(f"{cell.name}: the function {cell.function!r} does not give {output_pair(cell)[0]}")
     try:
-        return expression(text, {true for true, _ in input_pairs(cell)})
+        return expression(text, set(input_signals(cell)))
     except CellError as error:
         raise CellError(f"{cell.name}: {error}") from None
 
 
 def vectors(cell):
-    """Every legal input vector, as {true rail: 0 or 1}."""
-    names = [true for true, _ in input_pairs(cell)]
+    """Every legal input vector, as {true or single rail: 0 or 1}."""
+    names = input_signals(cell)
     return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]

@@ -16,6 +16,7 @@ IDEAL = CASES / "ideal_and2.spice"
 AND2 = cell_table.get("prism_dr_and2_1")
 XOR2 = cell_table.get("prism_dr_xor2_1")
 MAJ3 = cell_table.get("prism_dr_maj3_1")
+S2D = cell_table.get("prism_s2d_2")
 SILENT = (sys.executable, "-c", "pass")
 TINY = ((0.05,), (5.0, 50.0))
 
@@ -58,6 +59,33 @@ def test_xor2_has_both_senses_from_every_rail_with_their_side_states():
     whens = {(group.related, group.output, group.sense): group.when for group in groups}
     assert whens[("A", "Y", arcs.POSITIVE)] == "!B&B_N"
     assert whens[("A", "Y", arcs.NEGATIVE)] == "B&!B_N"
+
+
+def test_maj3_has_eight_events_per_pair_with_one_side_state_each():
+    events = arcs.events(MAJ3)
+    assert len(events) == 24
+    for event in events:
+        assert sorted(value for _, value in event.side) == [0, 1]
+    found = {(group.related, group.output, group.sense): group.when for group in arcs.groups(MAJ3)}
+    assert found[("A", "Y", arcs.POSITIVE)] == "(!B&B_N&C&!C_N)|(B&!B_N&!C&C_N)"
+
+
+def test_a_single_rail_input_triggers_both_output_edges_on_either_edge():
+    events = arcs.events(S2D)
+    assert [(event.related, event.direction) for event in events] == [("A", arcs.RISE), ("A", arcs.FALL)]
+    for event in events:
+        assert event.other is None and event.side == ()
+        assert event.levels("between") == event.levels("start") == {"A": event.old}
+        assert sorted(edge for _, edge in event.edges) == [arcs.FALL, arcs.RISE]
+    found = {(group.related, group.output): group for group in arcs.groups(S2D)}
+    assert found[("A", "Y")].sense == arcs.POSITIVE and found[("A", "Y")].timing_type == "combinational"
+    assert found[("A", "Y_N")].sense == arcs.NEGATIVE and found[("A", "Y_N")].when == ""
+
+
+def test_a_cell_without_a_dual_rail_output_has_no_events():
+    for name in ("prism_d2s_2", "prism_sa_1", "prism_eqinv_1"):
+        with pytest.raises(cell_table.CellError):
+            arcs.events(cell_table.get(name))
 
 
 # worst of the side states

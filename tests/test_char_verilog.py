@@ -221,7 +221,7 @@ def test_garbled_when_fails(when, message):
     ("missing_cell.lib", [], "{lib}:2: library small has no cell prism_dr_xor2_1"),
     ("missing_arc.lib", [], "{lib}:14: cell prism_dr_and2_1 has no timing from B_N to Y"),
     ("small.lib", ["prism_dr_maj4_1"], "no cell 'prism_dr_maj4_1' in the cell table"),
-    ("small.lib", ["prism_sa_1"], "prism_sa_1 is not a dual-rail gate, and the specify writer takes gates only"),
+    ("small.lib", ["prism_sa_1"], "prism_sa_1 has no dual-rail output, and the specify writer takes only such cells"),
 ])
 def test_a_missing_input_writes_nothing(tmp_path, lib, names, message):
     with pytest.raises(verilog.VerilogError) as error:

@@ -91,10 +91,8 @@ def liberty_function(text):
 
 
 def when(vector, cell):
-    terms = []
-    for true, complement in cell_table.input_pairs(cell):
-        terms += [true if vector[true] else "!" + true, "!" + complement if vector[true] else complement]
-    return "&".join(terms)
+    rails = arcs.rail_levels(tuple(vector.items()), cell_table.input_pairs(cell))
+    return "&".join(rail if value else "!" + rail for rail, value in rails.items())
 
 
 def table(figures, values, scale):

@@ -191,7 +191,7 @@ def leakage_name(index):
 
 def deck(cell, netlist, corner, levels, grid=None):
     """Deck text and its points for one cell at one corner."""
-    cell_table.check_dual_rail(cell)
+    cell_table.check_dual_rail_output(cell)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DeckError(f"no netlist {netlist}")
@@ -217,10 +217,9 @@ def deck(cell, netlist, corner, levels, grid=None):
     # leakage of every legal state
     for index, vector in enumerate(vectors):
         lines.append(f"* leakage, {' '.join(f'{pin}={value}' for pin, value in vector.items())}")
-        for true, complement in cell_table.input_pairs(cell):
-            for rail, value in ((true, vector[true]), (complement, 1 - vector[true])):
-                level = number(levels.level(rail, value))
-                lines.append(f"alter @{source(rail)}[pwl] = [ 0 {level} 1 {level} ]")
+        for rail, value in arcs.rail_levels(tuple(vector.items()), cell_table.input_pairs(cell)).items():
+            level = number(levels.level(rail, value))
+            lines.append(f"alter @{source(rail)}[pwl] = [ 0 {level} 1 {level} ]")
         lines.append("op")
         for supply in ("VPWR", "VPB"):
             name = f"{leakage_name(index)}_current_{node(supply)}"

@@ -132,7 +132,7 @@ def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), gr
     figures = []
     for point in steps:
         end = point.event.levels("end")
-        vector = {true: end[true] for true, _ in cell_table.input_pairs(cell)}
+        vector = {signal: end[signal] for signal in cell_table.input_signals(cell)}
         figures.append(point_figures(found, point, cell, levels, end_leakage[vector_key(vector)], where))
     slews_ns, loads_ff = grid or (decks.SLEWS_NS, decks.LOADS_FF)
     return CellFigures(cell, corner, levels, tuple(slews_ns), tuple(load * cell.drive for load in loads_ff), figures,

@@ -209,11 +209,11 @@ def condition(when, pins, where):
 # paths of a cell
 
 def arcs(library, cell):
-    """Every specify path of a dual-rail gate, in the cell table's pin order."""
+    """Every specify path of a cell with a dual-rail output, in the cell table's pin order."""
     try:
-        cell_table.check_dual_rail(cell)
+        cell_table.check_dual_rail_output(cell)
     except cell_table.CellError as error:
-        raise VerilogError(f"{error}, and the specify writer takes gates only") from None
+        raise VerilogError(f"{error}, and the specify writer takes only such cells") from None
     time_ns = reader.time_unit_ns(library)
     slew = float(SLEW_NS / time_ns)
     load = float(Decimal(str(cell.typical_load_ff)) / reader.load_unit_ff(library))
