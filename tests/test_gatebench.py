@@ -216,3 +216,25 @@ def test_failed_measurement_stops_the_comparison(tmp_path):
             (cell, "kit", CASES / "and2_no_wells.spice", KIT_AND2, tmp_path / "kit")]
     with pytest.raises(compare.CompareError, match="printed no measurement(.|\n)*has the ports A B VGND VPWR X"):
         compare.measure_all(jobs, gatebench.TT, ngspice=SILENT)
+
+
+# the converter: a single-rail input on a dual-rail output
+
+def test_the_converter_loads_each_output_rail_with_four_copies():
+    s2d = cells.get("prism_s2d_2")
+    gate = gatebench.prism_gate(s2d, s2d.ports)
+    assert gate.inputs == ("A",) and gate.rails("A") == ("A",) and gate.outputs == ("Y", "Y_N")
+    assert [(arc.input, arc.output) for arc in gatebench.arcs(gate)] == [("rise", "rise"), ("fall", "fall")]
+    lines = gatebench.fo4_copy(gate, gatebench.arcs(gate)[0], "f0", VDD / 2)
+    loads = [line.split() for line in lines if line.startswith("xf0_load")]
+    assert len(loads) == 2 * gatebench.FANOUT
+    driven = sorted(words[1 + s2d.ports.index("A")] for words in loads)
+    assert driven == ["f0_y"] * 4 + ["f0_y_n"] * 4
+
+
+def test_the_converter_has_no_targets_and_the_gates_keep_theirs():
+    figures = gatebench.GateFigures(100, 100, "", "", 50, 50, 10, 10, 10, 1, 1, {"A": 1.0})
+    areas = {"prism": 10.0, "kit": 5.0, "pair": 8.76}
+    for name, limited in (("prism_s2d_2", False), ("prism_dr_maj3_1", True)):
+        found = compare.rows(cells.get(name), figures, figures, areas)
+        assert any(row.limit is not None for row in found) == limited

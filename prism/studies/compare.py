@@ -1,4 +1,4 @@
-"""Every built dual-rail gate beside its nearest kit cell, on extracted netlists and one bench."""
+"""Every built cell with a dual-rail output beside its nearest kit cell, on extracted netlists and one bench."""
 
 import argparse
 import concurrent.futures
@@ -21,8 +21,8 @@ KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 COMMAND = "python -m prism.studies.compare"
 PROCESSES = 3
 
-# targets of the re-sizing, as the largest ratio to the kit cell
-FO4_LIMIT = {"prism_dr_and2_1": 1.5, "prism_dr_xor2_1": 1.0}
+# targets of the dual-rail gates, as the largest ratio to the kit cell; the converter has none
+FO4_LIMIT = {"prism_dr_and2_1": 1.5, "prism_dr_xor2_1": 1.0, "prism_dr_maj3_1": 1.5}
 ENERGY_LIMIT = 1.5
 AREA_LIMIT = 1.0
 
@@ -56,13 +56,25 @@ class Row:
 
 # cells
 
+def dual_rail_output(cell):
+    try:
+        return bool(cell_table.check_dual_rail_output(cell))
+    except cell_table.CellError:
+        return False
+
+
+def gate(cell):
+    """A dual-rail gate, to which the targets apply: every pin in a rail pair."""
+    return dual_rail_output(cell) and set(cell.pins) <= {pin for pair in cell.pairs for pin in pair}
+
+
 def gates(names=None):
-    built = [cell for cell in cell_table.built() if not cell.clock and set(cell.pins) <= {pin for pair in cell.pairs for pin in pair}]
+    built = [cell for cell in cell_table.built() if dual_rail_output(cell)]
     if not names:
         return built
     unknown = [name for name in names if name not in {cell.name for cell in built}]
     if unknown:
-        raise CompareError(f"not a built dual-rail gate: {' '.join(unknown)}")
+        raise CompareError(f"not a built cell with a dual-rail output: {' '.join(unknown)}")
     return [cell for cell in built if cell.name in names]
 
 
@@ -123,20 +135,23 @@ def kit_lef():
 # table
 
 def rows(cell, prism, kit_figures, areas):
-    fo4 = FO4_LIMIT.get(cell.name)
+    if gate(cell):
+        fo4, energy, area = FO4_LIMIT.get(cell.name), ENERGY_LIMIT, AREA_LIMIT
+    else:
+        fo4 = energy = area = None
     return [
         Row("FO4 delay, output rise (ps)", prism.fo4_rise_ps, kit_figures.fo4_rise_ps, fo4),
         Row("FO4 delay, output fall (ps)", prism.fo4_fall_ps, kit_figures.fo4_fall_ps, fo4),
         Row("delay at 5 fF, output rise (ps)", prism.load5_rise_ps, kit_figures.load5_rise_ps),
         Row("delay at 5 fF, output fall (ps)", prism.load5_fall_ps, kit_figures.load5_fall_ps),
-        Row("energy per transition (fJ)", prism.energy_fj, kit_figures.energy_fj, ENERGY_LIMIT),
+        Row("energy per transition (fJ)", prism.energy_fj, kit_figures.energy_fj, energy),
         Row("energy, output rise (fJ)", prism.energy_rise_fj, kit_figures.energy_rise_fj),
         Row("energy, output fall (fJ)", prism.energy_fall_fj, kit_figures.energy_fall_fj),
         Row("leakage, mean (nW)", prism.leakage_nw, kit_figures.leakage_nw),
         Row("leakage, largest state (nW)", prism.leakage_max_nw, kit_figures.leakage_max_nw),
         Row("input capacitance, largest pin (fF)", max(prism.input_cap_ff.values()), max(kit_figures.input_cap_ff.values())),
         Row("area against the kit cell (um2)", areas["prism"], areas["kit"]),
-        Row("area against the kit pair (um2)", areas["prism"], areas["pair"], AREA_LIMIT, "pair"),
+        Row("area against the kit pair (um2)", areas["prism"], areas["pair"], area, "pair"),
     ]
 
 
@@ -200,7 +215,12 @@ edge couples back into VPWR through the gate overlap of the PMOS devices. Leakag
 VPWR power over the legal input states. The input capacitance of a pin is the charge that
 its rising rail draws from the source, divided by VDD, so it includes the Miller charge of
 the switching output. The kit pair adds the kit cell of the complement output, which a
-single-rail design would need to give both polarities.
+single-rail design would need to give both polarities. For prism_dr_maj3_1 that is
+a222oi_1 with its three products wired as AB, AC and BC.
+
+The converter prism_s2d_2 has a single input, so its FO4 load is four copies on each
+output rail, and its kit pair is buf_2 and inv_2. It has no targets, because the targets
+are those of the dual-rail gates.
 """
 
 
@@ -252,7 +272,7 @@ def measure_all(jobs, corner, ngspice=("ngspice",)):
 def compare(names=None, out=BUILD, doc=DOC, corner=gatebench.TT, ngspice=("ngspice",)):
     cells = gates(names)
     if not cells:
-        raise CompareError("no built dual-rail gate in prism/cells.py")
+        raise CompareError("no built cell with a dual-rail output in prism/cells.py")
     missing = [cell.name for cell in cells if not cell.kit_complement]
     if missing:
         raise CompareError(f"no kit_complement in prism/cells.py for {' '.join(missing)}")

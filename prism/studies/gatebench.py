@@ -16,6 +16,8 @@ KIT_GATES = {
     "nand2": (("A", "B"), "Y", "~(A & B)"),
     "xor2": (("A", "B"), "X", "A ^ B"),
     "xnor2": (("A", "B"), "Y", "~(A ^ B)"),
+    "maj3": (("A", "B", "C"), "X", "A & B | A & C | B & C"),
+    "buf": (("A",), "X", "A"),
 }
 
 RAMP = 50e-12
@@ -79,15 +81,11 @@ class Gate:
     ports: tuple
     complements: tuple = ()
 
-    @property
-    def dual(self):
-        return bool(self.complements)
-
     def complement(self, pin):
         return dict(self.complements).get(pin)
 
     def rails(self, pin):
-        return (pin, self.complement(pin)) if self.dual else (pin,)
+        return (pin, self.complement(pin)) if self.complement(pin) else (pin,)
 
     @property
     def outputs(self):
@@ -113,13 +111,13 @@ def subckt_ports(netlist, name):
 
 def prism_gate(cell, ports):
     try:
-        cell_table.check_dual_rail(cell)
+        cell_table.check_dual_rail_output(cell)
         cell_table.logic(cell)
     except cell_table.CellError as error:
         raise BenchError(error.args[0]) from None
     if ports != cell.ports:
         raise BenchError(f"{cell.name} has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
-    inputs = tuple(true for true, _ in cell_table.input_pairs(cell))
+    inputs = tuple(cell_table.input_signals(cell))
     return Gate(cell.name, inputs, cell_table.output_pair(cell)[0], cell.function.partition("=")[2].strip(), ports,
                 tuple(cell.pairs))
 
@@ -198,7 +196,7 @@ def rail_levels(gate, values):
     found = {}
     for pin, value in values.items():
         found[pin] = value
-        if gate.dual:
+        if gate.complement(pin):
             found[gate.complement(pin)] = 1 - value
     return found
 
@@ -242,8 +240,10 @@ def fo4_copy(gate, arc, prefix, half):
     lines = arc_copy(gate, arc, prefix, half)
     side = load_side(gate)
     first = gate.inputs[0]
-    for index in range(FANOUT):
-        connections = {load: node(prefix, driver) for load, driver in zip(gate.rails(first), gate.outputs)}
+    # A single-rail input on a dual-rail output (the converter) takes four copies on each rail.
+    drivers = [gate.outputs] if len(gate.rails(first)) == len(gate.outputs) else [(rail,) for rail in gate.outputs]
+    for index, (copy, driver) in enumerate(itertools.product(range(FANOUT), drivers)):
+        connections = {load: node(prefix, rail) for load, rail in zip(gate.rails(first), driver)}
         connections |= {rail: node(f"{prefix}_load{index}", rail) for rail in gate.outputs}
         connections |= static_nodes(gate, side, connections)
         lines.append(instance(f"{prefix}_load{index}", gate, connections, "load_vpwr"))

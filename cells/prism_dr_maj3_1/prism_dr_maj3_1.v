@@ -1,0 +1,44 @@
+// specify block filled by prism/char/verilog.py from the tt Liberty; the rest is written by hand
+`timescale 1ns / 1ps
+`default_nettype none
+
+// Dual-rail majority: Y = A & B | A & C | B & C and Y_N = !Y while every input pair has one rail
+// high. A pair with both rails low (a spacer) holds the outputs, as both of its network devices
+// are off, and both rails high give x. Note that the circuit can decide during a spacer when the
+// other two pairs agree, where the model waits for the spacer to end.
+module prism_dr_maj3_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB,
+`endif
+    input wire A,
+    input wire A_N,
+    input wire B,
+    input wire B_N,
+    input wire C,
+    input wire C_N,
+    output wire Y,
+    output wire Y_N
+);
+    reg y, clash, spacer;
+
+    // worked out in the block, so that no continuous assignment lets a spacer through late
+    always @* begin
+        clash = (A & A_N) | (B & B_N) | (C & C_N);
+        spacer = !(A | A_N) | !(B | B_N) | !(C | C_N);
+        if (clash !== 1'b0 || spacer === 1'bx)
+            y = 1'bx;
+        else if (!spacer)
+            y = A & B | A & C | B & C;
+    end
+
+    assign Y = y;
+    assign Y_N = !y;
+
+    // specify from Liberty: begin
+    // specify from Liberty: end
+endmodule
+
+`default_nettype wire
