@@ -270,6 +270,35 @@ def test_a_delay_of_the_ideal_cell_against_its_rc(tmp_path):
     assert checked == 16
 
 
+def test_parts_of_a_cell_join_into_the_whole(tmp_path):
+    whole = characterise(tmp_path / "whole")
+    parts = [measure.characterise(AND2, spice.TT, IDEAL, tmp_path / f"part{index}", levels(), grid=TINY,
+                                  parts=(index, 3)) for index in (2, 0, 1)]
+    joined = measure.joined(parts)
+    assert joined.leakage == parts[0].leakage
+    found = {(item.point.event.name, item.point.load_ff): item.delays for item in joined.points}
+    assert len(found) == len(whole.points)
+    for item in whole.points:
+        for output, delay in item.delays.items():
+            assert found[(item.point.event.name, item.point.load_ff)][output] == pytest.approx(delay, rel=1e-6)
+
+
+def test_parts_that_miss_or_repeat_an_event_fail(tmp_path):
+    first = measure.characterise(AND2, spice.TT, IDEAL, tmp_path / "part0", levels(), grid=TINY, parts=(0, 2))
+    with pytest.raises(measure.CharError, match="every event once"):
+        measure.joined([first])
+    with pytest.raises(measure.CharError, match="every event once"):
+        measure.joined([first, first])
+    with pytest.raises(measure.CharError, match="no part 2 of 2"):
+        measure.part(AND2, 2, 2)
+
+
+def test_a_cell_is_split_only_past_the_points_of_one_process():
+    assert build.part_count(AND2) == 1
+    assert build.part_count(AND2, points_per_process=len(arcs.events(AND2)) * 49) == 1
+    assert build.part_count(AND2, points_per_process=len(arcs.events(AND2)) * 49 - 1) == 2
+
+
 def test_a_delay_agrees_with_a_finer_time_step(tmp_path, monkeypatch):
     cdl = ROOT / "cells" / AND2.name / f"{AND2.name}.cdl"
     grid = ((0.05,), (5.0,))

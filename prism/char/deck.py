@@ -115,10 +115,10 @@ class Point:
         return min(max(self.ramp / STEPS_PER_RAMP, STEP_FLOOR_S), STEP_CEILING_S)
 
 
-def points(cell, slews_ns=SLEWS_NS, loads_ff=LOADS_FF):
+def points(cell, slews_ns=SLEWS_NS, loads_ff=LOADS_FF, events=None):
     found = []
     loads = [load * cell.drive for load in loads_ff]
-    for event, slew, load in itertools.product(arcs.events(cell), slews_ns, loads):
+    for event, slew, load in itertools.product(arcs.events(cell) if events is None else events, slews_ns, loads):
         # the longest a ramp from 0 to VDD can take
         ramp = slew * 1e-9 / SLEW_SHARE
         related_at = START_S + ramp + SETTLE_S + SETTLE_S_PER_FF * load
@@ -189,14 +189,14 @@ def leakage_name(index):
     return f"l{index}"
 
 
-def deck(cell, netlist, corner, levels, grid=None):
-    """Deck text and its points for one cell at one corner."""
+def deck(cell, netlist, corner, levels, grid=None, events=None):
+    """Deck text and its points for one cell at one corner, of all its events or of those given."""
     cell_table.check_dual_rail_output(cell)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DeckError(f"no netlist {netlist}")
     spice.check_ports(netlist, cell)
-    steps = points(cell, *(grid or ()))
+    steps = points(cell, *(grid or (SLEWS_NS, LOADS_FF)), events=events)
     vectors = cell_table.vectors(cell)
 
     lines = [f"* prism characterisation: {cell.name} at {corner.name}",

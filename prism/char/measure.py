@@ -113,11 +113,18 @@ def vector_key(vector):
     return tuple(sorted(vector.items()))
 
 
-def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), grid=None):
-    """Every point of one cell at one corner, from one ngspice process."""
-    where = f"{cell.name} at {corner.name}"
+def part(cell, index, count):
+    """Every count-th event of the cell from the index-th on; the parts of one cell run side by side."""
+    if not 0 <= index < count:
+        raise CharError(f"{cell.name}: no part {index} of {count}")
+    return arcs.events(cell)[index::count]
+
+
+def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), grid=None, parts=(0, 1)):
+    """Every point of one part of a cell at one corner, from one ngspice process."""
+    where = f"{cell.name} at {corner.name}" + (f", part {parts[0] + 1} of {parts[1]}" if parts[1] > 1 else "")
     try:
-        text, steps, vectors = decks.deck(cell, netlist, corner, levels, grid)
+        text, steps, vectors = decks.deck(cell, netlist, corner, levels, grid, part(cell, *parts))
     except (spice.SpiceError, decks.DeckError, cell_table.CellError) as error:
         raise CharError(f"{where}: {error}") from None
     folder = Path(folder)
@@ -140,6 +147,24 @@ def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), gr
 
 
 # tables
+
+def joined(parts):
+    """One CellFigures of a cell's parts; each part measured every leakage state, the first is kept."""
+    if not parts:
+        raise CharError("no part to join")
+    first = parts[0]
+    for other in parts[1:]:
+        if (other.cell, other.corner, other.slews_ns, other.loads_ff) != (first.cell, first.corner, first.slews_ns,
+                                                                          first.loads_ff):
+            raise CharError(f"parts of {first.cell.name} at {first.corner.name} differ in cell, corner or grid")
+    points = [item for result in parts for item in result.points]
+    names = [item.point.event.name for item in points]
+    expected = {event.name for event in arcs.events(first.cell)}
+    if set(names) != expected or len(names) != len(expected) * len(first.slews_ns) * len(first.loads_ff):
+        raise CharError(f"the parts of {first.cell.name} at {first.corner.name} do not hold every event once")
+    return CellFigures(first.cell, first.corner, first.levels, first.slews_ns, first.loads_ff, points, first.leakage,
+                       first.log)
+
 
 def slowest(candidates):
     """The largest of {event name: value}, with the event that gave it; at least one is needed."""
