@@ -102,7 +102,7 @@ CELLS = [
     Cell("prism_dr_xor2_1", _rails("A", "B"), _rails("Y"), "Y = A ^ B", "xor2_1",
          pairs=_pairs("A", "B", "Y"), built=True, kit_complement="xnor2_1"),
     Cell("prism_dr_maj3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A & B | A & C | B & C",
-         "maj3_1", pairs=_pairs("A", "B", "C", "Y"), kit_complement="a222oi_1"),
+         "maj3_1", pairs=_pairs("A", "B", "C", "Y"), built=True, kit_complement="a222oi_1"),
     Cell("prism_s2d_2", ("A",), _rails("Y"), "Y = A", "buf_2", drive=2, pairs=_pairs("Y"), kit_complement="inv_2"),
     Cell("prism_sadfe_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK, with decision feedback",
          "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK"),

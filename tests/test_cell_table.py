@@ -31,12 +31,15 @@ def configured_cells(config):
     library = config.get("library")
     if not isinstance(library, dict) or not isinstance(library.get("cells"), list):
         raise TableError("the configuration has no [library] cells list")
-    names = list(library["cells"]) + [entry.get("name") for entry in config.get("cell", [])]
-    if any(not isinstance(name, str) for name in names):
-        raise TableError(f"a cell of the configuration has no name: {names}")
-    if len(set(names)) != len(names):
-        raise TableError(f"the configuration names a cell twice: {names}")
-    return names
+    listed = list(library["cells"])
+    blocks = [entry.get("name") for entry in config.get("cell", [])]
+    if any(not isinstance(name, str) for name in listed + blocks):
+        raise TableError(f"a cell of the configuration has no name: {listed + blocks}")
+    for names in (listed, blocks):
+        if len(set(names)) != len(names):
+            raise TableError(f"the configuration names a cell twice: {names}")
+    # a [[cell]] block of a listed cell holds that cell's own values, as signoff reads it
+    return listed + [name for name in blocks if name not in listed]
 
 
 def setting(config, name, key):
@@ -179,14 +182,21 @@ def test_views_follow_the_port_order(name):
 def test_a_built_cell_missing_is_found(position):
     config = read_config(CONFIG)
     dropped = config["library"]["cells"].pop(position)
+    config["cell"] = [entry for entry in config.get("cell", []) if entry["name"] != dropped]
     assert cell_differences(config, cells.built()) == [f"configuration: no built cell {dropped}"]
 
 
 @pytest.mark.parametrize("position", [0, 2])
 def test_an_extra_cell_is_found(position):
     config = read_config(CONFIG)
-    config["library"]["cells"].insert(position, "prism_dr_maj3_1")
-    assert cell_differences(config, cells.built()) == ["configuration: built cell prism_dr_maj3_1 does not match the cell table"]
+    config["library"]["cells"].insert(position, "prism_dr_sum3_1")
+    assert cell_differences(config, cells.built()) == ["configuration: built cell prism_dr_sum3_1 does not match the cell table"]
+
+
+def test_an_extra_cell_of_its_own_is_found():
+    config = read_config(CONFIG)
+    config["cell"] = config.get("cell", []) + [{"name": "prism_dr_sum3_1"}]
+    assert cell_differences(config, cells.built()) == ["configuration: built cell prism_dr_sum3_1 does not match the cell table"]
 
 
 def test_a_cell_of_its_own_counts():
@@ -194,6 +204,22 @@ def test_a_cell_of_its_own_counts():
     name = config["library"]["cells"].pop()
     config["cell"] = [{"name": name}]
     assert cell_differences(config, cells.built()) == []
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_own_values_of_a_listed_cell_count_once(position):
+    config = read_config(CONFIG)
+    name = config["library"]["cells"][position]
+    config["cell"] = [{"name": name, "legal": "(A ^ A_N)"}]
+    assert configured_cells(config).count(name) == 1
+    assert cell_differences(config, cells.built()) == []
+
+
+def test_two_blocks_of_one_cell_fail():
+    config = read_config(CONFIG)
+    config["cell"] = [{"name": AND2.name}, {"name": AND2.name, "legal": ""}]
+    with pytest.raises(TableError, match="twice"):
+        configured_cells(config)
 
 
 def test_a_built_cell_missing_from_the_table_is_found():

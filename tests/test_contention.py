@@ -14,7 +14,8 @@ from prism.checks import contention
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "contention"
 TOO_STRONG = ROOT / "tests" / "faults" / "pullup_too_strong.patch"
-AND2, XOR2 = "prism_dr_and2_1", "prism_dr_xor2_1"
+AND2, XOR2, MAJ3 = "prism_dr_and2_1", "prism_dr_xor2_1", "prism_dr_maj3_1"
+GATES = (AND2, XOR2, MAJ3)
 SILENT = (sys.executable, "-c", "pass")
 VDD = 1.6
 RAMP = 100e-12
@@ -354,13 +355,13 @@ def outputs_for_bench(tmp_path, failing=None):
     outputs = tmp_path / "outputs"
     count = len(contention.rule_points("fs", 100.0))
     printed_levels(tmp_path, "".join(f"level_{index} = 1.0e-01\n" for index in range(count)), temp=None)
-    for name in (AND2, XOR2):
+    for name in GATES:
         plan = contention.input_plan(contention.gate(name), contention.SETTLE_S, contention.hold_s(1.8))
         edges = {change(plan, (1, 0), (1, 1)): (92e-12, RISE)} if name == failing else {}
         write_waves(outputs / name, waves(plan, 1.8, edges=edges))
     extracted = tmp_path / "extracted"
     extracted.mkdir()
-    for name in (AND2, XOR2):
+    for name in GATES:
         shutil.copy(cdl(name), extracted / f"{name}.spice")
     return fake(outputs), extracted
 
