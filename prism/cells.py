@@ -38,8 +38,11 @@ class Device:
 # `depth` series devices has the size STACK[depth]. CONTENTION_LIMIT is the highest level, as a
 # share of VDD, at which any stack may hold its rail against a fully-on pull-up, at tt and the
 # skewed corner from 1.6 V down to the error study's floor (make contention).
+# The network device is 0.52 um wide, the most that fits between the lvtn band's clearance from the
+# VGND edge and the top of the n implant. A three-deep stack of one such finger sits at 0.61 VDD at
+# fs, 1.0 V, so it takes two (0.14 VDD).
 PULLUP = Device(PFET_HVT, 420, 150)
-STACK = {depth: Device(NFET_LVT, 650, 150) for depth in (1, 2, 3)}
+STACK = {1: Device(NFET_LVT, 520, 150), 2: Device(NFET_LVT, 520, 150), 3: Device(NFET_LVT, 520, 150, 2)}
 DEEPEST_STACK = 3
 CONTENTION_LIMIT = 0.4
 

@@ -5,9 +5,9 @@
 XPY Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPYN Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * Y_N network: A & B
-XNA Y_N A sna VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XNB sna B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XNA Y_N A sna VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XNB sna B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 * Y network: A_N | B_N
-XNAN Y A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XNBN Y B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XNAN Y A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XNBN Y B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 .ENDS

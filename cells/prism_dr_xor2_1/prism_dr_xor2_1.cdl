@@ -5,13 +5,13 @@
 XPY Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPYN Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * Y_N network: A & B_N | A_N & B
-XN1 Y_N A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN2 n1 B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN3 Y_N B n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN4 n2 A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XN1 Y_N A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN2 n1 B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN3 Y_N B n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN4 n2 A_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 * Y network: A & B | A_N & B_N
-XN5 Y B n3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN6 n3 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN7 Y A_N n4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XN8 n4 B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XN5 Y B n3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN6 n3 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN7 Y A_N n4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XN8 n4 B_N VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 .ENDS

@@ -37,9 +37,15 @@ PAD_LI = RULES["licon.size"] // 2 + RULES["li1.licon_enclosure_end"]
 PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "fingers": cells.PULLUP.fingers}
 # high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
 HVTP = (1250, HEIGHT - 1250)
-# low-threshold implant over the nfet strips, kept inside the cell so that a kit neighbour's
-# nfets stay standard
-LVTN = (0, 1065)
+# Network strips and the low-threshold implant over them. The band stays half of lvtn.2's spacing
+# inside each VGND edge, because bands that reached the edge would touch at a corner wherever two
+# double cells sit diagonally in neighbouring rows, and no band that meets the edge can merge with
+# a neighbour's at every offset. The strips sit their gate enclosure above the band's edge, and
+# their width is the sizing rule's, which keeps them inside the n implant that they share with
+# the kit's cells.
+LVTN_EDGE = RULES["lvtn.space"] // 2
+NETWORK = {"w": cells.STACK[1].w, "l": cells.STACK[1].l, "bottom": LVTN_EDGE + RULES["lvtn.gate_enclosure"]}
+LVTN = (LVTN_EDGE, NETWORK["bottom"] + NETWORK["w"] + RULES["lvtn.gate_enclosure"])
 # poly contacts beside a pfet strip, on the row of its source and drain contacts
 CROSS_Y = mos.contact_rows(mos.defaults(PULLUP), *mos.diff_span("p", PULLUP))[0]
 
@@ -129,7 +135,7 @@ class CellLayout:
 
         `nets` maps the strip's column index to the net of that contact or gate.
         """
-        params = dict(params)
+        params = (NETWORK if kind == "n" else {}) | dict(params)
         params["start"] = column % 2
         template = self.templates["nmos" if kind == "n" else "pmos"]
         self.count += 1

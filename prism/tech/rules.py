@@ -38,4 +38,6 @@ RULES = {
     "nwell.pdiff_enclosure": 180,
     "nwell.ndiff_space": 340,
     "nwell.width": 840,
+    "lvtn.space": 380,
+    "lvtn.gate_enclosure": 180,
 }
