@@ -29,7 +29,8 @@ endef
 
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention test clean
+.PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention \
+	completion completion-mc test clean
 
 all: signoff
 
@@ -126,6 +127,24 @@ sizing: $(VENV)/.installed
 contention: $(BUILD)/gds/.built
 	signoff extract signoff/prism.toml --out $(BUILD)/contention/extract
 	$(PY) -m prism.checks.contention
+
+# Every transition of the built dual-rail cells at tt, ss and the skewed corner, their contention levels,
+# a heavily loaded driver into a light load, and mismatch on each cell's deepest stacks. JOBS sets the
+# number of ngspice processes at once (default: the cores this process may use).
+COMPLETION_JOBS := $(if $(JOBS),--jobs $(JOBS))
+
+completion: $(BUILD)/gds/.built
+	signoff extract signoff/prism.toml --out $(BUILD)/completion/extract
+	$(PY) -m prism.checks.completion --out $(BUILD)/completion $(COMPLETION_JOBS)
+
+# The full mismatch sweep, every transition of every built cell over 30 samples at the skewed corner;
+# writes doc/results/completion_mc.rst
+COMPLETION_MC_REPORT ?= doc/results/completion_mc.rst
+
+completion-mc: $(BUILD)/gds/.built
+	signoff extract signoff/prism.toml --out $(BUILD)/completion-mc/extract
+	$(PY) -m prism.checks.completion --sweep --out $(BUILD)/completion-mc --report $(COMPLETION_MC_REPORT) \
+		$(COMPLETION_JOBS)
 
 # Unit tests
 test: $(VENV)/.installed

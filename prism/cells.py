@@ -214,3 +214,14 @@ def vectors(cell):
     """Every legal input vector, as {true or single rail: 0 or 1}."""
     names = input_signals(cell)
     return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def sensitised(cell):
+    """({other input: 0 or 1}, inverting) for the first vector of the other inputs under which the
+    output follows the first input."""
+    function, (first, *others) = logic(cell), input_signals(cell)
+    for rest in itertools.product((0, 1), repeat=len(others)):
+        low, high = (function({first: bit} | dict(zip(others, rest))) for bit in (0, 1))
+        if low != high:
+            return dict(zip(others, rest)), bool(low)
+    raise CellError(f"{cell.name}: its output does not depend on {first}")

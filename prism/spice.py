@@ -104,6 +104,17 @@ def figures(text, pattern=FIGURE):
     return found
 
 
+def figure(values, name, what="ngspice"):
+    """The number `name` of figures(), or SpiceError if ngspice printed none."""
+    if not values:
+        raise SpiceError(f"{what}: ngspice printed no figure")
+    if name not in values:
+        raise SpiceError(f"{what}: ngspice printed no {name}")
+    if isinstance(values[name], str):
+        raise SpiceError(f"{what}: ngspice printed {name} = {values[name]}, which is no number")
+    return values[name]
+
+
 def check_log(text, temp=None, what="ngspice"):
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
     if errors:

@@ -1,13 +1,11 @@
 """Contention of the gate sizing rule, and completion of every transition of the dual-rail gates in a chain."""
 
 import argparse
-import bisect
 import concurrent.futures
 import dataclasses
 import itertools
 import json
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -15,6 +13,8 @@ from pathlib import Path
 from prism import cells as cell_table
 from prism import repository, spice
 from prism.cells import Device
+from prism.checks import waves
+from prism.checks.waves import WAVES, at, cores, overlap, tour, window
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "contention"
@@ -117,18 +117,14 @@ def _models():
 
 
 def _number(values, name, what):
-    if not values:
-        raise ContentionError(f"{what}: ngspice printed no figure")
-    if name not in values:
-        raise ContentionError(f"{what}: ngspice printed no {name}")
-    if isinstance(values[name], str):
-        raise ContentionError(f"{what}: ngspice printed {name} = {values[name]}, which is no number")
-    return values[name]
+    try:
+        return spice.figure(values, name, what)
+    except spice.SpiceError as error:
+        raise ContentionError(str(error)) from None
 
 
 # chain
 
-RAMP_S = 50e-12
 FANOUT = 4
 COMPLETE_HIGH = 0.9
 COMPLETE_LOW = 0.1
@@ -148,40 +144,12 @@ class ChainResult:
     slowest_at: str = ""
 
 
-@dataclasses.dataclass(frozen=True)
-class Plan:
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Plan(waves.Schedule):
     """The checked gate's input states in visiting order, and its timing."""
     cell: object
-    names: tuple
-    states: tuple
     held: dict
     inverting: bool
-    settle_s: float
-    hold_s: float
-    steps: int = 120
-
-    @property
-    def step_s(self):
-        return self.hold_s / self.steps
-
-    @property
-    def changes(self):
-        return len(self.states) - 1
-
-    def start(self, index):
-        return self.settle_s + index * self.hold_s
-
-    @property
-    def stop_s(self):
-        return self.start(self.changes)
-
-    def label(self, index):
-        """Change `index`, or the settling of the first state for -1."""
-        names = "".join(self.names)
-        if index < 0:
-            return f"{names}={''.join(map(str, self.states[0]))} at the start"
-        before, after = self.states[index], self.states[index + 1]
-        return f"{names}={''.join(map(str, before))}->{''.join(map(str, after))}"
 
 
 def gate(name):
@@ -212,42 +180,18 @@ def logic(cell):
         raise ContentionError(error.args[0]) from None
 
 
-def tour(count):
-    """States 0..count-1 in an order that makes every change between two of them exactly once."""
-    unused = {state: [other for other in range(count) if other != state] for state in range(count)}
-    stack, order = [0], []
-    while stack:
-        if unused[stack[-1]]:
-            stack.append(unused[stack[-1]].pop(0))
-        else:
-            order.append(stack.pop())
-    return order[::-1]
-
-
 def input_plan(cell, settle_s, hold_s):
-    function = logic(cell)
     names = tuple(true for true, _ in input_pairs(cell))
     vectors = list(itertools.product((0, 1), repeat=len(names)))
     states = tuple(vectors[index] for index in tour(len(vectors)))
 
     # The first input of the checked gate comes from stage 1, which the other inputs hold sensitive to its
     # first input. The four loads are held the same way, so that they switch with the checked gate.
-    for rest in itertools.product((0, 1), repeat=len(names) - 1):
-        low, high = (function(dict(zip(names, (bit, *rest)))) for bit in (0, 1))
-        if low != high:
-            held = dict(zip(names[1:], rest))
-            return Plan(cell, names, states, held, bool(low), settle_s, hold_s)
-    raise ContentionError(f"{cell.name}: its output does not depend on {names[0]}")
-
-
-def pwl(values, plan, vdd):
-    """A rail that starts at values[0] and ramps to values[k] at the start of change k."""
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = plan.start(index - 1)
-            points += [(start, values[index - 1]), (start + RAMP_S, values[index])]
-    return "pwl(" + " ".join(f"{time:.6g} {value * vdd:g}" for time, value in points) + ")"
+    try:
+        held, inverting = cell_table.sensitised(cell)
+    except cell_table.CellError as error:
+        raise ContentionError(error.args[0]) from None
+    return Plan(names, states, settle_s, hold_s, cell=cell, held=held, inverting=inverting)
 
 
 def chain_deck(plan, netlist, section, vdd, temp, samples, seed, models):
@@ -274,8 +218,8 @@ def chain_deck(plan, netlist, section, vdd, temp, samples, seed, models):
     ]
     driven = [state[0] ^ plan.inverting for state in plan.states]
     inverse = [1 - value for value in driven]
-    lines += [f"v_{first.lower()}_1 {first.lower()}_1 0 {pwl(driven, plan, vdd)}",
-              f"v_{first_n.lower()}_1 {first_n.lower()}_1 0 {pwl(inverse, plan, vdd)}"]
+    lines += [f"v_{first.lower()}_1 {first.lower()}_1 0 {waves.pwl(driven, plan, vdd)}",
+              f"v_{first_n.lower()}_1 {first_n.lower()}_1 0 {waves.pwl(inverse, plan, vdd)}"]
     nodes = {first: f"{first.lower()}_1", first_n: f"{first_n.lower()}_1", out: "stage_1", out_n: "stage_1_n"}
     for true, complement in others:
         nodes |= held(true, complement, plan.held[true])
@@ -285,8 +229,8 @@ def chain_deck(plan, netlist, section, vdd, temp, samples, seed, models):
     for position, (true, complement) in enumerate(others, 1):
         values = [state[position] for state in plan.states]
         inverse = [1 - value for value in values]
-        lines += [f"v_{true.lower()}_2 {true.lower()}_2 0 {pwl(values, plan, vdd)}",
-                  f"v_{complement.lower()}_2 {complement.lower()}_2 0 {pwl(inverse, plan, vdd)}"]
+        lines += [f"v_{true.lower()}_2 {true.lower()}_2 0 {waves.pwl(values, plan, vdd)}",
+                  f"v_{complement.lower()}_2 {complement.lower()}_2 0 {waves.pwl(inverse, plan, vdd)}"]
         nodes |= {true: f"{true.lower()}_2", complement: f"{complement.lower()}_2"}
     lines += [instance("x2", nodes), "", "* fanout of four"]
 
@@ -297,74 +241,22 @@ def chain_deck(plan, netlist, section, vdd, temp, samples, seed, models):
         lines.append(instance(f"xload_{copy}", nodes))
 
     saved = " ".join(f"v({column})" for column in COLUMNS)
-    lines += ["", f".save {saved}", "", ".control", "set wr_singlescale", "set wr_vecnames"]
-    # setseed then reset draws every mismatch parameter of the kit again, the same for the same seed
-    # whatever ran before; a seed set at start-up gives no such repeatable first draw.
-    for sample in range(max(samples, 1)):
-        if samples:
-            lines += [f"setseed {seed + sample}", "reset"]
-        lines += [f"tran {plan.step_s:.4g} {plan.stop_s:.6g}", f"wrdata {WAVES.format(sample=sample)} {saved}",
-                  "destroy all"]
+    lines += ["", f".save {saved}", "", ".control", *waves.sample_lines(plan, saved, samples, seed)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 # waveforms
 
-WAVES = "sample_{sample}.txt"
 # The checked gate's rails, then stage 1's
 COLUMNS = ("out", "out_n", "stage_1", "stage_1_n")
 
 
 def read_waves(path, stop_s):
     """{"time" and each of COLUMNS: volts} of one wrdata file, checked to be numbers from 0 to stop_s."""
-    if not path.is_file():
-        raise ContentionError(f"ngspice wrote no {path.name}")
-    lines = path.read_text(errors="replace").split("\n")
-    names = ["time"] + [f"v({column})" for column in COLUMNS]
-    if lines[0].split() != names:
-        raise ContentionError(f"{path} does not begin with the columns {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise ContentionError(f"{path}, line {number}: '{line.strip()}' is not {len(names)} numbers")
-        if rows and values[0] < rows[-1][0]:
-            raise ContentionError(f"{path}, line {number}: the time runs backwards")
-        rows.append(values)
-    if len(rows) < 2 or rows[0][0] > 0 or rows[-1][0] < stop_s * (1 - 1e-9):
-        raise ContentionError(f"{path} does not cover 0 to {stop_s:g} s")
-    return dict(zip(["time", *COLUMNS], map(list, zip(*rows))))
-
-
-def at(times, values, moment):
-    index = min(max(bisect.bisect_left(times, moment), 1), len(times) - 1)
-    before, after = times[index - 1], times[index]
-    share = 0.0 if after == before else (moment - before) / (after - before)
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
-def window(times, rail, rail_n, begin, end):
-    """(time, rail, rail_n) from begin to end, with both ends interpolated."""
-    first, last = bisect.bisect_right(times, begin), bisect.bisect_left(times, end)
-    inside = list(zip(times[first:last], rail[first:last], rail_n[first:last]))
-    return ([(begin, at(times, rail, begin), at(times, rail_n, begin))] + inside
-            + [(end, at(times, rail, end), at(times, rail_n, end))])
-
-
-def overlap(points):
-    """The highest level of the lower rail, also where the rails cross between two points."""
-    highest = max(min(rail, rail_n) for _, rail, rail_n in points)
-    for (_, rail, rail_n), (_, next_rail, next_rail_n) in zip(points, points[1:]):
-        before, after = rail - rail_n, next_rail - next_rail_n
-        if before * after < 0:
-            share = before / (before - after)
-            highest = max(highest, rail + share * (next_rail - rail))
-    return highest
+    try:
+        return waves.read(path, stop_s, COLUMNS)
+    except waves.WaveError as error:
+        raise ContentionError(str(error)) from None
 
 
 def completion(points, value, vdd):
@@ -385,7 +277,7 @@ def completion(points, value, vdd):
     return latest - begin
 
 
-def analyse(plan, waves, vdd, samples, seed, what):
+def analyse(plan, sampled, vdd, samples, seed, what):
     """ChainResult of each sample's waveforms, in volts."""
     function = logic(plan.cell)
     out, out_n = output_pair(plan.cell)
@@ -398,15 +290,11 @@ def analyse(plan, waves, vdd, samples, seed, what):
         (high, high_v), (low, low_v) = ((out, rail), (out_n, rail_n))[::1 if value else -1]
         return f"{high} at {high_v / vdd:.3f} VDD and {low} at {low_v / vdd:.3f} VDD"
 
-    for sample, wave in enumerate(waves):
+    for sample, wave in enumerate(sampled):
         named = f"sample {sample} (seed {seed + sample}) " if samples else ""
         times, draw = wave["time"], []
-        for index in range(-1, plan.changes):
+        for index, begin, end, state in plan.windows():
             label = f"{named}{plan.label(index)}"
-            if index < 0:
-                begin, end, state = 0.0, plan.settle_s, plan.states[0]
-            else:
-                begin, end, state = plan.start(index), plan.start(index + 1), plan.states[index + 1]
             points = window(times, wave["out"], wave["out_n"], begin, end)
             value, (_, rail, rail_n) = output(state), points[-1]
             highs.append((rail if value else rail_n) / vdd)
@@ -525,14 +413,6 @@ def judge_rule(points, volts, rule=cell_table):
                      "level_v": value, "share": value / point.vdd,
                      "passed": value < rule.CONTENTION_LIMIT * point.vdd})
     return rows
-
-
-def cores():
-    """Cores this process may run on, which taskset and CI containers can make fewer than os.cpu_count()."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 def gates():

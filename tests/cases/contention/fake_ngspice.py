@@ -1,7 +1,7 @@
-"""Stands in for ngspice in tests/test_contention.py, from a folder of prepared outputs.
+"""Stands in for ngspice in tests/test_contention.py and tests/test_completion.py, from a folder of prepared outputs.
 
-A levels deck gets FOLDER/levels.txt printed. A chain deck gets FOLDER/CELL/printed.txt printed, if there is one,
-and FOLDER/CELL/sample_*.txt copied into the run folder as its wrdata files.
+A deck of contention levels gets FOLDER/levels.txt printed. Any other deck gets FOLDER/CELL/printed.txt printed,
+if there is one, and FOLDER/CELL/sample_*.txt copied into the run folder as its wrdata files.
 """
 
 import shutil

@@ -1,0 +1,420 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from prism import cells as cell_table
+from prism import spice
+from prism.char import build
+from prism.checks import completion, contention, waves
+
+from patching import apply_patch
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "completion"
+FAULTS = ROOT / "tests" / "faults"
+FAKE = ROOT / "tests" / "cases" / "contention" / "fake_ngspice.py"
+AND2, XOR2, S2D = "prism_dr_and2_1", "prism_dr_xor2_1", "prism_s2d_2"
+SILENT = (sys.executable, "-c", "pass")
+VDD = 1.8
+STATED = {"Y": (0.25, VDD - 0.05), "Y_N": (0.25, VDD - 0.05)}
+ANALYSIS = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return build.read_config()
+
+
+def cdl(name):
+    return ROOT / "cells" / name / f"{name}.cdl"
+
+
+def patched(tmp_path, patch, name=AND2):
+    """The cell's schematic in a temporary copy with the patch applied."""
+    copy = tmp_path / "patched" / "cells" / name / f"{name}.cdl"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(cdl(name), copy)
+    apply_patch(patch, tmp_path / "patched")
+    return copy
+
+
+# ideal rails
+
+def pair(value, low, high):
+    return (high, low) if value else (low, high)
+
+
+def ideal(plan, value, meet=None, settle=None):
+    """{time, out, out_n} of an output pair that follows value(state). At change k both rails are at
+    meet[k] V 100 ps in (0.2 V by default where the value changes) and at settle[k] = (low, high) V
+    200 ps in."""
+    meet, settle = meet or {}, settle or {}
+    times, rails = [0.0], [pair(value(plan.states[0]), 0.0, VDD)]
+    for index in range(plan.changes):
+        begin, before, after = plan.start(index), value(plan.states[index]), value(plan.states[index + 1])
+        if index in meet:
+            middle = (meet[index], meet[index])
+        else:
+            middle = rails[-1] if before == after else (0.2, 0.2)
+        times += [begin, begin + 100e-12, begin + 200e-12]
+        rails += [rails[-1], middle, pair(after, *settle.get(index, (0.0, VDD)))]
+    times.append(plan.stop_s)
+    rails.append(rails[-1])
+    return {"time": times, "out": [rail for rail, _ in rails], "out_n": [rail_n for _, rail_n in rails]}
+
+
+PLAN = waves.Schedule(("A",), ((0,), (1,), (0,)), 1e-9, 2e-9)
+RAILS = completion.Rails("", ("out", "out_n"), ("Y", "Y_N"), lambda state: state[0])
+
+
+def judged(*sampled, pairs=(RAILS,), seed=1):
+    samples = len(sampled) if len(sampled) > 1 else 0
+    return completion.judge(PLAN, list(sampled), list(pairs), VDD, STATED, samples, seed, "test")
+
+
+# limits
+
+@pytest.mark.parametrize("meet, passed", [(0.51 * VDD, False), (0.49 * VDD, True)])
+def test_both_rails_above_half_vdd_fails(meet, passed):
+    result = judged(ideal(PLAN, RAILS.value, meet={1: meet}))
+    assert (not result.failures) is passed
+    assert result.worst_overlap == pytest.approx(meet / VDD)
+    assert result.worst_overlap_at == "A=1->0"
+    if not passed:
+        assert result.failures == ["A=1->0: both rails above VDD/2, the lower at 0.510 VDD"]
+
+
+def test_both_rails_low_for_a_moment_passes():
+    assert judged(ideal(PLAN, RAILS.value, meet={0: 0.0, 1: 0.0})).failures == []
+
+
+@pytest.mark.parametrize("settle, message", [
+    ((0.251, VDD), "A=0->1: settled low rail Y_N at 0.251 V, above the stated 0.25 V"),
+    ((0.0, VDD - 0.051), "A=0->1: settled high rail Y at 1.749 V, below the stated 1.75 V"),
+    ((0.0, 0.8), "A=0->1: Y is low (0.800 V) where it should be high"),
+    ((VDD, 0.0), "A=0->1: Y_N is high (1.800 V) where it should be low; Y is low (0.000 V) where it should be high"),
+])
+def test_settled_rails_short_of_their_levels_fail(settle, message):
+    assert judged(ideal(PLAN, RAILS.value, settle={0: settle})).failures == [message]
+
+
+@pytest.mark.parametrize("settle", [(0.249, VDD), (0.0, VDD - 0.049)])
+def test_settled_rails_just_inside_their_levels_pass(settle):
+    assert judged(ideal(PLAN, RAILS.value, settle={0: settle})).failures == []
+
+
+def test_wrong_rail_high_at_the_start_fails():
+    wave = ideal(PLAN, RAILS.value)
+    wave["out"][0] = wave["out"][1] = VDD
+    wave["out_n"][0] = wave["out_n"][1] = 0.0
+    assert judged(wave).failures == ["A=0 at the start: Y is high (1.800 V) where it should be low; "
+                                     "Y_N is low (0.000 V) where it should be high"]
+
+
+# worst of, in both orders
+
+@pytest.mark.parametrize("first, second, worst, where", [(0.4, 0.3, 0.4, "A=0->1"), (0.3, 0.4, 0.4, "A=1->0")])
+def test_highest_overlap(first, second, worst, where):
+    result = judged(ideal(PLAN, RAILS.value, meet={0: first * VDD, 1: second * VDD}))
+    assert result.worst_overlap == pytest.approx(worst)
+    assert result.worst_overlap_at == where
+
+
+@pytest.mark.parametrize("first, second, worst, where", [
+    (0.02, 0.03, 0.03, "A=1->0, Y"), (0.03, 0.02, 0.03, "A=0->1, Y_N")])
+def test_highest_settled_low_rail(first, second, worst, where):
+    result = judged(ideal(PLAN, RAILS.value, settle={0: (first, VDD), 1: (second, VDD)}))
+    assert result.highest_low_v == pytest.approx(worst)
+    assert result.highest_low_at == where
+
+
+@pytest.mark.parametrize("first, second, worst, where", [
+    (1.77, 1.76, 1.76, "A=1->0, Y_N"), (1.76, 1.77, 1.76, "A=0->1, Y")])
+def test_lowest_settled_high_rail(first, second, worst, where):
+    result = judged(ideal(PLAN, RAILS.value, settle={0: (0.0, first), 1: (0.0, second)}))
+    assert result.lowest_high_v == pytest.approx(worst)
+    assert result.lowest_high_at == where
+
+
+@pytest.mark.parametrize("worse, where", [(0, "sample 0 (seed 4) A=0->1"), (1, "sample 1 (seed 5) A=0->1")])
+def test_worst_mismatch_sample(worse, where):
+    sampled = [ideal(PLAN, RAILS.value, meet={0: (0.3 + 0.1 * (sample == worse)) * VDD}) for sample in range(2)]
+    result = judged(*sampled, seed=4)
+    assert result.worst_overlap == pytest.approx(0.4)
+    assert result.worst_overlap_at == where
+    assert result.samples == 2
+
+
+def test_mismatch_that_is_off_fails():
+    with pytest.raises(completion.CompletionError, match="mismatch is off"):
+        judged(ideal(PLAN, RAILS.value), ideal(PLAN, RAILS.value))
+
+
+@pytest.mark.parametrize("checked, driver, where", [(0.3, 0.2, "A=0->1"), (0.2, 0.3, "driver A=0->1")])
+def test_worse_of_the_driver_and_the_checked_cell(checked, driver, where):
+    wave = ideal(PLAN, RAILS.value, meet={0: checked * VDD})
+    other = ideal(PLAN, RAILS.value, meet={0: driver * VDD})
+    wave |= {"stage_1": other["out"], "stage_1_n": other["out_n"]}
+    pairs = (RAILS, completion.Rails("driver ", ("stage_1", "stage_1_n"), ("Y", "Y_N"), RAILS.value))
+    result = judged(wave, pairs=pairs)
+    assert result.worst_overlap == pytest.approx(0.3)
+    assert result.worst_overlap_at == where
+
+
+@pytest.mark.parametrize("first, second, worst, vector", [(0.2, 0.3, 0.3, "AB=10"), (0.3, 0.2, 0.3, "AB=01")])
+def test_worst_contention_vector(first, second, worst, vector):
+    cell = cell_table.get(AND2)
+    points = [completion.Stack("Y", (0, 1), 1.0), completion.Stack("Y", (1, 0), 1.0)]
+    (level,) = completion.worst_levels(cell, points, [first, second])
+    assert level.share == pytest.approx(worst)
+    assert level.vector == vector and level.state == tuple(int(bit) for bit in vector[3:])
+
+
+@pytest.mark.parametrize("share, passed", [(0.4, False), (0.3999, True)])
+def test_contention_at_the_limit_fails(share, passed):
+    (level,) = completion.worst_levels(cell_table.get(AND2), [completion.Stack("Y_N", (1, 1), 1.6)], [share * 1.6])
+    assert level.passed is passed
+
+
+# cells and schedules
+
+def test_built_cells_by_default_and_others_when_named():
+    names = completion.default_cells()
+    assert AND2 in names and XOR2 in names
+    assert all(cell_table.get(name).built for name in names)
+    assert completion.checked_cell(S2D).inputs == ("A",)
+    assert completion.checked_cell("prism_dr_maj3_1")
+    for name in ("prism_sa_1", "prism_d2s_2", "prism_eqinv_1", "nokit_cell"):
+        with pytest.raises(completion.CompletionError):
+            completion.checked_cell(name)
+
+
+def test_deepest_stacks_are_reached_from_every_vector_with_the_rail_high():
+    plan = completion.deepest_changes(cell_table.get(AND2), {"Y": (0, 1), "Y_N": (1, 1)}, 1.6)
+    changes = set(zip(plan.states, plan.states[1:]))
+    assert {((1, 1), (0, 1)), ((0, 0), (1, 1)), ((0, 1), (1, 1)), ((1, 0), (1, 1))} <= changes
+    assert all(before != after for before, after in changes)
+
+
+def test_single_rail_input_and_its_driver(config):
+    cell = completion.checked_cell(S2D)
+    plan = completion.every_change(cell, VDD)
+    inputs, _ = completion.stated_levels(config, cell, VDD)
+    text = completion.heavy_deck(cell, "s2d.spice", plan, spice.TT, inputs)
+    assert "xdriver a 0 0 vpwr vpwr stage_1 stage_1_n prism_s2d_2" in text
+    assert "xchecked stage_1 0 0 vpwr vpwr out out_n prism_s2d_2" in text
+    assert "c_stage_1_n stage_1_n 0 20f" in text and "c_out_n out_n 0 4f" in text
+    text = completion.transitions_deck(cell, "s2d.spice", plan, spice.TT, inputs, 0.0)
+    assert "c_out out 0 10f" in text and "v_a_n" not in text
+
+
+# hand check: an ideal and2 whose output rails are its input ramps, through the bench's deck and reader.
+# Paired rails cross halfway between the stated levels, (1.8 + 0.25) / 2 = 1.025 V or 0.569 VDD. With
+# the spacer the falling rails reach 0.25 V before the rising ones leave it, so the lower rail is never
+# above 0.25 V, 0.139 VDD.
+@pytest.mark.parametrize("form, level", [("paired", 1.025 / 1.8), ("spacer", 0.25 / 1.8)])
+def test_overlap_by_hand(tmp_path, config, form, level):
+    result = completion.transitions(AND2, CASES / "ideal_and2.spice", tmp_path, spice.TT, form, config)
+    assert result.worst_overlap == pytest.approx(level, abs=1e-4)
+    assert result.highest_low_v == pytest.approx(0.25, abs=1e-6)
+    assert result.lowest_high_v == pytest.approx(VDD, abs=1e-6)
+    assert result.changes == 12
+
+
+# second simulation: the and2 schematic's Y_N network is a two-deep stack against the rule's pull-up
+def test_contention_level_against_the_sizing_rule_bench(tmp_path):
+    found = completion.contention_levels(AND2, cdl(AND2), tmp_path / "cell", spice.SKEWED)
+    rule = contention.levels([contention.Point("fs", vdd, 100.0, cell_table.PULLUP, cell_table.STACK[2], 2)
+                              for vdd in completion.SUPPLIES], tmp_path / "rule")
+    for vdd, volts in zip(completion.SUPPLIES, rule):
+        (level,) = [level for level in found if level.rail == "Y_N" and level.vdd == vdd]
+        assert level.vector == "AB=11"
+        assert level.share == pytest.approx(volts / vdd, abs=1e-3)
+
+
+# planted faults
+
+def test_both_rails_high_on_one_transition_fails(tmp_path, config):
+    clean = completion.transitions(AND2, cdl(AND2), tmp_path / "clean", spice.TT, "paired", config)
+    assert clean.failures == []
+    netlist = patched(tmp_path, FAULTS / "both_rails_high.patch")
+    planted = completion.transitions(AND2, netlist, tmp_path / "planted", spice.TT, "paired", config)
+    assert [failure.partition(":")[0] for failure in planted.failures] == ["AB=10->11"]
+    assert planted.worst_overlap > 0.5 and planted.worst_overlap_at == "AB=10->11"
+
+
+@pytest.mark.parametrize("resistor, passed, low, high", [("17k", False, 0.25, 0.26), ("17.5k", True, 0.24, 0.25)])
+def test_settled_low_rail_just_past_the_stated_level_fails(tmp_path, config, resistor, passed, low, high):
+    netlist = patched(tmp_path, FAULTS / "low_rail_leak.patch")
+    netlist.write_text(netlist.read_text().replace("RLEAK VPWR Y_N 17k", f"RLEAK VPWR Y_N {resistor}"))
+    result = completion.transitions(AND2, netlist, tmp_path / "run", spice.TT, "paired", config)
+    assert low < result.highest_low_v < high
+    assert result.highest_low_at.endswith("Y_N")
+    assert (not result.failures) is passed
+    assert all("settled low rail Y_N" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("width, passed", [("0.86", False), ("0.855", True)])
+def test_pullup_just_too_strong_fails(tmp_path, width, passed):
+    netlist = patched(tmp_path, FAULTS / "and2_pullup_too_strong.patch")
+    netlist.write_text(netlist.read_text().replace("w=0.86", f"w={width}"))
+    found = completion.contention_levels(AND2, netlist, tmp_path / "run", spice.SKEWED)
+    worst = max(found, key=lambda level: level.share)
+    assert (worst.rail, worst.vdd, worst.vector) == ("Y_N", 1.0, "AB=11")
+    assert worst.passed is passed
+    assert all(level.passed for level in found if level is not worst)
+    # both sit within 0.02 VDD of the limit, so a re-size that moves them away fails here
+    assert (0.40 <= worst.share < 0.42) if not passed else (0.38 < worst.share < 0.40)
+
+
+# missing or garbled input
+
+def test_missing_netlist_fails(tmp_path, config):
+    with pytest.raises(completion.CompletionError, match="no netlist"):
+        completion.transitions(AND2, tmp_path / "absent.spice", tmp_path, spice.TT, "paired", config, SILENT)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (cdl(XOR2), "has no subcircuit prism_dr_and2_1"),
+    (ROOT / "tests" / "cases" / "levels" / "and2_ports_swapped.spice", "the cell table A A_N"),
+])
+def test_wrong_port_list_fails(tmp_path, config, netlist, message):
+    with pytest.raises(completion.CompletionError, match=message):
+        completion.transitions(AND2, netlist, tmp_path, spice.TT, "paired", config, SILENT)
+
+
+def prepared_outputs(tmp_path, printed=ANALYSIS, rows=None):
+    """A folder for the fake ngspice: what it prints, and the waveforms of and2's every change at tt."""
+    cell = cell_table.get(AND2)
+    plan = completion.every_change(cell, VDD)
+    wave = ideal(plan, completion.function_of(cell))
+    folder = tmp_path / "outputs" / AND2
+    folder.mkdir(parents=True)
+    lines = ["time v(out) v(out_n)"] + [f"{time:.9e} {out:.9e} {out_n:.9e}"
+                                       for time, out, out_n in zip(wave["time"], wave["out"], wave["out_n"])]
+    if rows is not None:
+        lines = rows(lines)
+    if lines:
+        (folder / "sample_0.txt").write_text("\n".join(lines) + "\n")
+    if printed:
+        (folder / "printed.txt").write_text(printed)
+    return (sys.executable, str(FAKE), str(tmp_path / "outputs"))
+
+
+def test_fake_outputs_pass(tmp_path, config):
+    result = completion.transitions(AND2, cdl(AND2), tmp_path / "run", spice.TT, "paired", config,
+                                    prepared_outputs(tmp_path))
+    assert result.failures == [] and result.changes == 12
+
+
+@pytest.mark.parametrize("printed, rows, message", [
+    ("", None, "printed no analysis"),
+    (ANALYSIS, lambda lines: [], "wrote no sample_0.txt"),
+    (ANALYSIS + "Error: unknown subckt: xcell prism_dr_and2_1\n", None, "unknown subckt"),
+    (ANALYSIS.replace("25.0", "27.0"), None, "not 25 C"),
+    (ANALYSIS, lambda lines: lines[:5] + [lines[5] + "x"] + lines[6:], "is not 3 numbers"),
+    (ANALYSIS, lambda lines: ["time v(y) v(y_n)"] + lines[1:], "does not begin with the columns"),
+    (ANALYSIS, lambda lines: lines[:-1], "does not cover"),
+])
+def test_garbled_run_fails(tmp_path, config, printed, rows, message):
+    ngspice = prepared_outputs(tmp_path, printed, rows)
+    with pytest.raises(completion.CompletionError, match=message):
+        completion.transitions(AND2, cdl(AND2), tmp_path / "run", spice.TT, "paired", config, ngspice)
+
+
+def test_run_that_prints_nothing_fails(tmp_path, config):
+    with pytest.raises(completion.CompletionError, match="printed no analysis"):
+        completion.transitions(AND2, cdl(AND2), tmp_path, spice.TT, "paired", config, SILENT)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "printed no figure"),
+    ("level_0 = 1.0e-01\n", "printed no level_1"),
+    ("".join(f"level_{index} = 1.0e-01\n" for index in range(7)) + "level_7 = nan\n", "no number"),
+    ("".join(f"level_{index} = 2.0e+00\n" for index in range(8)), "outside the supply range"),
+])
+def test_garbled_contention_levels_fail(tmp_path, text, message):
+    (tmp_path / "outputs").mkdir()
+    (tmp_path / "outputs" / "levels.txt").write_text(ANALYSIS.replace("25.0", "100.0") + text)
+    with pytest.raises(completion.CompletionError, match=message):
+        completion.contention_levels(AND2, cdl(AND2), tmp_path / "run", spice.SKEWED,
+                                     (sys.executable, str(FAKE), str(tmp_path / "outputs")))
+
+
+def test_missing_ngspice_fails(tmp_path, config):
+    with pytest.raises(completion.CompletionError, match="no nokit-ngspice on the PATH"):
+        completion.transitions(AND2, cdl(AND2), tmp_path, spice.TT, "paired", config, ("nokit-ngspice",))
+
+
+def test_missing_kit_fails(tmp_path, config, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(completion.CompletionError, match="no kit models"):
+        completion.transitions(AND2, cdl(AND2), tmp_path, spice.TT, "paired", config, SILENT)
+
+
+# the whole check
+
+def extracted(tmp_path, *names, source=None):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in names:
+        shutil.copy(source or cdl(name), folder / f"{name}.spice")
+    return folder
+
+
+def run_main(tmp_path, folder, *cells, ngspice=("ngspice",)):
+    arguments = [*cells, "--out", str(tmp_path / "out"), "--extracted", str(folder), "--jobs", "2"]
+    status = completion.main(arguments, ngspice)
+    return status, json.loads((tmp_path / "out" / "report.json").read_text())
+
+
+def test_single_rail_converter_passes(tmp_path, capsys):
+    status, report = run_main(tmp_path, extracted(tmp_path, S2D, source=CASES / "prism_s2d_2.cdl"), S2D)
+    printed = capsys.readouterr().out
+    assert status == 0 and report["passed"] and report["errors"] == []
+    assert list(report)[:3] == ["generator", "commit", "seconds"]
+    kinds = sorted((run["corner"], run["kind"]) for run in report["runs"])
+    assert len(kinds) == 10 and ("fs_mm_100C_1v60", "mismatch") in kinds
+    assert {run["samples"] for run in report["runs"] if run["kind"] == "mismatch"} == {30}
+    assert len(report["levels"]) == 12
+    assert "completion: PASS" in printed
+
+
+def test_check_without_a_netlist_fails(tmp_path, capsys):
+    status, report = run_main(tmp_path, extracted(tmp_path), AND2, ngspice=SILENT)
+    assert status == 1 and report["passed"] is False
+    assert report["errors"] and all("no netlist" in error or "did not come out" in error
+                                    for error in report["errors"])
+    assert "completion: FAIL" in capsys.readouterr().out
+
+
+def test_check_with_a_silent_ngspice_fails(tmp_path, capsys):
+    status, report = run_main(tmp_path, extracted(tmp_path, AND2), AND2, ngspice=SILENT)
+    assert status == 1 and report["passed"] is False and report["runs"] == []
+    assert any("printed no analysis" in error for error in report["errors"])
+    assert "completion: FAIL" in capsys.readouterr().out
+
+
+def test_cell_without_an_output_pair_fails(tmp_path, capsys):
+    assert completion.main(["prism_d2s_2", "--out", str(tmp_path / "out")], SILENT) == 1
+    assert "not a clock-free cell with one output pair" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "report.json").exists()
+
+
+def test_sweep_writes_its_report(tmp_path):
+    folder = extracted(tmp_path, S2D, source=CASES / "prism_s2d_2.cdl")
+    status, report = run_main(tmp_path, folder, S2D, "--sweep", "--report", str(tmp_path / "sweep.rst"))
+    assert status == 0
+    assert [(run["kind"], run["changes"], run["samples"]) for run in report["runs"]] == [("sweep", 2, 30)]
+    assert report["levels"] == []
+    first = (tmp_path / "sweep.rst").read_text().split("\n")[0]
+    assert first.startswith(".. Generated by prism.checks.completion with 'python -m prism.checks.completion ")
+    assert f"--sweep --report {tmp_path / 'sweep.rst'}" in first and " at commit " in first
+
+
+def test_report_needs_the_sweep(tmp_path):
+    with pytest.raises(SystemExit):
+        completion.main([S2D, "--report", str(tmp_path / "sweep.rst")], SILENT)

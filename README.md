@@ -23,6 +23,8 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make test` | runs the unit tests in `tests/` |
 | `make levels` | extracts the built gates and reports their static levels, supply current and contention level at tt and at the skewed corner |
 | `make contention` | holds the sizing rule (every stack up to three deep below 0.4 VDD against a fully-on pull-up, tt and the skewed corner, 1.6 V down to 1.0 V) and runs fanout-of-four chains of every built gate over 30 mismatch samples at the skewed corner |
+| `make completion` | extracts the built cells and runs every transition between legal input vectors at tt, ss and the skewed corner (paired and spacer inputs, and a driver with 20 fF per rail into a 4 fF load), the contention level of every rail at 1.6 V and 1.0 V, and 30 mismatch samples of each cell's deepest-stack transitions; `JOBS=N` sets the ngspice processes at once |
+| `make completion-mc` | runs every transition of every built cell over 30 mismatch samples at the skewed corner and writes `doc/results/completion_mc.rst` |
 | `make compare` | extracts the built gates and their kit cells and writes `doc/results/compare.rst` (delay, energy, leakage and area on one bench) |
 | `make sizing` | runs the sizing study of the gates on schematic netlists and writes `doc/results/sizing.rst` and `sizing.csv` |
 | `make char` | extracts the built gates and characterises them at tt and ss into `build/char/lib`, and fills their Verilog specify blocks from the tt Liberty into `build/char/verilog` |
@@ -32,7 +34,7 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention`, `make char`, `make chain` and then `make`, and prints the time of each stage and the pending list.
+CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention`, `make completion`, `make char`, `make chain` and then `make`, and prints the time of each stage and the pending list.
 
 ## Sign-off
 
