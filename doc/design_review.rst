@@ -54,8 +54,10 @@ part is open in ``signoff/pending`` until it lands.
      - major
      - A cross-coupled NOR output stage, so a rail rises only after the other has
        fallen. Both rails low for a moment is the allowed spacer.
-     - The completion check on prism_s2d_2 at tt, ss and the skewed corner. Comes
-       with prism_s2d_2 and the completion check.
+     - ``make completion`` on prism_s2d_2 at tt, ss and the skewed corner, which
+       comes with prism_s2d_2. Until then ``tests/test_completion.py`` runs the
+       whole check on a schematic of the NOR output stage under the cell's entry
+       of the cell table.
    * - 4
      - If the error study runs at the highest supply where prism_sa_1 makes errors,
        it counts only a handful (a Poisson sigma of about 1.4 for 2 errors). That is
@@ -110,8 +112,10 @@ part is open in ``signoff/pending`` until it lands.
        low level there. Since then the pull-ups are cross-coupled (finding 10),
        so a settled low rail is no longer ratioed.
      - ``benches/levels.py`` reports the contention level and the settled levels
-       of every drawn gate at the skewed corner. The low-level case of the
-       completion check, which gates them, comes with the completion check.
+       of every drawn gate at the skewed corner. ``make completion`` (a CI stage)
+       holds every settled low rail at or below the stated 0.25 V at tt, ss and
+       the skewed corner, and ``tests/test_completion.py`` plants a low rail at
+       0.253 V that must fail.
    * - 9
      - Each gate draws about 35 uA at tt (63 uW) through its always-on pull-up,
        some seven orders of magnitude above the leakage of and2_1. The E-PTL
@@ -134,8 +138,9 @@ part is open in ``signoff/pending`` until it lands.
        sits at VGND and the static current is leakage.
      - The rows ``chain_overlap`` (at most 50 % of VDD) and ``chain_swing`` (the
        second gate still switches) of ``signoff/prism.toml``, on
-       ``benches/chain.sp``. The completion check's heavy-into-light case comes
-       with the completion check.
+       ``benches/chain.sp``, and the heavy-into-light case of ``make completion``
+       (a driver with 20 fF per rail into 4 fF per rail, through every change of
+       the driver's inputs at tt, ss and the skewed corner).
    * - 11
      - Cross-coupled pull-ups let the falling rail discharge almost fully before
        the other rises, so an extracted xor2's rails cross at 0.13 to 0.18 V at tt
@@ -210,7 +215,10 @@ part is open in ``signoff/pending`` until it lands.
        and the study's supply search is bounded by it.
      - ``make contention`` from 1.6 V down to 1.0 V, at tt and the skewed corner.
        At commit 874f31a the worst is 0.27 VDD, a three-deep stack at 1.0 V
-       on the skewed corner. The floor itself comes with the error study.
+       on the skewed corner. ``make completion`` reads the contention level of
+       every rail of every built cell on its extracted netlist at tt, ss and the
+       skewed corner, at 1.6 V and 1.0 V. The floor itself comes with the error
+       study.
    * - 17
      - Two separately routed slices cannot isolate the effect of feedback, because
        2 fF of different wiring on five nets moves their crossings about 1 ns apart
@@ -225,7 +233,12 @@ part is open in ``signoff/pending`` until it lands.
      - major
      - CI samples mismatch only on each cell's deepest-stack transitions, and the
        full sweep runs under ``make completion-mc`` with its report committed.
-     - The completion check's stage time in CI. Comes with the completion check.
+     - The stage time of ``completion`` that ``.ci/run`` prints. The check
+       simulates each cell alone with its typical load rather than in a chain, so
+       ``make completion`` took 7.7 s for and2 and xor2 under ``taskset -c 0,1``,
+       and the full sweep of both (720 changes) took 4.2 s by its own clock
+       with two ngspice processes, both at commit a0ce268.
+       ``doc/results/completion_mc.rst`` holds the sweep.
 
 Several cases were worked and held: the n-well band from 1.305 to 4.135 um matches
 an R0 kit row under an MX row, the rail widths and li1 tracks match the platform's,
