@@ -246,10 +246,10 @@ def test_both_rails_high_on_one_transition_fails(tmp_path, config):
     assert planted.worst_overlap > 0.5 and planted.worst_overlap_at == "AB=10->11"
 
 
-@pytest.mark.parametrize("resistor, passed, low, high", [("17k", False, 0.25, 0.26), ("17.5k", True, 0.24, 0.25)])
+@pytest.mark.parametrize("resistor, passed, low, high", [("22k", False, 0.25, 0.26), ("22.5k", True, 0.24, 0.25)])
 def test_settled_low_rail_just_past_the_stated_level_fails(tmp_path, config, resistor, passed, low, high):
     netlist = patched(tmp_path, FAULTS / "low_rail_leak.patch")
-    netlist.write_text(netlist.read_text().replace("RLEAK VPWR Y_N 17k", f"RLEAK VPWR Y_N {resistor}"))
+    netlist.write_text(netlist.read_text().replace("RLEAK VPWR Y_N 22k", f"RLEAK VPWR Y_N {resistor}"))
     result = completion.transitions(AND2, netlist, tmp_path / "run", spice.TT, "paired", config)
     assert low < result.highest_low_v < high
     assert result.highest_low_at.endswith("Y_N")
@@ -257,10 +257,10 @@ def test_settled_low_rail_just_past_the_stated_level_fails(tmp_path, config, res
     assert all("settled low rail Y_N" in failure for failure in result.failures)
 
 
-@pytest.mark.parametrize("width, passed", [("0.86", False), ("0.855", True)])
+@pytest.mark.parametrize("width, passed", [("0.585", False), ("0.58", True)])
 def test_pullup_just_too_strong_fails(tmp_path, width, passed):
     netlist = patched(tmp_path, FAULTS / "and2_pullup_too_strong.patch")
-    netlist.write_text(netlist.read_text().replace("w=0.86", f"w={width}"))
+    netlist.write_text(netlist.read_text().replace("w=0.585", f"w={width}"))
     found = completion.contention_levels(AND2, netlist, tmp_path / "run", spice.SKEWED)
     worst = max(found, key=lambda level: level.share)
     assert (worst.rail, worst.vdd, worst.vector) == ("Y_N", 1.0, "AB=11")
