@@ -182,7 +182,7 @@ def test_views_follow_the_port_order(name):
 def test_a_built_cell_missing_is_found(position):
     config = read_config(CONFIG)
     dropped = config["library"]["cells"].pop(position)
-    config["cell"] = [entry for entry in config.get("cell", []) if entry["name"] != dropped]
+    config["cell"] = [entry for entry in config.get("cell", []) if entry.get("name") != dropped]
     assert cell_differences(config, cells.built()) == [f"configuration: no built cell {dropped}"]
 
 

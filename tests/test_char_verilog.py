@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases" / "char_verilog"
 SMALL = CASES / "small.lib"
 AND2 = cells.get("prism_dr_and2_1")
 XOR2 = cells.get("prism_dr_xor2_1")
-MODELS = [ROOT / "cells" / name / f"{name}.v" for name in ("prism_dr_and2_1", "prism_dr_xor2_1")]
+GATES = ["prism_dr_and2_1", "prism_dr_xor2_1"]
+MODELS = [ROOT / "cells" / name / f"{name}.v" for name in GATES]
 
 
 def tool(name):
@@ -131,7 +132,7 @@ def test_a_library_in_picoseconds():
 # specify block
 
 def test_specify_block_of_both_gates(tmp_path):
-    written = verilog.generate(SMALL, tmp_path)
+    written = verilog.generate(SMALL, tmp_path, GATES)
     assert [path.name for path in written] == ["prism_dr_and2_1.v", "prism_dr_xor2_1.v"]
     assert block((tmp_path / "prism_dr_and2_1.v").read_text()) == [
         "specify",
@@ -177,11 +178,11 @@ def test_only_the_block_changes(tmp_path):
 
 
 def test_a_filled_model_is_filled_again_unchanged(tmp_path):
-    verilog.generate(SMALL, tmp_path / "once")
+    verilog.generate(SMALL, tmp_path / "once", GATES)
     for name in ("prism_dr_and2_1", "prism_dr_xor2_1"):
         (tmp_path / "filled" / name).mkdir(parents=True)
         shutil.copy(tmp_path / "once" / f"{name}.v", tmp_path / "filled" / name)
-    verilog.generate(SMALL, tmp_path / "twice", templates=tmp_path / "filled")
+    verilog.generate(SMALL, tmp_path / "twice", GATES, templates=tmp_path / "filled")
     for name in ("prism_dr_and2_1", "prism_dr_xor2_1"):
         assert (tmp_path / "twice" / f"{name}.v").read_text() == (tmp_path / "once" / f"{name}.v").read_text()
 
@@ -282,14 +283,14 @@ def test_models_hold_on_a_spacer_and_give_x_on_a_clash(tmp_path):
 
 # The case's delays run up to 76 ns, so 1 ns steps show them and 100 ns steps let them settle.
 def test_filled_models_simulate_with_their_delays(tmp_path):
-    written = verilog.generate(SMALL, tmp_path)
+    written = verilog.generate(SMALL, tmp_path, GATES)
     assert simulate(written, tmp_path, specify=True, step_ns=1)[0] == ("a1_b1", "xx xx")
     assert simulate(written, tmp_path, specify=True, step_ns=100) == HOLD
 
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_yosys_reads_the_models(tmp_path, defines):
-    written = verilog.generate(SMALL, tmp_path)
+    written = verilog.generate(SMALL, tmp_path, GATES)
     for model in MODELS + written:
         name = model.stem
         script = f"read_verilog {' '.join(defines)} {model}; hierarchy -top {name}; proc"

@@ -69,9 +69,11 @@ def mirror(box, half):
 
 
 class CellLayout:
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, lvtn=True):
+        """`lvtn` False leaves out the low-threshold implant, for a cell whose nfets are all standard."""
         self.name = name
         self.sites = sites
+        self.lvtn = lvtn
         self.width = sites * tech.SITE_WIDTH
         self.design = Design(name=name, libname="prism_rails")
         self.grids = tech.load_grids()
@@ -108,7 +110,7 @@ class CellLayout:
         self.rect(("psdm", "drawing"), (0, PSDM[0], width, PSDM[1]))
         if cells.PULLUP.model == cells.PFET_HVT:
             self.rect(("hvtp", "drawing"), (0, HVTP[0], width, HVTP[1]))
-        if cells.STACK[1].model == cells.NFET_LVT:
+        if self.lvtn and cells.STACK[1].model == cells.NFET_LVT:
             for half in (0, 1):
                 self.rect(("lvtn", "drawing"), (0, LVTN[0], width, LVTN[1]), half)
         for half in (0, 1):
@@ -135,7 +137,7 @@ class CellLayout:
 
         `nets` maps the strip's column index to the net of that contact or gate.
         """
-        params = (NETWORK if kind == "n" else {}) | dict(params)
+        params = (NETWORK if kind == "n" and self.lvtn else {}) | dict(params)
         params["start"] = column % 2
         template = self.templates["nmos" if kind == "n" else "pmos"]
         self.count += 1
