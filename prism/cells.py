@@ -42,6 +42,10 @@ class Device:
 # VGND edge and the top of the n implant. A three-deep stack of one such finger sits at 0.61 VDD at
 # fs, 1.0 V, so it takes two (0.14 VDD).
 PULLUP = Device(PFET_HVT, 420, 150)
+# Each pull-up is this many PULLUP devices in series, gates joined. One device alone let a maj3
+# stack stall over mismatch at fs, 1.0 V, where a rail kicked below ground by its falling inputs
+# drives the other rail's pull-up harder than fully on (make contention).
+PULLUP_SERIES = 2
 STACK = {1: Device(NFET_LVT, 520, 150), 2: Device(NFET_LVT, 520, 150), 3: Device(NFET_LVT, 520, 150, 2)}
 DEEPEST_STACK = 3
 CONTENTION_LIMIT = 0.4

@@ -34,7 +34,7 @@ PAD_SIDE = RULES["licon.size"] // 2 + RULES["licon.poly_enclosure"]
 # half height of the li1 on a poly contact
 PAD_LI = RULES["licon.size"] // 2 + RULES["li1.licon_enclosure_end"]
 # the library's pull-up
-PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "fingers": cells.PULLUP.fingers}
+PULLUP = {"w": cells.PULLUP.w, "l": cells.PULLUP.l, "columns": "cg" + "-g" * (cells.PULLUP_SERIES - 1) + "c"}
 # high-threshold implant over every pfet, on the kit's band of an R0 row and its mirror
 HVTP = (1250, HEIGHT - 1250)
 # Network strips and the low-threshold implant over them. The band stays half of lvtn.2's spacing
