@@ -194,7 +194,8 @@ def contention_levels(corner, depth, folder, ngspice=("ngspice",)):
     """Contention level of every stack of the sizing rule at the corner, and that of the cell's own depth."""
     if depth not in cell_table.STACK:
         raise LevelsError(f"the sizing rule has no stack {depth} deep")
-    points = [contention.Point(corner.section, corner.vdd, corner.temp, cell_table.PULLUP, device, stack)
+    points = [contention.Point(corner.section, corner.vdd, corner.temp, cell_table.PULLUP, device, stack,
+                               cell_table.PULLUP_SERIES)
               for stack, device in sorted(cell_table.STACK.items())]
     try:
         volts = contention.levels(points, folder, ngspice)

@@ -39,6 +39,8 @@ class Point:
     pullup: Device
     stack: Device
     depth: int
+    # pull-up devices in series, gates joined
+    series: int = 1
 
 
 def _check_point(point):
@@ -46,6 +48,8 @@ def _check_point(point):
         raise ContentionError(f"a stack needs a depth of 1 or more, not {point.depth!r}")
     if not point.vdd > 0:
         raise ContentionError(f"the supply must be above 0 V, not {point.vdd!r}")
+    if not isinstance(point.series, int) or point.series < 1:
+        raise ContentionError(f"a pull-up needs one device or more in series, not {point.series!r}")
     for device in (point.pullup, point.stack):
         if device.w <= 0 or device.l <= 0 or device.fingers < 1:
             raise ContentionError(f"no device of that size: {device}")
@@ -63,8 +67,11 @@ def levels_deck(points, section, temp, models):
             "",
             f"* {point.depth} deep at {point.vdd:g} V",
             f"v_{index} {supply} 0 {point.vdd:g}",
-            f"xpullup_{index} {rail} 0 {supply} {supply} {point.pullup.spice()}",
         ]
+        sources = [rail] + [f"pullup_{index}_{position}" for position in range(1, point.series)] + [supply]
+        for position in range(point.series):
+            lines.append(f"xpullup_{index}_{position} {sources[position]} 0 {sources[position + 1]} {supply} "
+                         f"{point.pullup.spice()}")
         drains = [rail] + [f"stack_{index}_{position}" for position in range(1, point.depth)] + ["0"]
         for position in range(point.depth):
             lines.append(f"xstack_{index}_{position} {drains[position]} {supply} {drains[position + 1]} 0 "
@@ -400,7 +407,7 @@ def supplies(top=NOMINAL_V, floor=FLOOR_V):
 
 
 def rule_points(section, temp, rule=cell_table):
-    return [Point(section, vdd, temp, rule.PULLUP, rule.STACK[depth], depth)
+    return [Point(section, vdd, temp, rule.PULLUP, rule.STACK[depth], depth, rule.PULLUP_SERIES)
             for vdd in supplies() for depth in range(1, rule.DEEPEST_STACK + 1)]
 
 
@@ -466,7 +473,7 @@ def rule_table(rows, rule=cell_table):
     stacks = ", ".join(f"{depth} deep {size(device)}" for depth, device in sorted(rule.STACK.items()))
     depths = sorted({row["depth"] for row in rows})
     columns = " ".join(f"{f'{depth} deep':>8}" for depth in depths)
-    lines = [f"Sizing rule: pull-up {size(rule.PULLUP)} um, stacks {stacks} um; "
+    lines = [f"Sizing rule: pull-up {rule.PULLUP_SERIES} x {size(rule.PULLUP)} um in series, stacks {stacks} um; "
              f"every stack up to {rule.DEEPEST_STACK} deep must stay below {rule.CONTENTION_LIMIT:g} VDD",
              f"{'section':8} {'temp':>6} {'VDD':>5} {columns}  result"]
     for key in dict.fromkeys((row["section"], row["temp"], row["vdd"]) for row in rows):
@@ -520,7 +527,7 @@ def main(argv=None, ngspice=("ngspice",), corners=CHAIN_CORNERS):
     except ContentionError as error:
         print(f"contention: {error}", file=sys.stderr)
         return 1
-    rule = {"pullup": dataclasses.asdict(cell_table.PULLUP),
+    rule = {"pullup": dataclasses.asdict(cell_table.PULLUP), "pullup_series": cell_table.PULLUP_SERIES,
             "stack": {depth: dataclasses.asdict(device) for depth, device in cell_table.STACK.items()},
             "deepest_stack": cell_table.DEEPEST_STACK, "contention_limit": cell_table.CONTENTION_LIMIT}
     report = {"generator": "prism.checks.contention", "commit": commit(),
