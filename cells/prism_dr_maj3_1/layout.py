@@ -1,7 +1,7 @@
 """Layout of prism_dr_maj3_1: Y_N network and its pull-up below the VPWR rail, Y network above."""
 
 from prism import tech
-from prism.layout.frame import PULLUP, CellLayout, cross_gate, gate_pad, strap, track_piece
+from prism.layout.frame import GAP_JOG, PULLUP, CellLayout, cross_gate, gate_pad, strap, track_piece
 from prism.tech.rules import RULES
 
 BOTTOM, TOP = 0, 1
@@ -11,7 +11,7 @@ COLUMNS = 2 * SITES
 # bottom network from left to right: n1 C VGND C n2 B Y_N A n1 B VGND
 NETWORK = "cgcg-gcgcgc"
 NETWORK_COLUMN = 2
-PULLUP_COLUMN = 4
+PULLUP_COLUMN = 2
 SHARED, C_OUTER, GROUND, C_INNER, MIDDLE, B_INNER, OUTPUT, A, SHARED_END, B_OUTER, GROUND_END = range(11)
 A_PAD, B_PAD, C_PAD = 9, 13, 3
 PARAMS = {"n": {}, "p": PULLUP}
@@ -54,13 +54,22 @@ def span(first, second, y0, y1):
     return (min(first[0], second[0]), y0, max(first[2], second[2]), y1)
 
 
+def join_gates(cell, pullup):
+    """Bar the outer gate of a pull-up onto the inner one, on the jog that crosses the rail."""
+    low, high = GAP_JOG
+    outer = pullup.gate(1)
+    cell.poly((outer[0], outer[3], outer[2], high), pullup.strip.half)
+    cell.poly(span(outer, pullup.gate(3), low, high), pullup.strip.half)
+
+
 def draw():
     cell = CellLayout("prism_dr_maj3_1", sites=SITES)
     halves = [
         (BOTTOM, {"A": "A", "B": "B", "C": "C", "out": "Y_N", "other": "Y"}),
         (TOP, {"A": "A_N", "B": "B_N", "C": "C_N", "out": "Y", "other": "Y_N"}),
     ]
-    pullups = [Placed(cell, "p", half, PULLUP_COLUMN, "cgc", {0: "VPWR", 1: names["other"], 2: names["out"]})
+    pullups = [Placed(cell, "p", half, PULLUP_COLUMN, PULLUP["columns"],
+                      {0: "VPWR", 1: names["other"], 3: names["other"], 4: names["out"]})
                for half, names in halves]
     for half, names in halves:
         network(cell, half, names, pullups[half], pullups[1 - half])
@@ -103,13 +112,14 @@ def network(cell, half, names, pullup, other):
     cell.signal_pin(names["B"], pad, half)
 
     # output: along the top of its contact to the middle node, up to the pull-up's drain,
-    # across to the other pull-up's gate
+    # across to the other pull-up's gates
     output = strip.contact_li(OUTPUT)
-    drain = pullup.contact_li(2)
+    drain = pullup.contact_li(4)
     rise = (drain[0], output[3] - RULES["li1.width"], drain[2], drain[1])
     cell.li(span(rise, output, rise[1], output[3]), half)
     cell.li(rise, half)
-    cross = cross_gate(cell, other.strip, other.index(1), other.x(1))
+    cross = cross_gate(cell, other.strip, other.index(3), other.x(3))
+    join_gates(cell, other)
     route = span(drain, cross, drain[1], drain[3])
     cell.li(route, half)
     cell.signal_pin(names["out"], track_piece(route), half)
