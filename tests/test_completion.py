@@ -227,7 +227,8 @@ def test_overlap_by_hand(tmp_path, config, form, level):
 # second simulation: the and2 schematic's Y_N network is a two-deep stack against the rule's pull-up
 def test_contention_level_against_the_sizing_rule_bench(tmp_path):
     found = completion.contention_levels(AND2, cdl(AND2), tmp_path / "cell", spice.SKEWED)
-    rule = contention.levels([contention.Point("fs", vdd, 100.0, cell_table.PULLUP, cell_table.STACK[2], 2)
+    rule = contention.levels([contention.Point("fs", vdd, 100.0, cell_table.PULLUP, cell_table.STACK[2], 2,
+                                               cell_table.PULLUP_SERIES)
                               for vdd in completion.SUPPLIES], tmp_path / "rule")
     for vdd, volts in zip(completion.SUPPLIES, rule):
         (level,) = [level for level in found if level.rail == "Y_N" and level.vdd == vdd]

@@ -233,5 +233,5 @@ print v(y_n)
 
     results = levels.measure(["prism_dr_and2_1"], cdl, corners=(corner,), out=tmp_path / "levels")
     bench = results["prism_dr_and2_1"]["corners"][corner.name]["contention_v"]
-    assert 0.25 < held < 0.35
+    assert 0.1 < held < 0.16
     assert bench == pytest.approx(held, rel=0.03)
