@@ -246,3 +246,38 @@ and OpenROAD's row code starts every double row on an R0 row. The first review a
 held that each output rail depends only on its own network's rails, so that arcs
 taken with paired ramps stay valid with skewed rails. That held only for tied-on
 pull-ups and is withdrawn (finding 15).
+
+Found while building
+--------------------
+
+Two more faults came up when prism_dr_maj3_1 and prism_s2d_2 joined the library. Both
+changed the gate sizing rule in ``prism/cells.py``.
+
+.. list-table:: Faults found while building
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - With a third cell in the library, signoff's abutment check placed two double
+       cells diagonally in neighbouring row pairs, and their lvtn bands, which ran to
+       the VGND edges, touched at a corner (lvtn.1a and lvtn.2). A band that meets
+       the edge cannot merge with a neighbour's at every offset of 0.46 um, and one
+       that reaches past it comes within 0.18 um of a kit neighbour's nfet gates.
+     - The lvtn band stays 0.19 um inside each VGND edge (half of lvtn.2), and the
+       network strips start their gate enclosure above it. Under the kit's n implant
+       (top at 1.015 um, 0.38 um from a tap's) that leaves 0.52 um for the network
+       devices, against 0.65 um before, and a three-deep stack takes two fingers.
+     - signoff's abutment check, which passes with all four cells.
+   * - The narrower lvt devices vary far more: a two-deep stack of 0.52 um devices
+       against a 0.42 um pull-up at fs, 1.0 V sits at 0.21 VDD with a sigma of
+       0.03 VDD over mismatch, against 0.135 and 0.014 VDD at 0.65 um. In the
+       fanout-of-four chain of maj3 at fs, 1.0 V, a rail kicked below ground by its
+       falling inputs overdrove the other rail's pull-up, and 6 of 1680 changes
+       over 30 samples stalled on the extracted cell (20 on the schematic).
+     - Each pull-up is two 0.42 by 0.15 um devices in series with their gates joined
+       (``PULLUP_SERIES``). The schematic chain then completes every change over
+       the 30 samples. and2 grew from 4 to 5 sites for the longer pull-up strips.
+     - ``make contention`` (a CI stage) with its 1.0 V chains over 30 samples, and
+       ``make completion``.
