@@ -382,3 +382,23 @@ def test_an_edge_already_past_vdd_half_before_the_related_rail_fails(tmp_path, b
             characterise(tmp_path, ngspice=edit)
     else:
         characterise(tmp_path, ngspice=edit)
+
+
+# one library, cells of two drives
+
+def test_a_library_takes_cells_whose_loads_scale_with_their_drive(tmp_path, monkeypatch):
+    import dataclasses
+    figures = characterise(tmp_path)
+    monkeypatch.setattr(build, "liberty_cell", lambda result, area: liberty.Cell(result.cell.name, area, [], []))
+    stronger = dataclasses.replace(figures, cell=dataclasses.replace(AND2, name="prism_dr_and2_2", drive=2),
+                                   loads_ff=tuple(load * 2 for load in figures.loads_ff))
+    areas = {AND2.name: 12.5, "prism_dr_and2_2": 25.0}
+    for order in ([figures, stronger], [stronger, figures]):
+        found = build.library(spice.TT, order, areas)
+        assert found.loads == tuple(load / 1000 for load in figures.loads_ff)
+    skewed = dataclasses.replace(stronger, loads_ff=tuple(load * 3 for load in figures.loads_ff))
+    for order in ([figures, skewed], [skewed, figures]):
+        with pytest.raises(build.BuildError, match="not on the library's grid"):
+            build.library(spice.TT, order, areas)
+    with pytest.raises(build.BuildError, match="at least one cell"):
+        build.library(spice.TT, [], areas)

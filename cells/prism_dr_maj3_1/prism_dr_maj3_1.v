@@ -38,6 +38,32 @@ module prism_dr_maj3_1 (
     assign Y_N = !y;
 
     // specify from Liberty: begin
+    specify
+        if (B & !B_N & !C & C_N) (A => Y) = 0.496198;
+        if (!B & B_N & C & !C_N) (A => Y) = 0.496198;
+        if (B & !B_N & !C & C_N) (A_N => Y) = (0.321066, 0.0643411);
+        if (!B & B_N & C & !C_N) (A_N => Y) = (0.321066, 0.0643411);
+        if (A & !A_N & !C & C_N) (B => Y) = 0.548052;
+        if (!A & A_N & C & !C_N) (B => Y) = 0.548052;
+        if (A & !A_N & !C & C_N) (B_N => Y) = (0.37046, 0.0682704);
+        if (!A & A_N & C & !C_N) (B_N => Y) = (0.37046, 0.0682704);
+        if (A & !A_N & !B & B_N) (C => Y) = 0.518153;
+        if (!A & A_N & B & !B_N) (C => Y) = 0.518153;
+        if (A & !A_N & !B & B_N) (C_N => Y) = (0.342962, 0.0678476);
+        if (!A & A_N & B & !B_N) (C_N => Y) = (0.342962, 0.0678476);
+        if (B & !B_N & !C & C_N) (A => Y_N) = (0.321066, 0.0643411);
+        if (!B & B_N & C & !C_N) (A => Y_N) = (0.321066, 0.0643411);
+        if (B & !B_N & !C & C_N) (A_N => Y_N) = 0.496198;
+        if (!B & B_N & C & !C_N) (A_N => Y_N) = 0.496198;
+        if (A & !A_N & !C & C_N) (B => Y_N) = (0.37046, 0.0682704);
+        if (!A & A_N & C & !C_N) (B => Y_N) = (0.37046, 0.0682704);
+        if (A & !A_N & !C & C_N) (B_N => Y_N) = 0.548052;
+        if (!A & A_N & C & !C_N) (B_N => Y_N) = 0.548052;
+        if (A & !A_N & !B & B_N) (C => Y_N) = (0.342962, 0.0678476);
+        if (!A & A_N & B & !B_N) (C => Y_N) = (0.342962, 0.0678476);
+        if (A & !A_N & !B & B_N) (C_N => Y_N) = 0.518153;
+        if (!A & A_N & B & !B_N) (C_N => Y_N) = 0.518153;
+    endspecify
     // specify from Liberty: end
 endmodule
 

@@ -20,6 +20,10 @@ module prism_s2d_2 (
     not (Y_N, A);
 
     // specify from Liberty: begin
+    specify
+        (A => Y) = (0.200402, 0.114193);
+        (A => Y_N) = (0.25034, 0.0555126);
+    endspecify
     // specify from Liberty: end
 endmodule
 

@@ -137,9 +137,16 @@ def liberty_cell(figures, cell_area):
 
 
 def library(corner, results, areas):
-    first = results[0]
-    if any(result.slews_ns != first.slews_ns or result.loads_ff != first.loads_ff for result in results):
-        raise BuildError("cells of one library need one table grid")
+    """The library of one corner. Loads scale with each cell's drive, and every table states its own
+    indices, so the templates carry the grid of the weakest cell."""
+    if not results:
+        raise BuildError("a library needs at least one cell")
+    first = min(results, key=lambda result: result.cell.drive)
+    for result in results:
+        scaled = tuple(load * result.cell.drive / first.cell.drive for load in first.loads_ff)
+        if result.slews_ns != first.slews_ns or any(abs(a - b) > 1e-9 for a, b in zip(result.loads_ff, scaled)) \
+                or len(result.loads_ff) != len(scaled):
+            raise BuildError(f"{result.cell.name} is not on the library's grid of slews and loads per unit of drive")
     return liberty.Library(f"{LIBRARY}__{corner.name}", corner.name, corner.section, corner.vdd, corner.temp,
                            tuple(first.slews_ns), tuple(load / 1000 for load in first.loads_ff),
                            [liberty_cell(result, areas[result.cell.name]) for result in results], GENERATOR)

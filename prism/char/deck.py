@@ -22,7 +22,7 @@ START_S = 0.1e-9
 SETTLE_S = 0.3e-9
 SETTLE_S_PER_FF = 0.05e-9
 WINDOW_S = 1.0e-9
-WINDOW_S_PER_FF = 0.15e-9
+WINDOW_S_PER_FF = 0.3e-9
 # the output must be flat over this time before the related rail moves
 HELD_S = 0.1e-9
 STEP_FLOOR_S = 1e-12
