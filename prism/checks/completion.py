@@ -34,6 +34,11 @@ DRIVER_LOAD_FF = 20.0
 LIGHT_LOAD_FF = 4.0
 OVERLAP_LIMIT = contention.OVERLAP_LIMIT
 
+# Hold of each input vector. The settled levels are read at its end, so it must cover the slow
+# tail of a rail that rises through two series pull-ups into the driver's 20 fF at ss: 4 ns left
+# maj3's Y at 1.32 V there.
+HOLD_S = 10e-9
+
 
 class CompletionError(Exception):
     pass
@@ -101,7 +106,7 @@ def stated_levels(config, cell, vdd):
 
 def schedule(cell, order, vdd):
     return waves.Schedule(tuple(cell_table.input_signals(cell)), tuple(order), contention.SETTLE_S,
-                          contention.hold_s(vdd))
+                          HOLD_S)
 
 
 def every_change(cell, vdd):
@@ -470,7 +475,7 @@ def check(names, out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",)
             figures = future.result()
             runs.append(where | {"kind": kind, "vectors": 2 ** len(cell_table.input_signals(cell_table.get(name))),
                                  "first_seed": seed if figures.samples else None, "hold_ns":
-                                 contention.hold_s(corner.vdd) * 1e9} | dataclasses.asdict(figures))
+                                 HOLD_S * 1e9} | dataclasses.asdict(figures))
     order = [corner.name for corner in (*CORNERS, MISMATCH)]
     runs.sort(key=lambda run: (names.index(run["cell"]), order.index(run["corner"]), KINDS.index(run["kind"])))
     levels.sort(key=lambda level: (names.index(level["cell"]), order.index(level["corner"])))
@@ -538,7 +543,7 @@ def rst(found, command, commit, seconds, jobs):
              f"{MISMATCH.section}, slow nfets and fast pfets, at {MISMATCH.vdd:g} V and {MISMATCH.temp:g} C. "
              f"Input pairs switch with both rails together in {waves.RAMP_S * 1e12:g} ps from the stated levels, "
              "each output rail carries the cell's typical load, and every vector is held "
-             f"{contention.hold_s(MISMATCH.vdd) * 1e9:g} ns. A change fails when both output rails are above "
+             f"{HOLD_S * 1e9:g} ns. A change fails when both output rails are above "
              "VDD/2 at once, or when the settled rails miss the stated output levels.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Changes", "     - Samples", "     - Overlap (VDD)", "     - Low max (V)",
