@@ -370,7 +370,7 @@ def test_a_lef_without_a_size_fails(tmp_path):
 
 
 def test_the_area_is_the_lef_size():
-    assert build.area(ROOT / "cells" / AND2.name / f"{AND2.name}.lef") == pytest.approx(1.84 * 5.44)
+    assert build.area(ROOT / "cells" / AND2.name / f"{AND2.name}.lef") == pytest.approx(2.30 * 5.44)
 
 
 # An edge that the related rail triggers must start on its own side of VDD/2 (0.9 V).

@@ -95,7 +95,9 @@ def draw():
     cell.poly((x0, CHANNEL[0], lower.gate(1)[2], CHANNEL[1]), BOTTOM)
     pin = cell.poly_contact(SIDE_PAD, pad_y, BOTTOM, npc=True)
     cell.poly((x0, CHANNEL[0], SIDE_PAD + PAD_SIDE, pad_y + PAD_REACH), BOTTOM)
-    cell.signal_pin("B_N", reach_track(pin, LEFT), BOTTOM)
+    # the pad sits 10 nm above the track at y = 0.51 um, so the pin reaches down to cover it
+    x0, y0, x1, y1 = reach_track(pin, LEFT)
+    cell.signal_pin("B_N", (x0, min(y0, tech.li1_track_y(1) - RULES["li1.width"] // 2), x1, y1), BOTTOM)
     first = cell.poly_contact(SIDE_PAD, pad_y, TOP, npc=True)
     cell.poly((x0, pad_y - PAD_REACH, SIDE_PAD, pad_y + PAD_REACH), TOP)
     gate = upper.gate(7)
@@ -116,7 +118,10 @@ def draw():
     cell.poly((x0, high_y - LINE, gate[2], high_y + LINE), TOP)
     cell.poly((gate[0], gate[3], gate[2], high_y + LINE), TOP)
     pin = cell.poly_contact(A_LINE, 2300, TOP, npc=True)
-    cell.signal_pin("A", pin, TOP)
+    # the pad sits 10 nm off the track at y = 3.23 um, so the pin reaches over to cover it
+    x0, y0, x1, y1 = reach_track(pin, RIGHT)
+    track = HEIGHT - tech.li1_track_y(9)
+    cell.signal_pin("A", (x0, min(y0, track - RULES["li1.width"] // 2), x1, y1), TOP)
 
     # B: left to its gate in the top half, and in the bottom half over li1, which passes under the
     # contact of the Y_N line
@@ -130,7 +135,9 @@ def draw():
     gate_contact = gate_pad(cell, lower, 5, 9, BOTTOM, y=1290, npc=True)
     route = (gate_contact[0], gate_contact[1], line_pad[2], gate_contact[1] + RULES["li1.width"])
     cell.li(route, BOTTOM)
-    cell.signal_pin("B", (tech.li1_track_x(5) - RULES["li1.width"] // 2, route[1],
+    # the route sits 20 nm above the track at y = 1.19 um, so the pin reaches down to cover it
+    track = tech.li1_track_y(3) - RULES["li1.width"] // 2
+    cell.signal_pin("B", (tech.li1_track_x(5) - RULES["li1.width"] // 2, min(route[1], track),
                           tech.li1_track_x(5) + RULES["li1.width"] // 2, route[3]), BOTTOM)
 
     # A_N: under the lower stack from the right, left to its gate in the top half
@@ -158,8 +165,10 @@ def draw():
     cell.li((drain[0], upper_route[1], drain[2], drain[1]), BOTTOM)
     cell.li((1330, lower_route[1], 1330 + width, upper_route[3]), BOTTOM)
     cell.li(lower_route, BOTTOM)
-    cell.signal_pin("Y_N", (tech.li1_track_x(3) - width // 2, lower_route[1],
-                            tech.li1_track_x(3) + width // 2, lower_route[3]), BOTTOM)
+    # pin over the corner of the rise and the lower route, filled up to the track crossing at
+    # (1.61, 1.19) um, so that it leaves no notch
+    track = tech.li1_track_y(3)
+    cell.signal_pin("Y_N", (1330, lower_route[1], tech.li1_track_x(3) + width // 2, track + width // 2), BOTTOM)
 
     # Y: pull-up drain and the Y line, down to the stack output
     drain = pullup.contact_li(0)
@@ -168,6 +177,8 @@ def draw():
     cell.li(route, TOP)
     cell.li((drain[0], route[1], drain[2], drain[1]), TOP)
     cell.li((output[0], output[3], output[2], route[3]), TOP)
-    cell.signal_pin("Y", (tech.li1_track_x(2) - RULES["li1.width"] // 2, route[1],
-                          tech.li1_track_x(2) + RULES["li1.width"] // 2, route[3]), TOP)
+    # pin on the route, grown 30 nm over the track at y = 3.57 um and across to the rise, to leave no notch
+    track = HEIGHT - tech.li1_track_y(10)
+    cell.signal_pin("Y", (tech.li1_track_x(2) - RULES["li1.width"] // 2, route[1], output[2],
+                          track + RULES["li1.width"] // 2), TOP)
     return cell
