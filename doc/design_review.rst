@@ -55,7 +55,7 @@ part is open in ``signoff/pending`` until it lands.
      - A cross-coupled NOR output stage, so a rail rises only after the other has
        fallen. Both rails low for a moment is the allowed spacer.
      - ``make completion`` on the extracted prism_s2d_2 at tt, ss and the skewed
-       corner. At commit 8ba3dba the lower rail rose no higher than 0.090 VDD with
+       corner. At commit 10bb79d the lower rail rose no higher than 0.090 VDD with
        10 fF per rail and 0.148 VDD when driven by a converter with 20 fF per rail,
        both at the skewed corner. ``tests/test_completion.py`` also runs the whole
        check on a schematic of the NOR output stage.
@@ -177,7 +177,7 @@ part is open in ``signoff/pending`` until it lands.
        the skewed corner over 30 mismatch samples.
      - ``make contention``, a CI stage, and ``make compare``. The sizing study
        (``make sizing``) records the choice, which two faults found while
-       building changed (below). At commit e1a6df9 the
+       building changed (below). At commit ef29531 the
        fanout-of-four stage of and2 takes 361/350 ps against 135/163 ps for the
        extracted and2_1, and the unmet ratios are rows of ``signoff/pending``.
    * - 14
@@ -202,7 +202,7 @@ part is open in ``signoff/pending`` until it lands.
        with its transistor simulation.
      - ``make chain`` (a CI stage): OpenSTA from the tt Liberty against ngspice on
        the extracted chain, rails together and either rail 300 ps late, within 0.8 %
-       at commit 73b66c0. signoff's logic check passes. Its arcs check drives both
+       at commit 126bbf3. signoff's logic check passes. Its arcs check drives both
        rails of a pair together, so its delay and slew items are 'tool:' rows of
        ``signoff/pending`` and the chain check stands in. The Verilog models'
        spacer and overlap states are tested with iverilog in
@@ -216,7 +216,7 @@ part is open in ``signoff/pending`` until it lands.
        at the skewed corner. Until the study sets the floor it is taken as 1.0 V,
        and the study's supply search is bounded by it.
      - ``make contention`` from 1.6 V down to 1.0 V, at tt and the skewed corner.
-       At commit 8ba3dba the worst is 0.082 VDD, a two-deep stack at 1.6 V
+       At commit 10bb79d the worst is 0.082 VDD, a two-deep stack at 1.6 V
        on the skewed corner, with the series pull-ups. ``make completion`` reads the contention level of
        every rail of every built cell on its extracted netlist at tt, ss and the
        skewed corner, at 1.6 V and 1.0 V. The floor itself comes with the error

@@ -11,9 +11,9 @@ The cells, their pins, the kit cell each one is compared with and the sizing rul
 | prism_dr_maj3_1 | Y = AB + AC + BC | 3.68 by 5.44 | 20.02 um2, maj3_1 10.01 um2 | 447/447 ps, maj3_1 210/424 ps | 41.4 fJ, maj3_1 21.9 fJ | `cells/prism_dr_maj3_1/README.rst` |
 | prism_s2d_2 | Y = A, Y_N = !A | 5.06 by 5.44 | 27.53 um2, buf_2 5.00 um2 | 394/446 ps, buf_2 101/131 ps | 67.1 fJ, buf_2 22.7 fJ | `cells/prism_s2d_2/README.rst` |
 
-The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, and the delays and energies come from `make compare` on the extracted netlists of both the prism and the kit cells, at tt with 50 ps input ramps, at commit e1a6df9. The converter's fanout-of-four load is four of its own 8.7 fF inputs on each rail. The full comparison is `doc/results/compare.rst`, and the study that chose the first sizes is `doc/results/sizing.rst`. The design review (`doc/design_review.rst`) gives the two faults, found while building maj3, that narrowed the network devices and doubled the pull-ups.
+The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, and the delays and energies come from `make compare` on the extracted netlists of both the prism and the kit cells, at tt with 50 ps input ramps, at commit ef29531. The converter's fanout-of-four load is four of its own 8.7 fF inputs on each rail. The full comparison is `doc/results/compare.rst`, and the study that chose the first sizes is `doc/results/sizing.rst`. The design review (`doc/design_review.rst`) gives the two faults, found while building maj3, that narrowed the network devices and doubled the pull-ups.
 
-Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty. At a 0.05 ns input slew and 5 fF per rail, the slowest rise of prism_dr_and2_1 is 452 ps and its slowest fall 46 ps (and2_1: 132 and 163 ps), prism_dr_xor2_1 gives 515 and 67 ps (xor2_1: 173 and 166 ps) and prism_dr_maj3_1 548 and 68 ps (maj3_1: 170 and 364 ps), from `make timing` at commit c1184ca (`doc/results/timing.rst`).
+Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty. At a 0.05 ns input slew and 5 fF per rail, the slowest rise of prism_dr_and2_1 is 452 ps and its slowest fall 46 ps (and2_1: 132 and 163 ps), prism_dr_xor2_1 gives 515 and 67 ps (xor2_1: 173 and 166 ps) and prism_dr_maj3_1 548 and 68 ps (maj3_1: 170 and 364 ps), from `make timing` at commit 725ddb3 (`doc/results/timing.rst`).
 
 ## Building
 
