@@ -62,6 +62,16 @@ def track_pin(cell, net, column, half):
     cell.signal_pin(net, (x - LI1_HALF, LANE[0], x + LI1_HALF, LANE[1]), half)
 
 
+def join_outputs(cell, feedback, pullup, pulldown, end, half):
+    """A NOR's feedback, pull-up drain and pull-down output on the lane, from the gate landing's end."""
+    rise(cell, feedback, 0, pullup, 0, half)
+    drain = pullup.contact_li(4)
+    output = pulldown.contact_li(2)
+    cell.li((end[0], LANE[0], output[2], LANE[1]), half)
+    cell.li((drain[0], LANE[1], drain[2], drain[1]), half)
+    cell.li((output[0], output[3], output[2], LANE[0]), half)
+
+
 def draw():
     # Standard nfets, so no lvtn. A low-threshold band here would meet another prism cell's band
     # corner to corner in the next double row (lvtn.1a, lvtn.2). lvt nfets would also have to keep
@@ -137,12 +147,7 @@ def draw():
     cell.li((landing[0], CROSS_Y - LI1_HALF, end[2], CROSS_Y + LI1_HALF), TOP)
 
     # Y_N: outputs joined on the lane of the top half
-    rise(cell, feedback_y_n, 0, pullup_y_n, 0, TOP)
-    drain = pullup_y_n.contact_li(4)
-    output = pulldown_y_n.contact_li(2)
-    cell.li((end[0], LANE[0], output[2], LANE[1]), TOP)
-    cell.li((drain[0], LANE[1], drain[2], drain[1]), TOP)
-    cell.li((output[0], output[3], output[2], LANE[0]), TOP)
+    join_outputs(cell, feedback_y_n, pullup_y_n, pulldown_y_n, end, TOP)
     track_pin(cell, "Y_N", 9, TOP)
 
     # Y gates: the top group's bar runs out to the free left column, which comes down to the
@@ -156,11 +161,6 @@ def draw():
     cell.li((landing[0], CROSS_Y - LI1_HALF, end[2], CROSS_Y + LI1_HALF), BOTTOM)
 
     # Y: outputs joined on the lane of the bottom half
-    rise(cell, feedback_y, 0, pullup_y, 0, BOTTOM)
-    drain = pullup_y.contact_li(4)
-    output = pulldown_y.contact_li(2)
-    cell.li((end[0], LANE[0], output[2], LANE[1]), BOTTOM)
-    cell.li((drain[0], LANE[1], drain[2], drain[1]), BOTTOM)
-    cell.li((output[0], output[3], output[2], LANE[0]), BOTTOM)
+    join_outputs(cell, feedback_y, pullup_y, pulldown_y, end, BOTTOM)
     track_pin(cell, "Y", 7, BOTTOM)
     return cell
