@@ -21,6 +21,8 @@ START_S = 0.1e-9
 # when the wait was too short.
 SETTLE_S = 0.3e-9
 SETTLE_S_PER_FF = 0.05e-9
+# A rising rail climbs through two series pull-ups and must end within 5 % of VDD: at ss with
+# 23 fF, 0.15 ns per fF left and2's Y at 1.49 V.
 WINDOW_S = 1.0e-9
 WINDOW_S_PER_FF = 0.3e-9
 # the output must be flat over this time before the related rail moves
