@@ -446,3 +446,23 @@ def test_mismatch_samples_differ(tmp_path):
     difference = abs(contention.at(first["time"], first["out_n"], moment)
                      - contention.at(second["time"], second["out_n"], moment))
     assert difference > 1e-3
+
+
+# series pull-ups
+
+def test_a_series_pull_up_chains_its_devices_from_the_rail_to_the_supply():
+    deck = contention.levels_deck([dataclasses.replace(point(2), series=2)], "fs", 100.0, "models.spice")
+    pullups = [line.split() for line in deck.split("\n") if line.startswith("xpullup_")]
+    assert [words[1:5] for words in pullups] == [["rail_0", "0", "pullup_0_1", "supply_0"],
+                                                 ["pullup_0_1", "0", "supply_0", "supply_0"]]
+
+
+def test_a_series_pull_up_is_weaker_than_one_device(tmp_path):
+    single, double = contention.levels([point(2), dataclasses.replace(point(2), series=2)], tmp_path)
+    assert double < 0.75 * single
+
+
+@pytest.mark.parametrize("series", [0, -1, 1.5])
+def test_a_pull_up_of_no_device_fails(tmp_path, series):
+    with pytest.raises(contention.ContentionError, match="in series"):
+        contention.levels([dataclasses.replace(point(2), series=series)], tmp_path, ngspice=SILENT)
