@@ -237,10 +237,10 @@ part is open in ``signoff/pending`` until it lands.
        full sweep runs under ``make completion-mc`` with its report committed.
      - The stage time of ``completion`` that ``.ci/run`` prints. The check
        simulates each cell alone with its typical load rather than in a chain, so
-       ``make completion`` took 7.7 s for and2 and xor2 under ``taskset -c 0,1``,
-       and the full sweep of both (720 changes) took 4.2 s by its own clock
-       with two ngspice processes, both at commit a0ce268.
-       ``doc/results/completion_mc.rst`` holds the sweep.
+       the stage took 11 s for the four cells on 8 cores in a clean clone at commit
+       1035480, and the full sweep of every change of the four cells over 30
+       samples (2460 changes) took 20 s by its own clock on 8 cores
+       (``doc/results/completion_mc.rst``).
 
 Several cases were worked and held: the n-well band from 1.305 to 4.135 um matches
 an R0 kit row under an MX row, the rail widths and li1 tracks match the platform's,
