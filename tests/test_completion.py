@@ -193,7 +193,7 @@ def test_built_cells_by_default_and_others_when_named():
 
 
 def test_deepest_stacks_are_reached_from_every_vector_with_the_rail_high():
-    plan = completion.deepest_changes(cell_table.get(AND2), {"Y": (0, 1), "Y_N": (1, 1)}, 1.6)
+    plan = completion.deepest_changes(cell_table.get(AND2), {"Y": (0, 1), "Y_N": (1, 1)})
     changes = set(zip(plan.states, plan.states[1:]))
     assert {((1, 1), (0, 1)), ((0, 0), (1, 1)), ((0, 1), (1, 1)), ((1, 0), (1, 1))} <= changes
     assert all(before != after for before, after in changes)
@@ -201,7 +201,7 @@ def test_deepest_stacks_are_reached_from_every_vector_with_the_rail_high():
 
 def test_single_rail_input_and_its_driver(config):
     cell = completion.checked_cell(S2D)
-    plan = completion.every_change(cell, VDD)
+    plan = completion.every_change(cell)
     inputs, _ = completion.stated_levels(config, cell, VDD)
     text = completion.heavy_deck(cell, "s2d.spice", plan, spice.TT, inputs)
     assert "xdriver a 0 0 vpwr vpwr stage_1 stage_1_n prism_s2d_2" in text
@@ -290,7 +290,7 @@ def test_wrong_port_list_fails(tmp_path, config, netlist, message):
 def prepared_outputs(tmp_path, printed=ANALYSIS, rows=None):
     """A folder for the fake ngspice: what it prints, and the waveforms of and2's every change at tt."""
     cell = cell_table.get(AND2)
-    plan = completion.every_change(cell, VDD)
+    plan = completion.every_change(cell)
     wave = ideal(plan, completion.function_of(cell))
     folder = tmp_path / "outputs" / AND2
     folder.mkdir(parents=True)

@@ -47,18 +47,16 @@ class CompletionError(Exception):
 # cells
 
 def checked_cell(name):
-    """The cell, if its only output is a rail pair, it has no clock and its function can be read."""
+    """The cell, if its only output is a rail pair, it has inputs and no clock, and its function can be read."""
     try:
-        cell = cell_table.get(name)
+        cell = cell_table.check_dual_rail_output(cell_table.get(name))
+        cell_table.logic(cell)
     except KeyError as error:
         raise CompletionError(error.args[0]) from None
-    outputs = [pair for pair in cell.pairs if set(pair) <= set(cell.outputs)]
-    if cell.clock or not cell.inputs or len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
-        raise CompletionError(f"{name} is not a clock-free cell with one output pair")
-    try:
-        cell_table.logic(cell)
     except cell_table.CellError as error:
-        raise CompletionError(str(error)) from None
+        raise CompletionError(f"{name} is not a clock-free cell with one output pair: {error}") from None
+    if not cell.inputs:
+        raise CompletionError(f"{name} is not a clock-free cell with one output pair: it has no input")
     return cell
 
 
@@ -104,17 +102,16 @@ def stated_levels(config, cell, vdd):
     return inputs, dict(outputs.inputs)
 
 
-def schedule(cell, order, vdd):
-    return waves.Schedule(tuple(cell_table.input_signals(cell)), tuple(order), contention.SETTLE_S,
-                          HOLD_S)
+def schedule(cell, order):
+    return waves.Schedule(tuple(cell_table.input_signals(cell)), tuple(order), contention.SETTLE_S, HOLD_S)
 
 
-def every_change(cell, vdd):
+def every_change(cell):
     every = states(cell)
-    return schedule(cell, [every[index] for index in waves.tour(len(every))], vdd)
+    return schedule(cell, [every[index] for index in waves.tour(len(every))])
 
 
-def deepest_changes(cell, worst, vdd):
+def deepest_changes(cell, worst):
     """A schedule through every change into each rail's worst contention vector from a vector in
     which that rail is high. worst is {rail: state}."""
     function, order = function_of(cell), []
@@ -127,7 +124,7 @@ def deepest_changes(cell, worst, vdd):
             order.append(target)
     if len(order) < 2:
         raise CompletionError(f"{cell.name}: no change into the worst vectors {worst}")
-    return schedule(cell, order, vdd)
+    return schedule(cell, order)
 
 
 # decks
@@ -363,7 +360,7 @@ def transitions(name, netlist, folder, corner, form, config, ngspice=("ngspice",
     """Figures of every change of the cell's inputs (or of the plan's), in one input form."""
     cell, netlist = prepared(name, netlist, folder)
     inputs, stated = stated_levels(config, cell, corner.vdd)
-    plan = plan or every_change(cell, corner.vdd)
+    plan = plan or every_change(cell)
     what = f"{name} {form} transitions at {corner.name}"
     simulate(transitions_deck(cell, netlist, plan, corner, inputs, FORMS[form], samples, seed), folder, corner,
              ngspice, what)
@@ -376,7 +373,7 @@ def heavy(name, netlist, folder, corner, config, ngspice=("ngspice",)):
     """Figures of the driver and the checked cell, with the driver's inputs through every change."""
     cell, netlist = prepared(name, netlist, folder)
     inputs, stated = stated_levels(config, cell, corner.vdd)
-    plan = every_change(cell, corner.vdd)
+    plan = every_change(cell)
     what = f"{name} heavy into light at {corner.name}"
     simulate(heavy_deck(cell, netlist, plan, corner, inputs), folder, corner, ngspice, what)
     function, (_, inverting) = function_of(cell), cell_table.sensitised(cell)
@@ -417,7 +414,7 @@ def mismatch(name, netlist, folder, config, skewed_levels, ngspice=("ngspice",),
     worst = {level.rail: level.state for level in found if level.vdd == MISMATCH.vdd}
     if set(worst) != set(cell.outputs):
         raise CompletionError(f"{name} mismatch: the skewed corner gave worst vectors for {sorted(worst)} only")
-    plan = deepest_changes(cell, worst, MISMATCH.vdd)
+    plan = deepest_changes(cell, worst)
     return transitions(name, netlist, folder, MISMATCH, "paired", config, ngspice, samples, seed, plan)
 
 

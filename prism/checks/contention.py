@@ -14,7 +14,7 @@ from prism import cells as cell_table
 from prism import repository, spice
 from prism.cells import Device
 from prism.checks import waves
-from prism.checks.waves import WAVES, at, cores, overlap, tour, window
+from prism.checks.waves import WAVES, cores, overlap, tour, window
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "contention"

@@ -65,7 +65,10 @@ def dual_rail_output(cell):
 
 def gate(cell):
     """A dual-rail gate, to which the targets apply: every pin in a rail pair."""
-    return dual_rail_output(cell) and set(cell.pins) <= {pin for pair in cell.pairs for pin in pair}
+    try:
+        return bool(cell_table.check_dual_rail(cell))
+    except cell_table.CellError:
+        return False
 
 
 def gates(names=None):
