@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from prism import cells as cell_table
-from prism.checks import contention, waves
+from prism.checks import contention
+from prism.checks.waves import at
 
 from patching import apply_patch
 
@@ -83,7 +84,7 @@ def waves(plan, vdd=VDD, edges=None, ends=None, stuck=()):
         points = corners[column]
         if time >= points[-1][0]:
             return points[-1][1]
-        return waves.at([point[0] for point in points], [point[1] for point in points], time)
+        return at([point[0] for point in points], [point[1] for point in points], time)
 
     return {"time": times} | {column: [value(column, time) for time in times] for column in contention.COLUMNS}
 
@@ -443,8 +444,8 @@ def test_mismatch_samples_differ(tmp_path):
     plan = plan_for()
     index = change(plan, (1, 0), (1, 1))
     moment = plan.start(index) + 150e-12
-    difference = abs(waves.at(first["time"], first["out_n"], moment)
-                     - waves.at(second["time"], second["out_n"], moment))
+    difference = abs(at(first["time"], first["out_n"], moment)
+                     - at(second["time"], second["out_n"], moment))
     assert difference > 1e-3
 
 
