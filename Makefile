@@ -129,16 +129,18 @@ contention: $(BUILD)/gds/.built
 	$(PY) -m prism.checks.contention
 
 # Every transition of the built dual-rail cells at tt, ss and the skewed corner, their contention levels,
-# a heavily loaded driver into a light load, and mismatch on each cell's deepest stacks. JOBS sets the
-# number of ngspice processes at once (default: the cores this process may use).
+# a heavily loaded driver into a light load, and mismatch on each cell's deepest stacks at 1.6 V and at
+# the floor; writes doc/results/completion.rst (CI writes it under build/). JOBS sets the number of ngspice
+# processes at once (default: the cores this process may use).
 COMPLETION_JOBS := $(if $(JOBS),--jobs $(JOBS))
+COMPLETION_REPORT ?= doc/results/completion.rst
 
 completion: $(BUILD)/gds/.built
 	signoff extract signoff/prism.toml --out $(BUILD)/completion/extract
-	$(PY) -m prism.checks.completion --out $(BUILD)/completion $(COMPLETION_JOBS)
+	$(PY) -m prism.checks.completion --out $(BUILD)/completion --report $(COMPLETION_REPORT) $(COMPLETION_JOBS)
 
-# The full mismatch sweep, every transition of every built cell over 30 samples at the skewed corner;
-# writes doc/results/completion_mc.rst
+# The full mismatch sweep, every transition of every built cell over 30 samples at the skewed corner,
+# at 1.6 V and at the floor; writes doc/results/completion_mc.rst
 COMPLETION_MC_REPORT ?= doc/results/completion_mc.rst
 
 completion-mc: $(BUILD)/gds/.built

@@ -47,20 +47,25 @@ def pair(value, low, high):
     return (high, low) if value else (low, high)
 
 
-def ideal(plan, value, meet=None, settle=None):
+def ideal(plan, value, meet=None, settle=None, path=None, vdd=VDD):
     """{time, out, out_n} of an output pair that follows value(state). At change k both rails are at
     meet[k] V 100 ps in (0.2 V by default where the value changes) and at settle[k] = (low, high) V
-    200 ps in."""
-    meet, settle = meet or {}, settle or {}
-    times, rails = [0.0], [pair(value(plan.states[0]), 0.0, VDD)]
+    200 ps in. path[k], a list of (out, out_n) in V, replaces the point at 100 ps by points spread
+    evenly from 20 to 180 ps in."""
+    meet, settle, path = meet or {}, settle or {}, path or {}
+    times, rails = [0.0], [pair(value(plan.states[0]), 0.0, vdd)]
     for index in range(plan.changes):
         begin, before, after = plan.start(index), value(plan.states[index]), value(plan.states[index + 1])
-        if index in meet:
-            middle = (meet[index], meet[index])
+        if index in path:
+            middle = list(path[index])
+        elif index in meet:
+            middle = [(meet[index], meet[index])]
         else:
-            middle = rails[-1] if before == after else (0.2, 0.2)
-        times += [begin, begin + 100e-12, begin + 200e-12]
-        rails += [rails[-1], middle, pair(after, *settle.get(index, (0.0, VDD)))]
+            middle = [rails[-1] if before == after else (0.2, 0.2)]
+        spacing = 160e-12 / max(len(middle) - 1, 1)
+        times += [begin] + [begin + (20e-12 + spacing * step if len(middle) > 1 else 100e-12)
+                            for step in range(len(middle))] + [begin + 200e-12]
+        rails += [rails[-1], *middle, pair(after, *settle.get(index, (0.0, vdd)))]
     times.append(plan.stop_s)
     rails.append(rails[-1])
     return {"time": times, "out": [rail for rail, _ in rails], "out_n": [rail_n for _, rail_n in rails]}
@@ -68,11 +73,13 @@ def ideal(plan, value, meet=None, settle=None):
 
 PLAN = waves.Schedule(("A",), ((0,), (1,), (0,)), 1e-9, 2e-9)
 RAILS = completion.Rails("", ("out", "out_n"), ("Y", "Y_N"), lambda state: state[0])
+# the output keeps its value, low, through A's changes
+STEADY = completion.Rails("", ("out", "out_n"), ("Y", "Y_N"), lambda state: 0)
 
 
-def judged(*sampled, pairs=(RAILS,), seed=1):
+def judged(*sampled, pairs=(RAILS,), seed=1, stated=STATED, vdd=VDD):
     samples = len(sampled) if len(sampled) > 1 else 0
-    return completion.judge(PLAN, list(sampled), list(pairs), VDD, STATED, samples, seed, "test")
+    return completion.judge(PLAN, list(sampled), list(pairs), vdd, stated, samples, seed, "test")
 
 
 # limits
@@ -95,7 +102,8 @@ def test_both_rails_low_for_a_moment_passes():
     ((0.251, VDD), "A=0->1: settled low rail Y_N at 0.251 V, above the stated 0.25 V"),
     ((0.0, VDD - 0.051), "A=0->1: settled high rail Y at 1.749 V, below the stated 1.75 V"),
     ((0.0, 0.8), "A=0->1: Y is low (0.800 V) where it should be high"),
-    ((VDD, 0.0), "A=0->1: Y_N is high (1.800 V) where it should be low; Y is low (0.000 V) where it should be high"),
+    ((VDD, 0.0), "A=0->1: Y_N is high (1.800 V) where it should be low; Y is low (0.000 V) where it should be high; "
+                 "Y turned back 0.111 VDD on its way; Y_N turned back 0.889 VDD on its way"),
 ])
 def test_settled_rails_short_of_their_levels_fail(settle, message):
     assert judged(ideal(PLAN, RAILS.value, settle={0: settle})).failures == [message]
@@ -104,6 +112,104 @@ def test_settled_rails_short_of_their_levels_fail(settle, message):
 @pytest.mark.parametrize("settle", [(0.249, VDD), (0.0, VDD - 0.049)])
 def test_settled_rails_just_inside_their_levels_pass(settle):
     assert judged(ideal(PLAN, RAILS.value, settle={0: settle})).failures == []
+
+
+# glitches: a rail that keeps its value, and one that turns back
+
+@pytest.mark.parametrize("column, level, moved, passed", [
+    ("out", 0.201, 0.201, False), ("out", 0.199, 0.199, True),
+    ("out_n", 0.799, 0.201, False), ("out_n", 0.801, 0.199, True)])
+def test_rail_that_keeps_its_value_moves_at_most_the_limit(column, level, moved, passed):
+    point = (level * VDD, VDD) if column == "out" else (0.0, level * VDD)
+    result = judged(ideal(PLAN, STEADY.value, path={0: [point]}), pairs=(STEADY,))
+    assert result.worst_glitch == pytest.approx(moved)
+    pin = "Y" if column == "out" else "Y_N"
+    assert result.worst_glitch_at == f"A=0->1, {pin}"
+    if passed:
+        assert result.failures == []
+    else:
+        assert result.failures == [f"A=0->1: {pin} keeps its value but moved {moved:.3f} VDD toward the other level"]
+
+
+def test_kick_away_from_the_other_level_is_no_glitch():
+    result = judged(ideal(PLAN, STEADY.value, path={0: [(-0.3 * VDD, 1.1 * VDD)]}), pairs=(STEADY,))
+    assert result.failures == []
+    assert result.worst_glitch == pytest.approx(0.0)
+    assert result.worst_kick == pytest.approx(0.3)
+    assert result.worst_kick_at == "A=0->1, Y"
+
+
+@pytest.mark.parametrize("back, passed", [(0.101, False), (0.099, True)])
+def test_changing_rail_turns_back_at_most_the_limit(back, passed):
+    path = {0: [(0.5 * VDD, 0.4 * VDD), ((0.5 - back) * VDD, 0.3 * VDD)]}
+    result = judged(ideal(PLAN, RAILS.value, path=path))
+    assert result.worst_turn_back == pytest.approx(back)
+    assert result.worst_turn_back_at == "A=0->1, Y"
+    assert result.failures == ([] if passed else [f"A=0->1: Y turned back {back:.3f} VDD on its way"])
+
+
+@pytest.mark.parametrize("toward, counted", [(0.099, False), (0.101, True)])
+def test_turn_back_counts_once_the_rail_has_moved_the_start(toward, counted):
+    # Y rises a little, drops below ground and then rises; Y_N falls only after that
+    path = {0: [(toward * VDD, VDD), (-0.05 * VDD, VDD)]}
+    result = judged(ideal(PLAN, RAILS.value, path=path))
+    assert result.worst_turn_back == pytest.approx(toward + 0.05 if counted else 0.0)
+    assert bool(result.failures) is counted
+    assert result.worst_kick == pytest.approx(0.05)
+
+
+# the stated low level at a supply off the Liberty corners
+
+@pytest.mark.parametrize("low, passed", [(0.140, False), (0.138, True)])
+def test_settled_low_level_off_the_liberty_corners_is_a_share_of_vdd(config, low, passed):
+    inputs, stated = completion.stated_levels(config, cell_table.get(AND2), 1.0)
+    assert stated["Y_N"] == pytest.approx((0.25 / 1.8, 0.95))
+    assert inputs.low("A") == pytest.approx(0.25 / 1.8) and inputs.high("A") == pytest.approx(1.0)
+    wave = ideal(PLAN, RAILS.value, settle={0: (low, 1.0)}, vdd=1.0)
+    result = judged(wave, stated=stated, vdd=1.0)
+    assert (not result.failures) is passed
+
+
+def test_stated_levels_at_the_liberty_corners_are_the_configuration_own(config):
+    for vdd in (1.8, 1.6):
+        inputs, stated = completion.stated_levels(config, cell_table.get(AND2), vdd)
+        assert inputs.low("B_N") == 0.25 and stated["Y"] == pytest.approx((0.25, vdd - 0.05))
+    inputs, _ = completion.stated_levels(config, cell_table.get(S2D), 1.0)
+    assert inputs.low("A") == 0.0
+
+
+# hold and time step
+
+@pytest.mark.parametrize("vdd, hold", [(1.8, 10e-9), (1.5, 10e-9), (1.49, 20e-9), (1.0, 20e-9)])
+def test_hold_grows_as_the_supply_falls(vdd, hold):
+    plan = completion.every_change(cell_table.get(AND2), vdd)
+    assert plan.hold_s == hold and plan.max_step_s == completion.MAX_STEP_S
+
+
+def test_deck_bounds_the_time_step(config):
+    cell = cell_table.get(AND2)
+    plan = completion.every_change(cell, 1.6)
+    inputs, _ = completion.stated_levels(config, cell, 1.6)
+    text = completion.transitions_deck(cell, "and2.spice", plan, completion.SS, inputs, 0.0)
+    assert f"tran 8.333e-11 {plan.stop_s:.6g} 0 1e-11" in text
+
+
+# second simulation: the same changes held 10 and 60 ns read the same overlap and glitches, because the
+# time step is bounded and not a share of the hold
+def test_figures_do_not_follow_the_hold(tmp_path, config):
+    cell = cell_table.get(AND2)
+    found = []
+    for hold in (10e-9, 60e-9):
+        every = completion.every_change(cell, 1.0)
+        plan = waves.Schedule(every.names, every.states, every.settle_s, hold, max_step_s=completion.MAX_STEP_S)
+        found.append(completion.transitions(AND2, cdl(AND2), tmp_path / f"{hold * 1e9:g}ns", completion.MISMATCH_FLOOR,
+                                            "paired", config, samples=1, seed=7001, plan=plan))
+    short, long = found
+    assert short.failures == [] and long.failures == []
+    assert short.worst_overlap > 0.02
+    assert abs(short.worst_overlap - long.worst_overlap) < 0.005
+    assert abs(short.worst_glitch - long.worst_glitch) < 0.005
+    assert abs(short.worst_turn_back - long.worst_turn_back) < 0.005
 
 
 def test_wrong_rail_high_at_the_start_fails():
@@ -137,6 +243,33 @@ def test_lowest_settled_high_rail(first, second, worst, where):
     result = judged(ideal(PLAN, RAILS.value, settle={0: (0.0, first), 1: (0.0, second)}))
     assert result.lowest_high_v == pytest.approx(worst)
     assert result.lowest_high_at == where
+
+
+@pytest.mark.parametrize("first, second, where", [(0.15, 0.1, "A=0->1, Y"), (0.1, 0.15, "A=1->0, Y")])
+def test_largest_glitch(first, second, where):
+    path = {0: [(first * VDD, VDD)], 1: [(second * VDD, VDD)]}
+    result = judged(ideal(PLAN, STEADY.value, path=path), pairs=(STEADY,))
+    assert result.worst_glitch == pytest.approx(0.15)
+    assert result.worst_glitch_at == where
+
+
+@pytest.mark.parametrize("first, second, where", [(0.05, 0.03, "A=0->1, Y"), (0.03, 0.05, "A=1->0, Y")])
+def test_largest_turn_back(first, second, where):
+    path = {0: [(0.5 * VDD, 0.4 * VDD), ((0.5 - first) * VDD, 0.3 * VDD)],
+            1: [(0.5 * VDD, 0.3 * VDD), ((0.5 + second) * VDD, 0.4 * VDD)]}
+    result = judged(ideal(PLAN, RAILS.value, path=path))
+    assert result.failures == []
+    assert result.worst_turn_back == pytest.approx(0.05)
+    assert result.worst_turn_back_at == where
+
+
+@pytest.mark.parametrize("first, second, where", [(0.3, 0.2, "A=0->1, Y"), (0.2, 0.3, "A=1->0, Y")])
+def test_largest_kick(first, second, where):
+    path = {0: [(-first * VDD, VDD)], 1: [(-second * VDD, VDD)]}
+    result = judged(ideal(PLAN, STEADY.value, path=path), pairs=(STEADY,))
+    assert result.failures == []
+    assert result.worst_kick == pytest.approx(0.3)
+    assert result.worst_kick_at == where
 
 
 @pytest.mark.parametrize("worse, where", [(0, "sample 0 (seed 4) A=0->1"), (1, "sample 1 (seed 5) A=0->1")])
@@ -193,7 +326,7 @@ def test_built_cells_by_default_and_others_when_named():
 
 
 def test_deepest_stacks_are_reached_from_every_vector_with_the_rail_high():
-    plan = completion.deepest_changes(cell_table.get(AND2), {"Y": (0, 1), "Y_N": (1, 1)})
+    plan = completion.deepest_changes(cell_table.get(AND2), {"Y": (0, 1), "Y_N": (1, 1)}, 1.6)
     changes = set(zip(plan.states, plan.states[1:]))
     assert {((1, 1), (0, 1)), ((0, 0), (1, 1)), ((0, 1), (1, 1)), ((1, 0), (1, 1))} <= changes
     assert all(before != after for before, after in changes)
@@ -201,7 +334,7 @@ def test_deepest_stacks_are_reached_from_every_vector_with_the_rail_high():
 
 def test_single_rail_input_and_its_driver(config):
     cell = completion.checked_cell(S2D)
-    plan = completion.every_change(cell)
+    plan = completion.every_change(cell, VDD)
     inputs, _ = completion.stated_levels(config, cell, VDD)
     text = completion.heavy_deck(cell, "s2d.spice", plan, spice.TT, inputs)
     assert "xdriver a 0 0 vpwr vpwr stage_1 stage_1_n prism_s2d_2" in text
@@ -247,6 +380,24 @@ def test_both_rails_high_on_one_transition_fails(tmp_path, config):
     assert planted.worst_overlap > 0.5 and planted.worst_overlap_at == "AB=10->11"
 
 
+def test_output_that_flips_and_back_below_half_vdd_fails(tmp_path, config):
+    netlist = patched(tmp_path, FAULTS / "and2_flip_and_back.patch")
+    folder = tmp_path / "planted"
+    planted = completion.transitions(AND2, netlist, folder, spice.TT, "paired", config)
+    assert [failure.partition(":")[0] for failure in planted.failures] == ["AB=00->10", "AB=01->10"]
+    assert all("Y_N keeps its value but moved" in failure for failure in planted.failures)
+    assert planted.worst_overlap < 0.5 and planted.highest_low_v < 0.01
+
+    # Y over Y_N during those changes, so the rails crossed, and below VDD/2
+    plan = completion.every_change(cell_table.get(AND2), VDD)
+    wave = waves.read(folder / "sample_0.txt", plan.stop_s, ("out", "out_n"))
+    for index, begin, end, _ in plan.windows():
+        if plan.label(index) in ("AB=00->10", "AB=01->10"):
+            points = waves.window(wave["time"], wave["out"], wave["out_n"], begin, end)
+            assert max(rail - rail_n for _, rail, rail_n in points) > 0.2
+            assert waves.overlap(points) < VDD / 2
+
+
 @pytest.mark.parametrize("resistor, passed, low, high", [("22k", False, 0.25, 0.26), ("22.5k", True, 0.24, 0.25)])
 def test_settled_low_rail_just_past_the_stated_level_fails(tmp_path, config, resistor, passed, low, high):
     netlist = patched(tmp_path, FAULTS / "low_rail_leak.patch")
@@ -290,7 +441,7 @@ def test_wrong_port_list_fails(tmp_path, config, netlist, message):
 def prepared_outputs(tmp_path, printed=ANALYSIS, rows=None):
     """A folder for the fake ngspice: what it prints, and the waveforms of and2's every change at tt."""
     cell = cell_table.get(AND2)
-    plan = completion.every_change(cell)
+    plan = completion.every_change(cell, VDD)
     wave = ideal(plan, completion.function_of(cell))
     folder = tmp_path / "outputs" / AND2
     folder.mkdir(parents=True)
@@ -367,21 +518,31 @@ def extracted(tmp_path, *names, source=None):
 
 
 def run_main(tmp_path, folder, *cells, ngspice=("ngspice",)):
-    arguments = [*cells, "--out", str(tmp_path / "out"), "--extracted", str(folder), "--jobs", "2"]
+    arguments = [*cells, "--out", str(tmp_path / "out"), "--extracted", str(folder), "--jobs", "2", "--samples", "3",
+                 "--seed", "5"]
     status = completion.main(arguments, ngspice)
     return status, json.loads((tmp_path / "out" / "report.json").read_text())
 
 
 def test_single_rail_converter_passes(tmp_path, capsys):
-    status, report = run_main(tmp_path, extracted(tmp_path, S2D, source=CASES / "prism_s2d_2.cdl"), S2D)
+    folder = extracted(tmp_path, S2D, source=CASES / "prism_s2d_2.cdl")
+    status, report = run_main(tmp_path, folder, S2D, "--report", str(tmp_path / "completion.rst"))
     printed = capsys.readouterr().out
     assert status == 0 and report["passed"] and report["errors"] == []
     assert list(report)[:3] == ["generator", "commit", "seconds"]
     kinds = sorted((run["corner"], run["kind"]) for run in report["runs"])
-    assert len(kinds) == 10 and ("fs_mm_100C_1v60", "mismatch") in kinds
-    assert {run["samples"] for run in report["runs"] if run["kind"] == "mismatch"} == {30}
+    assert len(kinds) == 11
+    assert ("fs_mm_100C_1v60", "mismatch") in kinds and ("fs_mm_100C_1v00", "mismatch") in kinds
+    mismatch = [run for run in report["runs"] if run["kind"] == "mismatch"]
+    assert {(run["vdd"], run["hold_ns"], run["samples"], run["first_seed"], run["last_seed"]) for run in mismatch} == {
+        (1.6, 10.0, 3, 5, 7), (1.0, 20.0, 3, 5, 7)}
     assert len(report["levels"]) == 12
     assert "completion: PASS" in printed
+
+    text = (tmp_path / "completion.rst").read_text()
+    assert text.startswith(".. Generated by prism.checks.completion with 'python -m prism.checks.completion ")
+    assert "Supplies: 1.8 V (held 10 ns), 1.6 V (held 10 ns), 1.0 V (held 20 ns)." in text
+    assert "Mismatch samples: 3 (seeds 5 to 7)." in text and "at most 10 ps" in text
 
 
 def test_check_without_a_netlist_fails(tmp_path, capsys):
@@ -409,13 +570,17 @@ def test_sweep_writes_its_report(tmp_path):
     folder = extracted(tmp_path, S2D, source=CASES / "prism_s2d_2.cdl")
     status, report = run_main(tmp_path, folder, S2D, "--sweep", "--report", str(tmp_path / "sweep.rst"))
     assert status == 0
-    assert [(run["kind"], run["changes"], run["samples"]) for run in report["runs"]] == [("sweep", 2, 30)]
+    assert sorted((run["kind"], run["vdd"], run["changes"], run["samples"]) for run in report["runs"]) == [
+        ("sweep", 1.0, 2, 3), ("sweep", 1.6, 2, 3)]
     assert report["levels"] == []
-    first = (tmp_path / "sweep.rst").read_text().split("\n")[0]
+    text = (tmp_path / "sweep.rst").read_text()
+    first = text.split("\n")[0]
     assert first.startswith(".. Generated by prism.checks.completion with 'python -m prism.checks.completion ")
     assert f"--sweep --report {tmp_path / 'sweep.rst'}" in first and " at commit " in first
+    assert "Supplies: 1.6 V (held 10 ns), 1.0 V (held 20 ns). Mismatch samples: 3 (seeds 5 to 7)." in text
 
 
-def test_report_needs_the_sweep(tmp_path):
+@pytest.mark.parametrize("samples", ["1", "0"])
+def test_too_few_samples_fail(tmp_path, samples):
     with pytest.raises(SystemExit):
-        completion.main([S2D, "--report", str(tmp_path / "sweep.rst")], SILENT)
+        completion.main([S2D, "--out", str(tmp_path / "out"), "--samples", samples], SILENT)

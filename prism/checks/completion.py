@@ -5,13 +5,14 @@ import concurrent.futures
 import dataclasses
 import itertools
 import json
+import math
 import shlex
 import sys
 import time
 from pathlib import Path
 
 from prism import cells as cell_table
-from prism import spice
+from prism import repository, spice
 from prism.char import build as char_build
 from prism.char import deck as char_deck
 from prism.checks import contention, waves
@@ -23,7 +24,10 @@ GENERATOR = "prism.checks.completion"
 
 SS = spice.Corner("ss_100C_1v60", "ss", 1.6, 100.0)
 CORNERS = (spice.TT, SS, spice.SKEWED)
-MISMATCH = spice.Corner("fs_mm_100C_1v60", "fs_mm", 1.6, 100.0)
+MISMATCH = spice.Corner("fs_mm_100C_1v60", "fs_mm", contention.NOMINAL_V, 100.0)
+# the error study's floor, until that study sets it
+MISMATCH_FLOOR = spice.Corner("fs_mm_100C_1v00", "fs_mm", contention.FLOOR_V, 100.0)
+MISMATCH_CORNERS = (MISMATCH, MISMATCH_FLOOR)
 SUPPLIES = (contention.NOMINAL_V, contention.FLOOR_V)
 SAMPLES = 30
 SEED = 1
@@ -32,12 +36,29 @@ SEED = 1
 FORMS = {"paired": 0.0, "spacer": 100e-12}
 DRIVER_LOAD_FF = 20.0
 LIGHT_LOAD_FF = 4.0
-OVERLAP_LIMIT = contention.OVERLAP_LIMIT
 
-# Hold of each input vector. The settled levels are read at its end, so it must cover the slow
-# tail of a rail that rises through two series pull-ups into the driver's 20 fF at ss: 4 ns left
-# maj3's Y at 1.32 V there.
-HOLD_S = 10e-9
+# limits, as shares of VDD
+OVERLAP_LIMIT = contention.OVERLAP_LIMIT
+# a rail that keeps its value, toward the other level
+STEADY_LIMIT = 0.2
+# a changing rail, back from its furthest point once it has moved TURN_START toward its new level
+TURN_START = 0.1
+TURN_LIMIT = 0.1
+
+# A stated low level is an absolute voltage at the Liberty corners. At any other supply it is taken
+# as the same share of VDD as at this one.
+REFERENCE_V = spice.TT.vdd
+
+# Hold of each input vector, by lowest supply. The settled levels are read at its end, so it must cover
+# the slow tail of a rail that rises through two series pull-ups: 4 ns left maj3's Y at 1.32 V at ss
+# into the driver's 20 fF, and maj3 000 to 011 takes 9.4 ns to reach 90 % at ss and 1.0 V.
+HOLD_S = ((1.5, 10e-9), (0.0, 20e-9))
+# ngspice's largest time step, so that the overlap and the glitches are read alike at any hold
+MAX_STEP_S = 10e-12
+
+
+def hold_s(vdd):
+    return next(hold for supply, hold in HOLD_S if vdd >= supply)
 
 
 class CompletionError(Exception):
@@ -92,26 +113,41 @@ def vector_text(cell, state):
     return f"{''.join(cell_table.input_signals(cell))}={''.join(map(str, state))}"
 
 
-def stated_levels(config, cell, vdd):
-    """(input Levels, {output pin: (low, high)}) of the sign-off configuration."""
+def liberty_supplies(config):
     try:
-        inputs = char_deck.levels(config, cell, vdd)
-        outputs = char_deck.levels(config, cell, vdd, pins=cell.outputs)
-    except char_deck.DeckError as error:
+        return {corner.vdd for corner in char_build.corners(config)}
+    except char_build.BuildError as error:
         raise CompletionError(str(error)) from None
-    return inputs, dict(outputs.inputs)
 
 
-def schedule(cell, order):
-    return waves.Schedule(tuple(cell_table.input_signals(cell)), tuple(order), contention.SETTLE_S, HOLD_S)
+def stated_levels(config, cell, vdd):
+    """(input Levels, {output pin: (low, high)}) of the sign-off configuration. Off the Liberty corners'
+    supplies every low level is the share of VDD that it is at REFERENCE_V."""
+    scale = 1.0 if vdd in liberty_supplies(config) else vdd / REFERENCE_V
+    found = []
+    for pins in (cell.inputs, cell.outputs):
+        try:
+            levels = char_deck.levels(config, cell, vdd, pins=pins)
+            reference = char_deck.levels(config, cell, REFERENCE_V, pins=pins)
+        except char_deck.DeckError as error:
+            raise CompletionError(str(error)) from None
+        found.append(tuple((pin, (reference.low(pin) * scale if scale != 1.0 else low, high))
+                           for pin, (low, high) in levels.inputs))
+    inputs, outputs = found
+    return char_deck.Levels(vdd, inputs), dict(outputs)
 
 
-def every_change(cell):
+def schedule(cell, order, vdd):
+    return waves.Schedule(tuple(cell_table.input_signals(cell)), tuple(order), contention.SETTLE_S, hold_s(vdd),
+                          max_step_s=MAX_STEP_S)
+
+
+def every_change(cell, vdd):
     every = states(cell)
-    return schedule(cell, [every[index] for index in waves.tour(len(every))])
+    return schedule(cell, [every[index] for index in waves.tour(len(every))], vdd)
 
 
-def deepest_changes(cell, worst):
+def deepest_changes(cell, worst, vdd):
     """A schedule through every change into each rail's worst contention vector from a vector in
     which that rail is high. worst is {rail: state}."""
     function, order = function_of(cell), []
@@ -124,7 +160,7 @@ def deepest_changes(cell, worst):
             order.append(target)
     if len(order) < 2:
         raise CompletionError(f"{cell.name}: no change into the worst vectors {worst}")
-    return schedule(cell, order)
+    return schedule(cell, order, vdd)
 
 
 # decks
@@ -244,10 +280,20 @@ class Rails:
 
 @dataclasses.dataclass
 class Figures:
+    """Worst figures of a run, each a share of VDD with the change and rail where it was seen, and every
+    failure. A kick is how far a rail went beyond its own supply rail, away from the other level."""
     changes: int
     samples: int
     worst_overlap: float
     worst_overlap_at: str
+    worst_glitch: float
+    worst_glitch_at: str
+    worst_turn_back: float
+    worst_turn_back_at: str
+    worst_kick: float
+    worst_kick_at: str
+    slowest_s: float
+    slowest_at: str
     highest_low_v: float
     highest_low_at: str
     lowest_high_v: float
@@ -262,17 +308,51 @@ def settled(pins, value, rail, rail_n, vdd, stated):
     if low_v > vdd / 2:
         reasons.append(f"{low} is high ({low_v:.3f} V) where it should be low")
     elif low_v > stated[low][0]:
-        reasons.append(f"settled low rail {low} at {low_v:.3f} V, above the stated {stated[low][0]:g} V")
+        reasons.append(f"settled low rail {low} at {low_v:.3f} V, above the stated {stated[low][0]:.3g} V")
     if high_v < vdd / 2:
         reasons.append(f"{high} is low ({high_v:.3f} V) where it should be high")
     elif high_v < stated[high][1]:
-        reasons.append(f"settled high rail {high} at {high_v:.3f} V, below the stated {stated[high][1]:g} V")
+        reasons.append(f"settled high rail {high} at {high_v:.3f} V, below the stated {stated[high][1]:.3g} V")
     return (high, high_v), (low, low_v), reasons
+
+
+def glitch(volts, high):
+    """How far a rail that keeps its value moved toward the other level. volts are shares of VDD."""
+    return 1.0 - min(volts) if high else max(volts)
+
+
+def turn_back(volts, rising):
+    """How far a changing rail moved back from its furthest point, once it had moved TURN_START toward
+    its new level; 0 if it never got that far. volts are shares of VDD."""
+    progress = [value if rising else -value for value in volts]
+    furthest, worst = progress[0], 0.0
+    for value in progress:
+        furthest = max(furthest, value)
+        if furthest - progress[0] >= TURN_START:
+            worst = max(worst, furthest - value)
+    return worst
+
+
+def kick(volts):
+    return max(0.0, -min(volts), max(volts) - 1.0)
+
+
+def rail_figures(points, before, after, vdd):
+    """(glitch, turn back, kick) of the true and of the complement rail through one change, as shares of
+    VDD; glitch is None for a rail that changes and turn back None for one that keeps its value."""
+    found = []
+    for position, high_before, high_after in ((1, before, after), (2, not before, not after)):
+        volts = [point[position] / vdd for point in points]
+        if high_before == high_after:
+            found.append((glitch(volts, high_before), None, kick(volts)))
+        else:
+            found.append((None, turn_back(volts, high_after), kick(volts)))
+    return found
 
 
 def judge(plan, sampled, pairs, vdd, stated, samples=0, seed=SEED, what="run"):
     """Figures of every window of every sample, for each output pair in pairs."""
-    overlaps, lows, highs, failures, draws = [], [], [], [], []
+    overlaps, glitches, turns, kicks, slowest, lows, highs, failures, draws = [], [], [], [], [], [], [], [], []
     for sample, wave in enumerate(sampled):
         named = f"sample {sample} (seed {seed + sample}) " if samples else ""
         draw = []
@@ -280,25 +360,51 @@ def judge(plan, sampled, pairs, vdd, stated, samples=0, seed=SEED, what="run"):
             for pair in pairs:
                 where = f"{named}{pair.who}{plan.label(index)}"
                 points = waves.window(wave["time"], wave[pair.columns[0]], wave[pair.columns[1]], begin, end)
-                (high, high_v), (low, low_v), reasons = settled(pair.pins, pair.value(state), *points[-1][1:], vdd,
-                                                                stated)
+                value = pair.value(state)
+                (high, high_v), (low, low_v), reasons = settled(pair.pins, value, *points[-1][1:], vdd, stated)
                 highs.append((high_v, f"{where}, {high}"))
                 lows.append((low_v, f"{where}, {low}"))
                 draw += [high_v, low_v]
-                if index >= 0:
-                    level = waves.overlap(points) / vdd
-                    overlaps.append((level, where))
-                    draw.append(level)
-                    if level > OVERLAP_LIMIT:
-                        reasons.insert(0, f"both rails above VDD/2, the lower at {level:.3f} VDD")
+                if index < 0:
+                    if reasons:
+                        failures.append(f"{where}: " + "; ".join(reasons))
+                    continue
+
+                level = waves.overlap(points) / vdd
+                overlaps.append((level, where))
+                draw.append(level)
+                if level > OVERLAP_LIMIT:
+                    reasons.insert(0, f"both rails above VDD/2, the lower at {level:.3f} VDD")
+                before = pair.value(plan.states[index])
+                for pin, (moved, back, beyond) in zip(pair.pins, rail_figures(points, before, value, vdd)):
+                    kicks.append((beyond, f"{where}, {pin}"))
+                    if moved is not None:
+                        glitches.append((moved, f"{where}, {pin}"))
+                        if moved > STEADY_LIMIT:
+                            reasons.append(f"{pin} keeps its value but moved {moved:.3f} VDD toward the other level")
+                    if back is not None:
+                        turns.append((back, f"{where}, {pin}"))
+                        if back > TURN_LIMIT:
+                            reasons.append(f"{pin} turned back {back:.3f} VDD on its way")
+                # a change that never reaches its stated levels fails on its settled rails above
+                took = contention.completion(points, value, vdd, (stated[low][0], stated[high][1]))
+                if took is not None:
+                    slowest.append((took, where))
                 if reasons:
                     failures.append(f"{where}: " + "; ".join(reasons))
         draws.append(tuple(draw))
 
     if samples > 1 and len(set(draws)) == 1:
         raise CompletionError(f"{what}: every mismatch sample gave the same waveforms, so mismatch is off")
+    if not overlaps:
+        raise CompletionError(f"{what}: the schedule holds no change")
     (level, level_at), (low, low_at), (high, high_at) = max(overlaps), max(lows), min(highs)
-    return Figures(plan.changes, samples, level, level_at, low, low_at, high, high_at, failures)
+    moved, moved_at = max(glitches, default=(0.0, "no rail keeps its value"))
+    back, back_at = max(turns, default=(0.0, "no rail changes"))
+    beyond, beyond_at = max(kicks)
+    took, took_at = max(slowest, default=(math.nan, "no change completed"))
+    return Figures(plan.changes, samples, level, level_at, moved, moved_at, back, back_at, beyond, beyond_at, took,
+                   took_at, low, low_at, high, high_at, failures)
 
 
 @dataclasses.dataclass
@@ -360,7 +466,7 @@ def transitions(name, netlist, folder, corner, form, config, ngspice=("ngspice",
     """Figures of every change of the cell's inputs (or of the plan's), in one input form."""
     cell, netlist = prepared(name, netlist, folder)
     inputs, stated = stated_levels(config, cell, corner.vdd)
-    plan = plan or every_change(cell)
+    plan = plan or every_change(cell, corner.vdd)
     what = f"{name} {form} transitions at {corner.name}"
     simulate(transitions_deck(cell, netlist, plan, corner, inputs, FORMS[form], samples, seed), folder, corner,
              ngspice, what)
@@ -373,7 +479,7 @@ def heavy(name, netlist, folder, corner, config, ngspice=("ngspice",)):
     """Figures of the driver and the checked cell, with the driver's inputs through every change."""
     cell, netlist = prepared(name, netlist, folder)
     inputs, stated = stated_levels(config, cell, corner.vdd)
-    plan = every_change(cell)
+    plan = every_change(cell, corner.vdd)
     what = f"{name} heavy into light at {corner.name}"
     simulate(heavy_deck(cell, netlist, plan, corner, inputs), folder, corner, ngspice, what)
     function, (_, inverting) = function_of(cell), cell_table.sensitised(cell)
@@ -402,9 +508,10 @@ def contention_levels(name, netlist, folder, corner, ngspice=("ngspice",)):
     return worst_levels(cell, points, volts)
 
 
-def mismatch(name, netlist, folder, config, skewed_levels, ngspice=("ngspice",), samples=SAMPLES, seed=SEED):
-    """Figures of the changes into each rail's worst contention vector at the skewed corner, over the
-    mismatch samples. skewed_levels is the future of that corner's contention_levels."""
+def mismatch(name, netlist, folder, corner, config, skewed_levels, ngspice=("ngspice",), samples=SAMPLES, seed=SEED):
+    """Figures of the changes into each rail's worst contention vector at the skewed corner and 1.6 V, over
+    the mismatch samples at the corner given. skewed_levels is the future of that corner's
+    contention_levels."""
     try:
         found = skewed_levels.result()
     except Exception:
@@ -414,12 +521,12 @@ def mismatch(name, netlist, folder, config, skewed_levels, ngspice=("ngspice",),
     worst = {level.rail: level.state for level in found if level.vdd == MISMATCH.vdd}
     if set(worst) != set(cell.outputs):
         raise CompletionError(f"{name} mismatch: the skewed corner gave worst vectors for {sorted(worst)} only")
-    plan = deepest_changes(cell, worst)
-    return transitions(name, netlist, folder, MISMATCH, "paired", config, ngspice, samples, seed, plan)
+    plan = deepest_changes(cell, worst, corner.vdd)
+    return transitions(name, netlist, folder, corner, "paired", config, ngspice, samples, seed, plan)
 
 
-def sweep(name, netlist, folder, config, ngspice=("ngspice",), samples=SAMPLES, seed=SEED):
-    return transitions(name, netlist, folder, MISMATCH, "paired", config, ngspice, samples, seed)
+def sweep(name, netlist, folder, corner, config, ngspice=("ngspice",), samples=SAMPLES, seed=SEED):
+    return transitions(name, netlist, folder, corner, "paired", config, ngspice, samples, seed)
 
 
 # the check
@@ -442,17 +549,19 @@ def check(names, out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",)
             folder = out / name / corner.name / kind
             futures[(name, corner, kind)] = pool.submit(job, name, extracted / f"{name}.spice", folder, *arguments)
 
-        # The mismatch run waits for the skewed corner's levels, which are submitted before it and so
-        # are running or done by the time a worker takes it. Both go first because the mismatch run
-        # takes longest.
+        # The mismatch runs wait for the skewed corner's levels, which are submitted before them and so
+        # are running or done by the time a worker takes one. They go first because they take longest,
+        # the floor's longest of all.
         for name in names:
             if full:
-                submit(name, MISMATCH, "sweep", sweep, config, ngspice, samples, seed)
+                for corner in reversed(MISMATCH_CORNERS):
+                    submit(name, corner, "sweep", sweep, corner, config, ngspice, samples, seed)
                 continue
             for corner in sorted(CORNERS, key=lambda corner: corner != spice.SKEWED):
                 submit(name, corner, "levels", contention_levels, corner, ngspice)
-            submit(name, MISMATCH, "mismatch", mismatch, config, futures[(name, spice.SKEWED, "levels")], ngspice,
-                   samples, seed)
+            for corner in reversed(MISMATCH_CORNERS):
+                submit(name, corner, "mismatch", mismatch, corner, config, futures[(name, spice.SKEWED, "levels")],
+                       ngspice, samples, seed)
         if not full:
             for name, corner in itertools.product(names, CORNERS):
                 for form in FORMS:
@@ -471,9 +580,11 @@ def check(names, out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",)
         else:
             figures = future.result()
             runs.append(where | {"kind": kind, "vectors": 2 ** len(cell_table.input_signals(cell_table.get(name))),
-                                 "first_seed": seed if figures.samples else None, "hold_ns":
-                                 HOLD_S * 1e9} | dataclasses.asdict(figures))
-    order = [corner.name for corner in (*CORNERS, MISMATCH)]
+                                 "first_seed": seed if figures.samples else None,
+                                 "last_seed": seed + figures.samples - 1 if figures.samples else None,
+                                 "hold_ns": hold_s(corner.vdd) * 1e9, "max_step_ps": MAX_STEP_S * 1e12}
+                        | dataclasses.asdict(figures))
+    order = [corner.name for corner in (*CORNERS, *MISMATCH_CORNERS)]
     runs.sort(key=lambda run: (names.index(run["cell"]), order.index(run["corner"]), KINDS.index(run["kind"])))
     levels.sort(key=lambda level: (names.index(level["cell"]), order.index(level["corner"])))
     passed = not errors and all(not run["failures"] for run in runs) and all(level["passed"] for level in levels)
@@ -485,15 +596,21 @@ def check(names, out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",)
 SHOWN_FAILURES = contention.SHOWN_FAILURES
 
 
+def seeds_text(run):
+    return f"{run['first_seed']} to {run['last_seed']}" if run["samples"] else "-"
+
+
 def runs_table(runs):
-    lines = ["Transitions: overlap is the lower output rail at its highest, as a share of VDD; settled levels in V",
-             f"{'cell':16} {'corner':16} {'run':8} {'vectors':>7} {'changes':>7} {'samples':>7} {'overlap':>7} "
-             f"{'low max':>7} {'high min':>8}  {'result':6}  worst overlap at"]
+    lines = ["Transitions: overlap, glitch, turn back and kick as shares of VDD, slowest change in ns, settled "
+             "levels in V",
+             f"{'cell':16} {'corner':16} {'run':8} {'vdd':>4} {'hold':>4} {'seeds':>8} {'changes':>7} {'overlap':>7} "
+             f"{'glitch':>6} {'turn':>6} {'kick':>6} {'slowest':>7} {'low max':>7} {'high min':>8}  result"]
     for run in runs:
-        lines.append(f"{run['cell']:16} {run['corner']:16} {run['kind']:8} {run['vectors']:7d} {run['changes']:7d} "
-                     f"{run['samples']:7d} {run['worst_overlap']:7.3f} {run['highest_low_v']:7.3f} "
-                     f"{run['lowest_high_v']:8.3f}  {'pass' if not run['failures'] else 'FAIL':6}  "
-                     f"{run['worst_overlap_at']}")
+        lines.append(f"{run['cell']:16} {run['corner']:16} {run['kind']:8} {run['vdd']:4.2g} {run['hold_ns']:4g} "
+                     f"{seeds_text(run):>8} {run['changes']:7d} {run['worst_overlap']:7.3f} "
+                     f"{run['worst_glitch']:6.3f} {run['worst_turn_back']:6.3f} {run['worst_kick']:6.3f} "
+                     f"{run['slowest_s'] * 1e9:7.2f} {run['highest_low_v']:7.3f} {run['lowest_high_v']:8.3f}  "
+                     f"{'pass' if not run['failures'] else 'FAIL'}")
     return "\n".join(lines)
 
 
@@ -530,29 +647,82 @@ def failures_text(runs, levels):
     return "\n".join(lines)
 
 
-def rst(found, command, commit, seconds, jobs):
+WORST = (("worst_overlap", "overlap"), ("worst_glitch", "glitch of a rail that keeps its value"),
+         ("worst_turn_back", "turn back of a changing rail"), ("worst_kick", "kick beyond the supply rails"))
+
+
+def supplies_text(runs):
+    return ", ".join(f"{vdd:.1f} V (held {hold:g} ns)" for vdd, hold in
+                     sorted({(run["vdd"], run["hold_ns"]) for run in runs}, reverse=True))
+
+
+def rst(found, command, commit, seconds, jobs, sweep):
     runs = found["runs"]
     count = sum(run["changes"] * max(run["samples"], 1) for run in runs)
+    sampled = sorted({(run["samples"], run["first_seed"], run["last_seed"]) for run in runs if run["samples"]})
+    title = "Completion over mismatch" if sweep else "Completion of every transition"
     lines = [f".. Generated by {GENERATOR} with '{command}' at commit {commit}. Do not edit.", "",
-             "Completion over mismatch", "========================", "",
-             "Every change between two legal input vectors of each cell is simulated on the extracted netlist "
-             f"over {SAMPLES} mismatch samples (seeds {SEED} to {SEED + SAMPLES - 1}) of the kit's section "
-             f"{MISMATCH.section}, slow nfets and fast pfets, at {MISMATCH.vdd:g} V and {MISMATCH.temp:g} C. "
-             f"Input pairs switch with both rails together in {waves.RAMP_S * 1e12:g} ps from the stated levels, "
-             "each output rail carries the cell's typical load, and every vector is held "
-             f"{HOLD_S * 1e9:g} ns. A change fails when both output rails are above "
-             "VDD/2 at once, or when the settled rails miss the stated output levels.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Cell", "     - Changes", "     - Samples", "     - Overlap (VDD)", "     - Low max (V)",
-             "     - High min (V)", "     - Failed", "     - Worst overlap at"]
+             title, "=" * len(title), ""]
+    if sweep:
+        lines.append("Every change between two legal input vectors of each cell is simulated on its extracted "
+                     "netlist over the kit's mismatch samples at section fs_mm (slow nfets, fast pfets) and 100 C.")
+    else:
+        lines.append("Every change between two legal input vectors of each cell is simulated on its extracted "
+                     "netlist at tt, ss and the skewed corner (section fs), with paired input rails (paired), with "
+                     "the falling rails 100 ps ahead (spacer), and driven by a cell of its own kind with "
+                     f"{DRIVER_LOAD_FF:g} fF per rail into {LIGHT_LOAD_FF:g} fF (heavy). The changes into each "
+                     "rail's worst contention vector run over the kit's mismatch samples at section fs_mm "
+                     "(mismatch).")
+    lines += ["", f"Supplies: {supplies_text(runs)}. Mismatch samples: " +
+              ("; ".join(f"{samples} (seeds {first} to {last})" for samples, first, last in sampled) or "none") +
+              f". ngspice's time step is at most {MAX_STEP_S * 1e12:g} ps. Input rails ramp in "
+              f"{waves.RAMP_S * 1e12:g} ps between the stated levels, and a low level off the Liberty corners' "
+              f"supplies is the share of VDD that it is at {REFERENCE_V:g} V. Each output rail carries the cell's "
+              "typical load.", "",
+              f"A change fails when both output rails are above VDD/2 at once (overlap above {OVERLAP_LIMIT:g} VDD), "
+              f"when a rail that keeps its value moves more than {STEADY_LIMIT:g} VDD toward the other level "
+              f"(glitch), when a changing rail turns back more than {TURN_LIMIT:g} VDD once it has moved "
+              f"{TURN_START:g} VDD toward its new level (turn back), or when the rails at the end of the hold "
+              "miss the stated output levels. A kick beyond the supply rails, away from the other level, is no "
+              "failure and is reported. The slowest change is the time from the change until both rails stay "
+              "within their stated levels.", "",
+              ".. list-table::", "   :header-rows: 1", ""]
+    headings = ["Cell", "Corner", "Run", "VDD (V)", "Samples", "Changes", "Overlap", "Glitch", "Turn back", "Kick",
+                "Slowest (ns)", "Low max (V)", "High min (V)", "Failed"]
+    lines += [f"   {'*' if index == 0 else ' '} - {heading}" for index, heading in enumerate(headings)]
     for run in runs:
-        lines += [f"   * - {run['cell']}", f"     - {run['changes']}", f"     - {run['samples']}",
-                  f"     - {run['worst_overlap']:.3f}", f"     - {run['highest_low_v']:.3f}",
-                  f"     - {run['lowest_high_v']:.3f}", f"     - {len(run['failures'])}",
-                  f"     - {run['worst_overlap_at']}"]
-    verdict = "every one completed" if found["passed"] else "not every one completed (see report.json)"
-    lines += ["", f"{count} simulated changes, {verdict}. The run took {seconds:.0f} s with {jobs} ngspice "
-                  "processes at once.", ""]
+        row = [run["cell"], run["corner"], run["kind"], f"{run['vdd']:.1f}", str(run["samples"]), str(run["changes"]),
+               f"{run['worst_overlap']:.3f}", f"{run['worst_glitch']:.3f}", f"{run['worst_turn_back']:.3f}",
+               f"{run['worst_kick']:.3f}", f"{run['slowest_s'] * 1e9:.2f}", f"{run['highest_low_v']:.3f}",
+               f"{run['lowest_high_v']:.3f}", str(len(run["failures"]))]
+        lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
+    lines += ["", "Where the worst of each figure was seen:", ""]
+    for key, text in WORST:
+        run = max(runs, key=lambda run: run[key])
+        lines.append(f"- {text}: {run[key]:.3f} VDD, {run['cell']} {run['kind']} at {run['corner']}, "
+                     f"{run[key + '_at']}")
+    run = max(runs, key=lambda run: run["slowest_s"])
+    lines += [f"- slowest change: {run['slowest_s'] * 1e9:.2f} ns, {run['cell']} {run['kind']} at {run['corner']}, "
+              f"{run['slowest_at']}", ""]
+    if found["levels"]:
+        lines += ["Contention", "----------", "",
+                  "Each output rail in its worst vector against a fully-on pull-up (the other rail held at 0 V), "
+                  f"as a share of VDD. The limit is {cell_table.CONTENTION_LIMIT:g} VDD.", "",
+                  ".. list-table::", "   :header-rows: 1", ""]
+        supplies = sorted({level["vdd"] for level in found["levels"]}, reverse=True)
+        headings = ["Cell", "Corner", "Rail"] + [f"{vdd:g} V, vector" for vdd in supplies]
+        lines += [f"   {'*' if index == 0 else ' '} - {heading}" for index, heading in enumerate(headings)]
+        keys = dict.fromkeys((level["cell"], level["corner"], level["rail"]) for level in found["levels"])
+        for key in keys:
+            group = {level["vdd"]: level for level in found["levels"]
+                     if (level["cell"], level["corner"], level["rail"]) == key}
+            row = list(key) + [f"{group[vdd]['share']:.3f}, {group[vdd]['vector']}" if vdd in group else "-"
+                               for vdd in supplies]
+            lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
+        lines.append("")
+    verdict = "every one completed" if found["passed"] else "not every one passed (see report.json)"
+    lines += [f"{count} simulated changes, {verdict}. The run took {seconds:.0f} s with {jobs} ngspice processes "
+              "at once.", ""]
     if found["errors"]:
         lines += ["These runs did not come out:", ""] + [f"- {error}" for error in found["errors"]] + [""]
     return "\n".join(lines)
@@ -572,10 +742,12 @@ def main(argv=None, ngspice=("ngspice",)):
     parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--sweep", action="store_true", help="only every change of every cell over the mismatch "
                                                              "samples, the full sweep")
-    parser.add_argument("--report", type=Path, help="reStructuredText report of the sweep")
+    parser.add_argument("--report", type=Path, help="reStructuredText report to write, naming the commit")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"mismatch samples (default {SAMPLES})")
+    parser.add_argument("--seed", type=int, default=SEED, help=f"seed of the first sample (default {SEED})")
     arguments = parser.parse_args(argv)
-    if arguments.report and not arguments.sweep:
-        parser.error("--report is written for --sweep only")
+    if arguments.samples < 2:
+        parser.error("--samples takes 2 or more, so that a run with mismatch off can be told apart")
     started = time.monotonic()
     report_path = arguments.out / "report.json"
     report_path.unlink(missing_ok=True)
@@ -584,7 +756,8 @@ def main(argv=None, ngspice=("ngspice",)):
         names = list(dict.fromkeys(arguments.cells)) or default_cells()
         for name in names:
             checked_cell(name)
-        found = check(names, arguments.out, arguments.extracted, jobs, ngspice, full=arguments.sweep)
+        found = check(names, arguments.out, arguments.extracted, jobs, ngspice, full=arguments.sweep,
+                      samples=arguments.samples, seed=arguments.seed)
     except CompletionError as error:
         print(f"completion: {error}", file=sys.stderr)
         return 1
@@ -596,8 +769,16 @@ def main(argv=None, ngspice=("ngspice",)):
     arguments.out.mkdir(parents=True, exist_ok=True)
     report_path.write_text(json.dumps(report, indent=2) + "\n")
     if arguments.report:
+        try:
+            at = repository.commit()
+        except repository.RepositoryError as error:
+            print(f"completion: {error}, so no report is written", file=sys.stderr)
+            return 1
+        if not found["runs"]:
+            print("completion: no run came out, so no report is written", file=sys.stderr)
+            return 1
         arguments.report.parent.mkdir(parents=True, exist_ok=True)
-        arguments.report.write_text(rst(found, command, report["commit"], seconds, jobs))
+        arguments.report.write_text(rst(found, command, at, seconds, jobs, arguments.sweep))
 
     if found["runs"]:
         print(runs_table(found["runs"]) + "\n")

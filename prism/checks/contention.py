@@ -266,12 +266,14 @@ def read_waves(path, stop_s):
         raise ContentionError(str(error)) from None
 
 
-def completion(points, value, vdd):
+def completion(points, value, vdd, levels=None):
     """Seconds from the window's start until the rail that ends high stays above COMPLETE_HIGH and the
-    other below COMPLETE_LOW, or None if they are not there at its end."""
+    other below COMPLETE_LOW, or above and below levels = (low, high) in volts, or None if they are not
+    there at its end."""
     high, low = (1, 2) if value else (2, 1)
+    low_v, high_v = levels or (COMPLETE_LOW * vdd, COMPLETE_HIGH * vdd)
     latest = begin = points[0][0]
-    for position, threshold, above in ((high, COMPLETE_HIGH * vdd, True), (low, COMPLETE_LOW * vdd, False)):
+    for position, threshold, above in ((high, high_v, True), (low, low_v, False)):
         done = [(point[position] > threshold) == above for point in points]
         if not done[-1]:
             return None

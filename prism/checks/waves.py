@@ -29,12 +29,15 @@ def tour(count):
 
 @dataclasses.dataclass(frozen=True)
 class Schedule:
-    """Input states in visiting order, each held for hold_s after the first settles for settle_s."""
+    """Input states in visiting order, each held for hold_s after the first settles for settle_s.
+    max_step_s, when set, bounds ngspice's time step, so that a peak between two saved points is not
+    lost however long the hold."""
     names: tuple
     states: tuple
     settle_s: float
     hold_s: float
     steps: int = 120
+    max_step_s: float = None
 
     @property
     def step_s(self):
@@ -86,8 +89,9 @@ def sample_lines(schedule, saved, samples, seed):
     for sample in range(max(samples, 1)):
         if samples:
             lines += [f"setseed {seed + sample}", "reset"]
-        lines += [f"tran {schedule.step_s:.4g} {schedule.stop_s:.6g}", f"wrdata {WAVES.format(sample=sample)} {saved}",
-                  "destroy all"]
+        limit = f" 0 {schedule.max_step_s:.4g}" if schedule.max_step_s else ""
+        lines += [f"tran {schedule.step_s:.4g} {schedule.stop_s:.6g}{limit}",
+                  f"wrdata {WAVES.format(sample=sample)} {saved}", "destroy all"]
     return lines
 
 
