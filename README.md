@@ -1,19 +1,19 @@
 # prism-rails
 
-prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization (Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
+prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after the E-PTL paper (Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization, Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
 
-The cells, their pins, the kit cell each one is compared with and the sizing rule of the gates (pull-ups of two hvt devices of 0.42 by 0.15 um in series, over lvt network devices of 0.52 by 0.15 um) are in `prism/cells.py`. Four cells are drawn so far, and each has a datasheet in its folder. prism_s2d_2 turns a kit signal into a pair with a break-before-make stage of cross-coupled NOR gates, so that both rails are never high together.
+The cells, their pins, the kit cell each one is compared with and the sizing rule of the gates (pull-ups of two hvt devices of 0.42 by 0.15 um in series, over lvt network devices of 0.52 by 0.15 um) are in `prism/cells.py`. Four cells are drawn so far. prism_s2d_2 turns a kit signal into a pair with a break-before-make stage of cross-coupled NOR gates, so that both rails are never high together.
 
-| cell | function | size (um) | area | fanout-of-four delay, rise/fall | energy per transition at 5 fF | datasheet |
-|---|---|---|---|---|---|---|
-| prism_dr_and2_1 | Y = A & B | 2.30 by 5.44 | 12.51 um2, and2_1 6.26 um2 | 361/350 ps, and2_1 135/163 ps | 37.5 fJ, and2_1 18.5 fJ | `cells/prism_dr_and2_1/README.rst` |
-| prism_dr_xor2_1 | Y = A ^ B | 3.68 by 5.44 | 20.02 um2, xor2_1 8.76 um2 | 719/719 ps, xor2_1 376/210 ps | 40.1 fJ, xor2_1 19.4 fJ | `cells/prism_dr_xor2_1/README.rst` |
-| prism_dr_maj3_1 | Y = AB + AC + BC | 3.68 by 5.44 | 20.02 um2, maj3_1 10.01 um2 | 447/447 ps, maj3_1 210/424 ps | 41.4 fJ, maj3_1 21.9 fJ | `cells/prism_dr_maj3_1/README.rst` |
-| prism_s2d_2 | Y = A, Y_N = !A | 5.06 by 5.44 | 27.53 um2, buf_2 5.00 um2 | 394/446 ps, buf_2 101/131 ps | 67.1 fJ, buf_2 22.7 fJ | `cells/prism_s2d_2/README.rst` |
+| cell | function | size (`prism_dbl` sites of 0.46 um) | nearest kit cell |
+|---|---|---|---|
+| prism_dr_and2_1 | Y = A & B | 5 | and2_1 |
+| prism_dr_xor2_1 | Y = A ^ B | 8 | xor2_1 |
+| prism_dr_maj3_1 | Y = AB + AC + BC | 8 | maj3_1 |
+| prism_s2d_2 | Y = A, Y_N = !A | 11 | buf_2 |
 
-The areas are signoff's figures `CELL.area_um2` from `signoff run signoff/prism.toml`, and the delays and energies come from `make compare` on the extracted netlists of both the prism and the kit cells, at tt with 50 ps input ramps, at commit ef29531. The converter's fanout-of-four load is four of its own 8.7 fF inputs on each rail. The full comparison is `doc/results/compare.rst`, and the study that chose the first sizes is `doc/results/sizing.rst`. The design review (`doc/design_review.rst`) gives the two faults, found while building maj3, that narrowed the network devices and doubled the pull-ups.
+Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion over mismatch (`make completion-mc`) and Chain timing against the Liberty (`make chain`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
 
-Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty. At a 0.05 ns input slew and 5 fF per rail, the slowest rise of prism_dr_and2_1 is 452 ps and its slowest fall 46 ps (and2_1: 132 and 163 ps), prism_dr_xor2_1 gives 515 and 67 ps (xor2_1: 173 and 166 ps) and prism_dr_maj3_1 548 and 68 ps (maj3_1: 170 and 364 ps), from `make timing` at commit 725ddb3 (`doc/results/timing.rst`).
+Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty.
 
 ## Building
 
@@ -42,7 +42,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make c
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. `make` accepts those two lines when signoff exits 0, and fails on anything else, including `SIGNOFF PARTIAL` from a run with `--only`, a crash and output with no verdict. The decision is made by `prism/verdict.py` from `build/signoff.out` and `build/signoff.rc`.
 
-The open items are the rows of `signoff/pending`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
+The open items are the rows of `signoff/pending`. The design review in `doc/` gives each of its findings with the test or run that covers it.
 
 ## Repository
 
@@ -50,9 +50,8 @@ The open items are the rows of `signoff/pending`. The findings of the design rev
 |---|---|
 | `cells/CELL/` | schematic (CDL), layout generator, LEF, Verilog and datasheet of one cell |
 | `lib/`, `lef/` | Liberty per corner, the site LEF |
-| `prism/` | cell table, laygo2 technology module, layout, characteriser, checks, studies, block netlist |
+| `prism/` | cell table, laygo2 technology module, layout, characteriser, checks, studies |
 | `benches/` | SPICE benches of the specification rows |
-| `block/adder4/` | flow configuration of the test block |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | unit tests, with inputs in `tests/cases` and `tests/fixtures` and fault patches in `tests/faults` |
+| `tests/` | unit tests, with inputs in `tests/cases` and fault patches in `tests/faults` |
 | `doc/` | design review and results |
