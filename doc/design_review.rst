@@ -55,10 +55,9 @@ part is open in ``signoff/pending`` until it lands.
      - A cross-coupled NOR output stage, so a rail rises only after the other has
        fallen. Both rails low for a moment is the allowed spacer.
      - ``make completion`` on the extracted prism_s2d_2 at tt, ss and the skewed
-       corner. At commit 10bb79d the lower rail rose no higher than 0.090 VDD with
-       10 fF per rail and 0.148 VDD when driven by a converter with 20 fF per rail,
-       both at the skewed corner. ``tests/test_completion.py`` also runs the whole
-       check on a schematic of the NOR output stage.
+       corner, whose figures are in the prism_s2d_2 datasheet (Completion).
+       ``tests/test_completion.py`` also runs the whole check on a schematic of the
+       NOR output stage.
    * - 4
      - If the error study runs at the highest supply where prism_sa_1 makes errors,
        it counts only a handful (a Poisson sigma of about 1.4 for 2 errors). That is
@@ -100,7 +99,7 @@ part is open in ``signoff/pending`` until it lands.
      - The CI stage ``characterisation`` (``make char``, one process per cell and
        corner), and ``test_the_deck_loads_the_models_once_and_steps_every_point`` in
        ``tests/test_char.py``. The deck reads the model section's files as plain
-       includes, which ngspice loads in about 0.4 s against 7 s through ``.lib``.
+       includes rather than through ``.lib``, which ngspice loads much faster.
        Two cells at two corners, 1176 points a corner, took 1 min 34 s in CI on 8
        cores and 1 min 48 s under ``taskset -c 0,1`` at commit f0374e8.
    * - 8
@@ -177,9 +176,9 @@ part is open in ``signoff/pending`` until it lands.
        the skewed corner over 30 mismatch samples.
      - ``make contention``, a CI stage, and ``make compare``. The sizing study
        (``make sizing``) records the choice, which two faults found while
-       building changed (below). At commit ef29531 the
-       fanout-of-four stage of and2 takes 361/350 ps against 135/163 ps for the
-       extracted and2_1, and the unmet ratios are rows of ``signoff/pending``.
+       building changed (below). Each gate's fanout-of-four delay and energy
+       beside its kit cell are in its datasheet (Measured figures), and the unmet
+       ratios are rows of ``signoff/pending``.
    * - 14
      - The tap is bounded at VDD/2 but used at the crossing. A 0.42 by 0.5 um
        feedback device shifts the threshold by -16 mV at VDD/2 but +4 mV, the wrong
@@ -238,9 +237,11 @@ part is open in ``signoff/pending`` until it lands.
      - The stage time of ``completion`` that ``.ci/run`` prints. The check
        simulates each cell alone with its typical load rather than in a chain, so
        the stage took 11 s for the four cells on 8 cores in a clean clone at commit
-       1035480, and the full sweep of every change of the four cells over 30
-       samples (2460 changes) took 20 s by its own clock on 8 cores
-       (``doc/results/completion_mc.rst``).
+       1035480. The full sweep of every change of the four cells over 30 samples
+       (2460 changes) took 20 s by its own clock with 8 ngspice processes at once,
+       from ``python -m prism.checks.completion --sweep --out build/completion-mc
+       --report doc/results/completion_mc.rst`` at commit 725ddb3 (Completion over
+       mismatch).
 
 Several cases were worked and held: the n-well band from 1.305 to 4.135 um matches
 an R0 kit row under an MX row, the rail widths and li1 tracks match the platform's,
