@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work, with each case worked in ngspice on
 the kit's models, and changed to fix what was found. Findings 1 to 9 come from that
 review. Findings 10 to 18 came later, from a second review of the plan, from
-measuring the first drawn gates, and from a review of the changed plan. The table
+measuring the first drawn gates, and from a review of the changed plan. Findings 19
+to 21 came from reading the landed completion and chain checks against the plan and
+from a run of 40 new mismatch seeds at 1.0 and 1.2 V, in which every cell completed
+every change. The table
 gives each failing case, its severity, the fix and the test or run that covers it.
 Where that test comes with a part that is not built yet, the row says so, and the
 part is open in ``signoff/pending`` until it lands.
@@ -235,13 +238,55 @@ part is open in ``signoff/pending`` until it lands.
      - CI samples mismatch only on each cell's deepest-stack transitions, and the
        full sweep runs under ``make completion-mc`` with its report committed.
      - The stage time of ``completion`` that ``.ci/run`` prints. The check
-       simulates each cell alone with its typical load rather than in a chain, so
-       the stage took 11 s for the four cells on 8 cores in a clean clone at commit
-       1035480. The full sweep of every change of the four cells over 30 samples
-       (2460 changes) took 20 s by its own clock with 8 ngspice processes at once,
-       from ``python -m prism.checks.completion --sweep --out build/completion-mc
-       --report doc/results/completion_mc.rst`` at commit 725ddb3 (Completion over
-       mismatch).
+       simulates each cell alone with its typical load rather than in a chain. With
+       the mismatch runs at 1.6 V and at the floor (finding 19) the whole check of
+       the four cells took 130 s with 8 ngspice processes at once, and the full
+       sweep of every change over 30 samples at both supplies (4920 changes) took
+       385 s, from ``make completion`` and ``make completion-mc`` at commit ada57fd
+       (Completion of every transition, Completion over mismatch).
+   * - 19
+     - The completion check read the overlap only at its saved points, with a time
+       step of the hold over 120 and no maximum, so a longer hold hid part of it: maj3
+       over mismatch (seed 7001, 1.0 V) read 0.102 VDD with a 500 ps step and
+       0.088 VDD at 100 ps and below. The hold was 10 ns at every supply, while maj3
+       000 to 011 takes 9.4 ns to reach 90 % at ss and 1.0 V. No run checked the
+       changes over mismatch below 1.6 V, nor prism_s2d_2 over mismatch at 1.0 V.
+     - major
+     - ngspice's time step is at most 10 ps. Each vector is held 10 ns at 1.5 V and
+       above and 20 ns below. The mismatch run of the deepest changes runs at 1.6 V
+       and at the floor (1.0 V until the error study sets it) for every cell with an
+       output pair, prism_s2d_2 included, and so does ``make completion-mc``. Off the
+       Liberty corners' supplies a stated low level is the share of VDD that 0.25 V
+       is of 1.8 V.
+     - ``test_figures_do_not_follow_the_hold`` in ``tests/test_completion.py`` (and2
+       over mismatch at 1.0 V, seed 7001, held 10 and 60 ns, within 0.005 VDD),
+       ``test_hold_grows_as_the_supply_falls``, ``test_deck_bounds_the_time_step``
+       and the low-level cases at 1.0 V. The CI stage ``completion`` and the reports
+       Completion of every transition and Completion over mismatch, which give the
+       supplies, holds, samples and seeds of their runs.
+   * - 20
+     - An output that flips to the wrong value and back, with its rails crossing below
+       VDD/2, passed the completion check, which judged only both rails above VDD/2
+       and the settled levels. The register samples whatever the rails show at its
+       clock edge.
+     - major
+     - During a change, a rail that keeps its value may move at most 0.2 VDD toward
+       the other level, and a changing rail, once it has moved 0.1 VDD toward its new
+       level, may turn back at most 0.1 VDD. A kick away from the other level (below
+       VGND or above VPWR) is reported and does not fail.
+     - Cases just past each limit on both sides in ``tests/test_completion.py``, and
+       the planted patch ``tests/faults/and2_flip_and_back.patch``, whose and2 shows
+       Y above Y_N for about 600 ps with the rails crossing near 0.07 VDD, which the
+       check must fail.
+   * - 21
+     - The 'tool:' rows of signoff's arcs check cover both Liberty corners, and 39 of
+       the 79 failing items are at ss, but the chain check that stands in for them ran
+       at tt only.
+     - minor
+     - The chain check runs at tt and at ss, each with its own Liberty, model section,
+       temperature, supply and stated levels, under the same 10 % rule and pending
+       row.
+     - ``make chain`` (a CI stage) and its report Chain timing against the Liberty.
 
 Several cases were worked and held: the n-well band from 1.305 to 4.135 um matches
 an R0 kit row under an MX row, the rail widths and li1 tracks match the platform's,

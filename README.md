@@ -11,7 +11,7 @@ The cells, their pins, the kit cell each one is compared with and the sizing rul
 | prism_dr_maj3_1 | Y = AB + AC + BC | 8 | maj3_1 |
 | prism_s2d_2 | Y = A, Y_N = !A | 11 | buf_2 |
 
-Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion over mismatch (`make completion-mc`) and Chain timing against the Liberty (`make chain`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
+Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion of every transition (`make completion`), Completion over mismatch (`make completion-mc`) and Chain timing against the Liberty (`make chain`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
 
 Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty.
 
@@ -25,13 +25,13 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make test` | runs the unit tests in `tests/` |
 | `make levels` | extracts the built gates and reports their static levels, supply current and contention level at tt and at the skewed corner |
 | `make contention` | holds the sizing rule (every stack up to three deep below 0.4 VDD against a fully-on pull-up, tt and the skewed corner, 1.6 V down to 1.0 V) and runs fanout-of-four chains of every built gate over 30 mismatch samples at the skewed corner |
-| `make completion` | extracts the built cells and runs every transition between legal input vectors at tt, ss and the skewed corner (paired and spacer inputs, and a driver with 20 fF per rail into a 4 fF load), the contention level of every rail at 1.6 V and 1.0 V, and 30 mismatch samples of each cell's deepest-stack transitions; `JOBS=N` sets the ngspice processes at once |
-| `make completion-mc` | runs every transition of every built cell over 30 mismatch samples at the skewed corner and writes `doc/results/completion_mc.rst` |
+| `make completion` | extracts the built cells and runs every transition between legal input vectors at tt, ss and the skewed corner (paired and spacer inputs, and a driver with 20 fF per rail into a 4 fF load), the contention level of every rail at 1.6 V and 1.0 V, and 30 mismatch samples of each cell's deepest-stack transitions at 1.6 V and 1.0 V, and writes `doc/results/completion.rst`; `JOBS=N` sets the ngspice processes at once |
+| `make completion-mc` | runs every transition of every built cell over 30 mismatch samples at the skewed corner, at 1.6 V and 1.0 V, and writes `doc/results/completion_mc.rst` |
 | `make compare` | extracts the built gates and their kit cells and writes `doc/results/compare.rst` (delay, energy, leakage and area on one bench) |
 | `make sizing` | runs the sizing study of the gates on schematic netlists and writes `doc/results/sizing.rst` and `sizing.csv` |
 | `make char` | extracts the built cells and characterises them at tt and ss into `build/char/lib`, and fills their Verilog specify blocks from the tt Liberty into `build/char/verilog` |
 | `make update-lib` | copies the Liberty and Verilog just written over the committed ones, after a change of the cells or the characteriser |
-| `make chain` | times and2 into xor2 into and2 with OpenSTA from the tt Liberty against ngspice on the extracted netlists, with skewed input rails, and writes `doc/results/chain.rst` |
+| `make chain` | times and2 into xor2 into and2 with OpenSTA from the tt and the ss Liberty against ngspice on the extracted netlists at the same corners, with skewed input rails, and writes `doc/results/chain.rst` |
 | `make timing` | writes `doc/results/timing.rst`, the gates' delays, slews and input capacitance from the Liberty beside the kit cells' |
 | `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
