@@ -701,9 +701,13 @@ def rst(found, command, commit, seconds, jobs, sweep):
         run = max(runs, key=lambda run: run[key])
         lines.append(f"- {text}: {run[key]:.3f} VDD, {run['cell']} {run['kind']} at {run['corner']}, "
                      f"{run[key + '_at']}")
-    run = max(runs, key=lambda run: run["slowest_s"])
-    lines += [f"- slowest change: {run['slowest_s'] * 1e9:.2f} ns, {run['cell']} {run['kind']} at {run['corner']}, "
-              f"{run['slowest_at']}", ""]
+    timed = [run for run in runs if not math.isnan(run["slowest_s"])]
+    if timed:
+        run = max(timed, key=lambda run: run["slowest_s"])
+        lines += [f"- slowest change: {run['slowest_s'] * 1e9:.2f} ns, {run['cell']} {run['kind']} at "
+                  f"{run['corner']}, {run['slowest_at']}", ""]
+    else:
+        lines += ["- slowest change: none reached its stated levels", ""]
     if found["levels"]:
         lines += ["Contention", "----------", "",
                   "Each output rail in its worst vector against a fully-on pull-up (the other rail held at 0 V), "
