@@ -207,6 +207,7 @@ def test_figures_do_not_follow_the_hold(tmp_path, config):
         found.append(completion.transitions(AND2, cdl(AND2), tmp_path / f"{hold * 1e9:g}ns", completion.MISMATCH_FLOOR,
                                             "paired", config, samples=1, seed=7001, plan=plan))
     short, long = found
+    assert (short.hold_s, long.hold_s) == (10e-9, 60e-9)
     assert short.failures == [] and long.failures == []
     assert short.worst_overlap > 0.02
     assert abs(short.worst_overlap - long.worst_overlap) < 0.005

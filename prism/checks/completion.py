@@ -299,6 +299,7 @@ class Figures:
     lowest_high_v: float
     lowest_high_at: str
     failures: list
+    hold_s: float = math.nan
 
 
 def settled(pins, value, rail, rail_n, vdd, stated):
@@ -404,7 +405,7 @@ def judge(plan, sampled, pairs, vdd, stated, samples=0, seed=SEED, what="run"):
     beyond, beyond_at = max(kicks)
     took, took_at = max(slowest, default=(math.nan, "no change completed"))
     return Figures(plan.changes, samples, level, level_at, moved, moved_at, back, back_at, beyond, beyond_at, took,
-                   took_at, low, low_at, high, high_at, failures)
+                   took_at, low, low_at, high, high_at, failures, plan.hold_s)
 
 
 @dataclasses.dataclass
@@ -582,7 +583,7 @@ def check(names, out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",)
             runs.append(where | {"kind": kind, "vectors": 2 ** len(cell_table.input_signals(cell_table.get(name))),
                                  "first_seed": seed if figures.samples else None,
                                  "last_seed": seed + figures.samples - 1 if figures.samples else None,
-                                 "hold_ns": hold_s(corner.vdd) * 1e9, "max_step_ps": MAX_STEP_S * 1e12}
+                                 "hold_ns": round(figures.hold_s * 1e9, 6), "max_step_ps": MAX_STEP_S * 1e12}
                         | dataclasses.asdict(figures))
     order = [corner.name for corner in (*CORNERS, *MISMATCH_CORNERS)]
     runs.sort(key=lambda run: (names.index(run["cell"]), order.index(run["corner"]), KINDS.index(run["kind"])))
