@@ -86,13 +86,13 @@ update-lib: $(BUILD)/char/.built
 	cp $(BUILD)/char/lib/*.lib lib/
 	for model in $(BUILD)/char/verilog/*.v; do cell=$$(basename $$model .v); cp $$model cells/$$cell/; done
 
-# Three gates in a row timed by OpenSTA from the tt Liberty against ngspice, which stands in for
-# signoff's arcs check on skewed rails; CI writes its report under build/
+# Three gates in a row timed by OpenSTA from the Liberty against ngspice at tt and ss, which stands in
+# for signoff's arcs check on skewed rails; CI writes its report under build/
 CHAIN_REPORT ?= doc/results/chain.rst
 
 chain: $(BUILD)/char/.built
-	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --netlists $(BUILD)/extracted \
-		--out $(BUILD)/chain --report $(CHAIN_REPORT)
+	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --lib lib/prism_rails__ss_100C_1v60.lib \
+		--netlists $(BUILD)/extracted --out $(BUILD)/chain --report $(CHAIN_REPORT)
 
 # Delay and slew of the built gates and their kit cells from the tt Liberty files
 timing: $(VENV)/.installed

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import sys
@@ -11,8 +12,12 @@ from prism.char import chain
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char_chain"
 LIBERTY = CASES / "chain.lib"
+LIBERTY_SS = CASES / "chain_ss.lib"
 REPORT = CASES / "sta_report.txt"
 BY_INDEX = {case.index: case for case in chain.CASES}
+CORNERS = {corner.name: corner for corner in chain.spec_corners(chain.read_config(chain.CONFIG))}
+TT, SS = CORNERS["tt_025C_1v80"], CORNERS["ss_100C_1v60"]
+LIBERTIES = {TT.name: LIBERTY, SS.name: LIBERTY_SS}
 
 
 def fake_ngspice(printed):
@@ -31,14 +36,14 @@ def schematics(folder):
     return folder
 
 
-def measured(delays=None, skip=None, missing=None):
+def measured(delays=None, skip=None, missing=None, corner=TT):
     """ngspice's echo lines for every case, each output at its stated level at the end; delays
     {(case index, port): seconds} default to 800 ps."""
-    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+    lines = [f"Doing analysis at TEMP = {corner.temp:f} and TNOM = 27.000000"]
     for case in chain.CASES:
         for port, edge in chain.outputs(case):
             rail = port.rsplit("_", 1)[0]
-            end = 1.8 if edge == chain.RISE else 0.0
+            end = corner.vdd if edge == chain.RISE else 0.0
             delay_s = (delays or {}).get((case.index, port), 800e-12)
             for name, value in ((f"delay_{case.index}_{rail}", delay_s), (f"slew_{case.index}_{rail}", 100e-12),
                                 (f"end_{case.index}_{rail}", end)):
@@ -46,6 +51,31 @@ def measured(delays=None, skip=None, missing=None):
                     continue
                 lines.append(f"{name} = {chain.decks.MISSING if name == missing else value:e}")
     return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def timed_at(tmp_path_factory):
+    """OpenSTA's timing of each corner's test Liberty, {corner name: {(case index, port): Timed}}."""
+    folder = tmp_path_factory.mktemp("sta")
+    return {name: chain.run_sta(liberty, CORNERS[name], folder / name) for name, liberty in LIBERTIES.items()}
+
+
+def printed_at(folder, timed_at, shares):
+    """A folder of ngspice's echo lines for each corner, whose delays make OpenSTA's differ by the share given."""
+    folder.mkdir(parents=True)
+    for name, share in shares.items():
+        delays = {key: value.delay_ps * 1e-12 / (1 + share) for key, value in timed_at[name].items()}
+        (folder / f"{name}.txt").write_text(measured(delays, corner=CORNERS[name]))
+    return folder
+
+
+def arguments(tmp_path, *libraries, pending=None):
+    if pending is None:
+        pending = tmp_path / "pending"
+        pending.write_text("")
+    found = [word for library in libraries for word in ("--lib", str(library))]
+    return found + ["--netlists", str(schematics(tmp_path / "netlists")), "--out", str(tmp_path / "out"),
+                    "--report", str(tmp_path / "chain.rst"), "--pending", str(pending)]
 
 
 # OpenSTA report
@@ -121,49 +151,64 @@ def test_report_that_sta_did_not_write_fails(tmp_path, report, message):
     sta = fake_sta(CASES / report)
     if message:
         with pytest.raises(chain.ChainError, match=message):
-            chain.run_sta(LIBERTY, tmp_path, sta=sta)
+            chain.run_sta(LIBERTY, TT, tmp_path, sta=sta)
     else:
-        assert len(chain.run_sta(LIBERTY, tmp_path, sta=sta)) == 12
+        assert len(chain.run_sta(LIBERTY, TT, tmp_path, sta=sta)) == 12
 
 
-# OpenSTA on a Liberty of scalar delays (see chain.lib)
+# OpenSTA on a Liberty of scalar delays (see chain.lib; chain_ss.lib has 1.5 times each delay)
 
-@pytest.mark.parametrize("index, start, y_ps, y_n_ps", [
+@pytest.mark.parametrize("corner, index, start, y_ps, y_n_ps", [
     # a 300 ps late: 400 + 500 + 400 ps to y, 400 + 500 + 100 ps to y_n
-    (2, "a_2", 1300.0, 1000.0),
+    (TT, 2, "a_2", 1300.0, 1000.0),
     # a_n 300 ps late: 350 + 500 + 400 ps to y, 350 + 500 + 100 ps to y_n
-    (3, "a_n_3", 1250.0, 950.0),
+    (TT, 3, "a_n_3", 1250.0, 950.0),
     # a falls with a_n 300 ps late, the mirror of case 2
-    (5, "a_n_5", 1000.0, 1300.0),
+    (TT, 5, "a_n_5", 1000.0, 1300.0),
+    (SS, 2, "a_2", 1950.0, 1500.0),
+    (SS, 3, "a_n_3", 1875.0, 1425.0),
+    (SS, 5, "a_n_5", 1500.0, 1950.0),
 ])
-def test_sta_times_each_edge_from_the_late_rail(tmp_path, index, start, y_ps, y_n_ps):
-    timed = chain.run_sta(LIBERTY, tmp_path)
+def test_sta_times_each_edge_from_the_late_rail(tmp_path, corner, index, start, y_ps, y_n_ps):
+    timed = chain.run_sta(LIBERTIES[corner.name], corner, tmp_path)
     assert timed[(index, f"y_{index}")].delay_ps == pytest.approx(y_ps, abs=0.01)
     assert timed[(index, f"y_n_{index}")].delay_ps == pytest.approx(y_n_ps, abs=0.01)
     assert {timed[(index, port)].startpoint for port in (f"y_{index}", f"y_n_{index}")} == {start}
 
 
-def test_liberty_without_arcs_from_the_other_network_fails(tmp_path):
+def test_liberty_without_arcs_from_the_other_network_fails(tmp_path, capsys, timed_at):
     # the Liberty of finding 15: every output timed from the rails of its own network only
     text = "".join(line for line in LIBERTY.read_text().splitlines(keepends=True) if "positive_unate" not in line)
     liberty = tmp_path / "own_network.lib"
     liberty.write_text(text)
-    with pytest.raises(chain.ChainError, match="not from the late rail"):
-        chain.run_sta(liberty, tmp_path / "sta")
+    simulated = {key: chain.Simulated(1000.0, 100.0) for key in chain.run_sta(LIBERTY, TT, tmp_path / "full")}
+    found = chain.rows(simulated, chain.run_sta(liberty, TT, tmp_path / "sta"))
+    assert [(row.case, row.port, row.timed_from) for row in found if row.early] == [
+        (2, "y", "a_n"), (3, "y_n", "a"), (5, "y_n", "a"), (6, "y", "a_n")]
+
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
+    assert chain.main(arguments(tmp_path, liberty, LIBERTY_SS), fake_ngspice(printed)) == 1
+    assert "tt_025C_1v80: OpenSTA timed 4 edges from the early rail, not from the late one" in capsys.readouterr().err
+    assert "y rise when a rises, a 300 ps late" in (tmp_path / "chain.rst").read_text()
 
 
 def test_liberty_warning_fails(tmp_path):
     liberty = tmp_path / "warning.lib"
     liberty.write_text(lines_of(LIBERTY.read_text(), 'related_pin : "B";', 'related_pin : "Q";'))
     with pytest.raises(chain.ChainError, match="reading the Liberty: Warning"):
-        chain.run_sta(liberty, tmp_path / "sta")
+        chain.run_sta(liberty, TT, tmp_path / "sta")
 
 
 def test_liberty_of_another_corner_fails(tmp_path):
     liberty = tmp_path / "ss.lib"
     liberty.write_text(lines_of(LIBERTY.read_text(), "nom_voltage : 1.8;", "nom_voltage : 1.6;"))
     with pytest.raises(chain.ChainError, match="nom_voltage of 1.6 V"):
-        chain.run_sta(liberty, tmp_path / "sta")
+        chain.run_sta(liberty, TT, tmp_path / "sta")
+
+
+def test_ss_liberty_at_tt_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="of corner ss_100C_1v60, which matches none of tt_025C_1v80"):
+        chain.run_sta(LIBERTY_SS, TT, tmp_path / "sta")
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
@@ -174,10 +219,55 @@ def test_missing_liberty_fails(tmp_path, capsys):
     assert not (tmp_path / "chain.rst").exists()
 
 
+# corners of the Liberty files
+
+@pytest.mark.parametrize("liberty, edits, message", [
+    (LIBERTY, [('"tt_025C_1v80";', '"nokit_025C_1v80";')],
+     "is of corner nokit_025C_1v80, which matches none of tt_025C_1v80, ss_100C_1v60"),
+    (LIBERTY_SS, [("nom_temperature : 100;", "nom_temperature : 25;")],
+     "names corner ss_100C_1v60 but has a nom_temperature of 25 C, not 100 C"),
+    (LIBERTY_SS, [("nom_voltage : 1.6;", "nom_voltage : 1.8;")], "has a nom_voltage of 1.8 V, not 1.6 V"),
+    (LIBERTY_SS, [("nom_voltage : 1.6;", "nom_voltage : 1.6x;")], "gives nom_voltage : 1.6x, which is no number"),
+    (LIBERTY_SS, [('  default_operating_conditions : "ss_100C_1v60";\n', "")],
+     "gives no default_operating_conditions"),
+    (LIBERTY_SS, [("nom_temperature : 100;", "nom_temperature : 100;\n  nom_temperature : 25;")],
+     "gives nom_temperature 2 times"),
+])
+def test_liberty_of_no_known_corner_fails(tmp_path, liberty, edits, message):
+    text = liberty.read_text()
+    for old, new in edits:
+        text = lines_of(text, old, new)
+    changed = tmp_path / liberty.name
+    changed.write_text(text)
+    libraries = [changed if path == liberty else path for path in (LIBERTY, LIBERTY_SS)]
+    with pytest.raises(chain.ChainError, match=re.escape(message)):
+        chain.liberty_corners(libraries, [TT, SS])
+
+
+def test_each_corner_takes_its_own_liberty_in_either_order():
+    assert chain.liberty_corners([LIBERTY_SS, LIBERTY], [TT, SS]) == [(TT, LIBERTY), (SS, LIBERTY_SS)]
+
+
+def test_missing_ss_liberty_fails(tmp_path, capsys, timed_at):
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
+    assert chain.main(arguments(tmp_path, LIBERTY), fake_ngspice(printed)) == 1
+    assert "no Liberty of corner ss_100C_1v60" in capsys.readouterr().err
+    assert not (tmp_path / "chain.rst").exists()
+    assert not (tmp_path / "out" / "report.json").exists()
+
+
+def test_two_liberty_files_of_one_corner_fail(tmp_path, capsys, timed_at):
+    copy = tmp_path / "copy.lib"
+    shutil.copy(LIBERTY, copy)
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
+    assert chain.main(arguments(tmp_path, LIBERTY, copy, LIBERTY_SS), fake_ngspice(printed)) == 1
+    assert "are both of corner tt_025C_1v80" in capsys.readouterr().err
+
+
 # comparison
 
 def row(share, port="y"):
-    return chain.Row(1, "a rises, rails together", port, "rise", 1000.0, 1000.0 * (1 + share), 100.0, 100.0)
+    return chain.Row(1, "a rises, rails together", port, "rise", 1000.0, 1000.0 * (1 + share), 100.0, 100.0, "a", "")
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.12, -0.25, -0.25), (-0.25, 0.12, -0.25), (0.08, 0.03, 0.08)])
@@ -187,37 +277,96 @@ def test_worst_difference(first, second, worst):
     assert ("over" in chain.verdict(found)) is (abs(worst) > chain.LIMIT)
 
 
-# A share over the limit fails unless the pending list holds the chain check open with its figure.
+def corner_result(corner, *shares):
+    return chain.CornerResult(corner, LIBERTIES[corner.name], 0.25, corner.vdd,
+                              [row(share, port) for share, port in zip(shares, ("y", "y_n"))])
+
+
+@pytest.mark.parametrize("tt_shares, ss_shares, corner, worst", [
+    ((0.03, -0.02), (-0.07, 0.01), SS, -0.07),
+    ((-0.07, 0.01), (0.03, -0.02), TT, -0.07),
+    ((0.02, 0.12), (-0.105, 0.01), TT, 0.12),
+    ((0.02, 0.105), (-0.12, 0.01), SS, -0.12),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_share_over_both_corners(tt_shares, ss_shares, corner, worst, reverse):
+    results = [corner_result(TT, *tt_shares), corner_result(SS, *ss_shares)]
+    if reverse:
+        results.reverse()
+    result, found = chain.worst_of(results)
+    assert (result.corner, found.share) == (corner, pytest.approx(worst))
+
+
+# A share over the limit at a corner fails unless the pending list holds the chain check open there.
+@pytest.mark.parametrize("corner", [TT, SS], ids=["tt", "ss"])
 @pytest.mark.parametrize("share, listed, code", [
-    (0.12, "", 1), (0.105, "", 1), (0.095, "", 0), (-0.105, "", 1),
+    (0.12, "", 1), (0.105, "", 1), (0.095, "", 0), (-0.105, "", 1), (-0.095, "", 0),
     (0.12, "plan:check:chain_sta  OpenSTA 12 % late on the xor2 chain", 0),
-    (0.12, "plan:check:chain_sta:prism_dr_xor2_1  OpenSTA 12 % late", 0),
+    (0.12, "plan:check:chain_sta:{corner}  OpenSTA 12 % late", 0),
+    (0.12, "plan:check:chain_sta:{other}  OpenSTA 12 % late", 1),
+    (0.12, "plan:check:chain_sta:prism_dr_xor2_1  OpenSTA 12 % late", 1),
     (0.12, "plan:check:chain_stack  another key", 1), (0.08, "", 0), (-0.12, "", 1)])
-def test_difference_over_the_limit_fails_unless_listed(tmp_path, capsys, share, listed, code):
-    timed = chain.run_sta(LIBERTY, tmp_path / "sta")
-    printed = tmp_path / "printed.txt"
-    printed.write_text(measured({key: value.delay_ps * 1e-12 / (1 + share) for key, value in timed.items()}))
+def test_difference_over_the_limit_fails_unless_listed(tmp_path, capsys, timed_at, corner, share, listed, code):
+    other = SS if corner == TT else TT
+    printed = printed_at(tmp_path / "printed", timed_at, {corner.name: share, other.name: 0.02})
     pending = tmp_path / "pending"
-    pending.write_text("plan:cell:prism_dr_maj3_1  not drawn yet\n" + (listed + "\n" if listed else ""))
-    report = tmp_path / "chain.rst"
-    arguments = ["--lib", str(LIBERTY), "--netlists", str(schematics(tmp_path / "netlists")),
-                 "--out", str(tmp_path / "out"), "--report", str(report), "--pending", str(pending)]
-    assert chain.main(arguments, fake_ngspice(printed)) == code
-    first = report.read_text().split("\n")[0]
+    row_text = listed.format(corner=corner.name, other=other.name)
+    pending.write_text("plan:cell:prism_dr_maj3_1  not drawn yet\n" + (row_text + "\n" if row_text else ""))
+    assert chain.main(arguments(tmp_path, LIBERTY, LIBERTY_SS, pending=pending), fake_ngspice(printed)) == code
+
+    first = (tmp_path / "chain.rst").read_text().split("\n")[0]
     assert first.startswith(".. Generated by prism.char.chain with 'python -m prism.char.chain --lib ")
     assert re.search(r"at commit \w+", first)
-    assert ("over the 10% limit" in capsys.readouterr().out) is (abs(share) > chain.LIMIT)
+    verdicts = [line for line in capsys.readouterr().out.split("\n") if "worst difference" in line]
+    assert [line.split(":")[1].strip() for line in verdicts] == [TT.name, SS.name]
+    assert [name for name in (TT.name, SS.name) if any(name in line and "over the 10% limit" in line
+                                                       for line in verdicts)] == (
+        [corner.name] if abs(share) > chain.LIMIT else [])
+    report = json.loads((tmp_path / "out" / "report.json").read_text())
+    by_corner = {item["corner"]: item for item in report["corners"]}
+    assert by_corner[corner.name]["worst_share"] == pytest.approx(share, abs=1e-5)
+    assert by_corner[other.name]["worst_share"] == pytest.approx(0.02, abs=1e-5)
 
 
-def test_a_missing_pending_list_fails_an_over_limit_result(tmp_path, capsys):
-    timed = chain.run_sta(LIBERTY, tmp_path / "sta")
-    printed = tmp_path / "printed.txt"
-    printed.write_text(measured({key: value.delay_ps * 1e-12 / 1.2 for key, value in timed.items()}))
-    arguments = ["--lib", str(LIBERTY), "--netlists", str(schematics(tmp_path / "netlists")),
-                 "--out", str(tmp_path / "out"), "--report", str(tmp_path / "chain.rst"),
-                 "--pending", str(tmp_path / "absent")]
-    assert chain.main(arguments, fake_ngspice(printed)) == 1
+def test_a_missing_pending_list_fails_an_over_limit_result(tmp_path, capsys, timed_at):
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.2})
+    assert chain.main(arguments(tmp_path, LIBERTY, LIBERTY_SS, pending=tmp_path / "absent"),
+                      fake_ngspice(printed)) == 1
     assert "can't read" in capsys.readouterr().err
+
+
+def test_report_gives_each_corner(tmp_path, timed_at):
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.03, SS.name: -0.06})
+    assert chain.main(arguments(tmp_path, LIBERTY_SS, LIBERTY), fake_ngspice(printed)) == 0
+
+    report = json.loads((tmp_path / "out" / "report.json").read_text())
+    assert (report["worst_corner"], report["worst_share"]) == (SS.name, pytest.approx(-0.06, abs=1e-5))
+    found = [(item["corner"], item["section"], item["vdd"], item["temp"], Path(item["liberty"]).name,
+              item["input_levels"], len(item["rows"])) for item in report["corners"]]
+    assert found == [(TT.name, "tt", 1.8, 25.0, "chain.lib", [0.25, 1.8], 12),
+                     (SS.name, "ss", 1.6, 100.0, "chain_ss.lib", [0.25, 1.6], 12)]
+    # the ss Liberty's delays are 1.5 times tt's, so each corner was timed from its own file
+    tt_rows, ss_rows = (item["rows"] for item in report["corners"])
+    assert [ss["sta_ps"] / tt["sta_ps"] for tt, ss in zip(tt_rows, ss_rows)] == pytest.approx([1.5] * 12)
+
+    text = (tmp_path / "chain.rst").read_text()
+    assert "Results at tt_025C_1v80\n" in text and "Results at ss_100C_1v60\n" in text
+    assert "reported but does not fail" not in text
+    assert "A share above 10% at a corner fails the check unless ``signoff/pending`` lists" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("delay_2_y = ", "delay_2_y = x", "chain at ss_100C_1v60: the measurement delay_2_y did not come out"),
+    ("TEMP = 100.000000", "TEMP = 25.000000", "chain at ss_100C_1v60 ran at 25.000000 C, not 100 C"),
+    ("slew_5_y_n = ", "slew_5_y_nn = ", "chain at ss_100C_1v60: ngspice printed no slew_5_y_n"),
+])
+def test_garbled_ss_run_fails(tmp_path, capsys, timed_at, old, new, message):
+    printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
+    ss = printed / f"{SS.name}.txt"
+    ss.write_text(lines_of(ss.read_text(), old, new))
+    assert chain.main(arguments(tmp_path, LIBERTY, LIBERTY_SS), fake_ngspice(printed)) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "chain.rst").exists()
 
 
 # ngspice
@@ -226,7 +375,7 @@ def test_missing_netlist_fails(tmp_path):
     folder = schematics(tmp_path / "netlists")
     (folder / f"{chain.XOR2}.spice").unlink()
     with pytest.raises(chain.ChainError, match="no netlist .*prism_dr_xor2_1.spice"):
-        chain.simulate(folder, tmp_path / "run", ngspice=fake_ngspice(tmp_path / "none.txt"))
+        chain.simulate(folder, tmp_path / "run", TT, ngspice=fake_ngspice(tmp_path / "none.txt"))
 
 
 @pytest.mark.parametrize("skip, missing, message", [
@@ -240,14 +389,37 @@ def test_run_without_a_measurement_fails(tmp_path, skip, missing, message):
     printed.write_text("Doing analysis at TEMP = 25.000000\n" if skip == "everything" else measured(skip=skip,
                                                                                                     missing=missing))
     with pytest.raises(chain.ChainError, match=message):
-        chain.simulate(schematics(tmp_path / "netlists"), tmp_path / "run", ngspice=fake_ngspice(printed))
+        chain.simulate(schematics(tmp_path / "netlists"), tmp_path / "run", TT, ngspice=fake_ngspice(printed))
 
 
-def test_output_short_of_its_level_fails(tmp_path):
+# the stated high level of an output is VDD less 50 mV
+@pytest.mark.parametrize("corner, end, message", [
+    (TT, "1.700000e+00", "y_1 ends at 1.700 V"), (TT, "1.760000e+00", None),
+    (SS, "1.540000e+00", "y_1 ends at 1.540 V"), (SS, "1.560000e+00", None)])
+def test_output_short_of_its_level_fails(tmp_path, corner, end, message):
     printed = tmp_path / "printed.txt"
-    printed.write_text(lines_of(measured(), "end_1_y = 1.800000e+00", "end_1_y = 1.700000e+00"))
-    with pytest.raises(chain.ChainError, match="y_1 ends at 1.700 V"):
-        chain.simulate(schematics(tmp_path / "netlists"), tmp_path / "run", ngspice=fake_ngspice(printed))
+    printed.write_text(lines_of(measured(corner=corner), f"end_1_y = {corner.vdd:e}", f"end_1_y = {end}"))
+    run = (schematics(tmp_path / "netlists"), tmp_path / "run", corner)
+    if message:
+        with pytest.raises(chain.ChainError, match=message):
+            chain.simulate(*run, ngspice=fake_ngspice(printed))
+    else:
+        assert len(chain.simulate(*run, ngspice=fake_ngspice(printed))) == 12
+
+
+def test_ss_deck_takes_its_section_temperature_supply_and_levels(tmp_path):
+    paths = chain.netlist_paths(schematics(tmp_path / "netlists"))
+    pins = chain.stage_levels(chain.read_config(chain.CONFIG), SS.vdd)
+    assert pins[0]["A"] == (0.25, 1.6)
+    deck = chain.deck(paths, SS, pins, [BY_INDEX[1]])
+    lines = deck.split("\n")
+    assert lines[0].endswith(" at ss_100C_1v60")
+    assert any(line.endswith('parameters_fet_ss.spice"') for line in lines)
+    assert not any("_tt.spice" in line for line in lines)
+    assert {".temp 100", "vpwr vpwr 0 1.6", "vside_1_b side_1_b 0 1.6", "vside_1_b_n side_1_b_n 0 0.25"} <= set(lines)
+    assert "va_1 a_1 0 pwl(0 0.25 5e-10 0.25 5.70312e-10 1.6)" in lines
+    # delays run from VDD/2
+    assert any("trig v(a_1) val=0.8 rise=1" in line for line in lines)
 
 
 def crossing(times, volts, level, rising, after):
@@ -265,21 +437,21 @@ def test_delay_holds_at_a_finer_time_step(tmp_path):
     # a_n arrives last, so the delay runs from the falling rail
     case = BY_INDEX[3]
     netlists = schematics(tmp_path / "netlists")
-    coarse = chain.simulate(netlists, tmp_path / "coarse", cases=[case])
+    coarse = chain.simulate(netlists, tmp_path / "coarse", TT, cases=[case])
 
     # the same chain at a quarter of the step, measured from its waveforms here
     paths = chain.netlist_paths(netlists)
-    pins = chain.stage_levels(chain.read_config(chain.CONFIG), chain.CORNER.vdd)
-    deck = chain.deck(paths, chain.CORNER.vdd, pins, [case], step_ps=chain.STEP_PS / 4)
+    pins = chain.stage_levels(chain.read_config(chain.CONFIG), TT.vdd)
+    deck = chain.deck(paths, TT, pins, [case], step_ps=chain.STEP_PS / 4)
     tran = next(line for line in deck.split("\n") if line.startswith("tran "))
     waves = "set wr_singlescale\n" + tran + "\nwrdata waves.txt v(a_n_3) v(y_3) v(y_n_3)"
-    spice.run(deck.replace(tran, waves), tmp_path / "fine", chain.CORNER.temp)
+    spice.run(deck.replace(tran, waves), tmp_path / "fine", TT.temp)
     rows = [[float(word) for word in line.split()] for line in (tmp_path / "fine" / "waves.txt").read_text().split("\n")
             if line.strip() and not line.lstrip().startswith(("t", "v"))]
     times, late, y, y_n = zip(*rows)
     low, high = pins[0]["A_N"]
     start = crossing(times, late, (low + high) / 2, False, 0.0)
-    vdd = chain.CORNER.vdd
+    vdd = TT.vdd
     for port, volts, rising in (("y_3", y, True), ("y_n_3", y_n, False)):
         fine = (crossing(times, volts, vdd / 2, rising, start) - start) * 1e12
         assert coarse[(3, port)].delay_ps == pytest.approx(fine, rel=0.02)
@@ -290,4 +462,4 @@ def test_ngspice_error_fails(tmp_path):
     printed = tmp_path / "printed.txt"
     printed.write_text("Error: unknown subckt: xstage_1 a a_n side_1_b prism_dr_and2_1\n" + measured())
     with pytest.raises(chain.ChainError, match="unknown subckt"):
-        chain.simulate(schematics(tmp_path / "netlists"), tmp_path / "run", ngspice=fake_ngspice(printed))
+        chain.simulate(schematics(tmp_path / "netlists"), tmp_path / "run", TT, ngspice=fake_ngspice(printed))

@@ -1,4 +1,5 @@
-"""A chain of dual-rail gates timed by OpenSTA from the Liberty and simulated by ngspice on the extracted netlists."""
+"""A chain of dual-rail gates timed by OpenSTA from the Liberty and simulated by ngspice on the extracted netlists,
+at each Liberty corner."""
 
 import argparse
 import itertools
@@ -8,6 +9,7 @@ import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -17,7 +19,7 @@ from prism.char import arcs, build, deck as decks, measure
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
-LIBERTY = ROOT / "lib" / "prism_rails__tt_025C_1v80.lib"
+LIBERTIES = (ROOT / "lib" / "prism_rails__tt_025C_1v80.lib", ROOT / "lib" / "prism_rails__ss_100C_1v60.lib")
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "chain"
 REPORT = ROOT / "doc" / "results" / "chain.rst"
@@ -28,15 +30,15 @@ RISE, FALL = arcs.RISE, arcs.FALL
 # input on and y follows a.
 STAGES = ((AND2, 1), (XOR2, 0), (AND2, 1))
 
-CORNER = spice.TT
 SLEW_PS = 50.0
 # a ramp from 0 to VDD, as the characteriser drives the Liberty's slews
 RAMP_PS = SLEW_PS / decks.SLEW_SHARE
 LOAD_FF = 5.0
 SKEW_PS = 300.0
-# difference between OpenSTA and ngspice, as a share of the ngspice delay, above which it is reported
+# difference between OpenSTA and ngspice, as a share of the ngspice delay
 LIMIT = 0.10
-# A share over the limit fails the check unless the project lists it under this key with its figure.
+# A share over the limit at a corner fails the check unless the project lists it under this key, or
+# the key narrowed to that corner, with its figure.
 PENDING = ROOT / "signoff" / "pending"
 PENDING_KEY = "plan:check:chain_sta"
 
@@ -141,6 +143,13 @@ def stage_levels(config, vdd):
     return [levels(config, cell_table.get(name), vdd) for name, _ in STAGES]
 
 
+def spec_corners(config):
+    try:
+        return build.corners(config)
+    except build.BuildError as error:
+        raise ChainError(str(error)) from None
+
+
 # ngspice
 
 def node(case, rail):
@@ -195,7 +204,8 @@ def measures(case, vdd, pins):
     return found
 
 
-def deck(netlists, vdd, stage_pins, cases=CASES, step_ps=STEP_PS, corner=CORNER):
+def deck(netlists, corner, stage_pins, cases=CASES, step_ps=STEP_PS):
+    vdd = corner.vdd
     lines = [f"* prism chain check: {' into '.join(name for name, _ in STAGES)} at {corner.name}",
              spice.section(corner.section).rstrip("\n")]
     lines += [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
@@ -238,16 +248,15 @@ class Simulated:
     slew_ps: float
 
 
-def simulate(netlists, folder, config=CONFIG, cases=CASES, step_ps=STEP_PS, ngspice=("ngspice",)):
-    """{(case index, port): Simulated} of both final output rails of every case."""
+def simulate(netlists, folder, corner, config=CONFIG, cases=CASES, step_ps=STEP_PS, ngspice=("ngspice",)):
+    """{(case index, port): Simulated} of both final output rails of every case at one corner."""
     paths = netlist_paths(netlists)
-    vdd = CORNER.vdd
-    stage_pins = stage_levels(read_config(config), vdd)
-    what = f"chain at {CORNER.name}"
+    stage_pins = stage_levels(read_config(config), corner.vdd)
+    what = f"chain at {corner.name}"
     try:
-        text = spice.run(deck(paths, vdd, stage_pins, cases, step_ps), folder, None, ngspice, what, check=False)
+        text = spice.run(deck(paths, corner, stage_pins, cases, step_ps), folder, None, ngspice, what, check=False)
         # a measurement that did not come out is judged below, by the value it leaves
-        measure.check_log(text, CORNER.temp, what)
+        measure.check_log(text, corner.temp, what)
     except spice.SpiceError as error:
         raise ChainError(str(error)) from None
     values = spice.figures(text)
@@ -460,8 +469,8 @@ class Timed:
 
 
 def timed(paths, cases=CASES):
-    """{(case index, port): Timed} from OpenSTA's paths, each checked to follow the chain's own edges and
-    to start at the rail that arrives last."""
+    """{(case index, port): Timed} from OpenSTA's paths, each checked to follow the chain's own edges from
+    an input rail. Which rail a path starts at is judged with the rows."""
     found = {}
     for case in cases:
         expected = edges(case)
@@ -477,9 +486,6 @@ def timed(paths, cases=CASES):
                     raise ChainError(f"OpenSTA timed the {edge} of {port} through a {point.edge} of {point.pin}, "
                                      f"an edge the chain does not make when {case.label}")
             start, final = path.points[0], path.points[-1]
-            if case.late and start.pin != node(case, case.last):
-                raise ChainError(f"OpenSTA timed the {edge} of {port} from {start.pin}, not from the late rail "
-                                 f"{node(case, case.last)}, when {case.label}; the Liberty lacks an arc from that rail")
             rail = start.pin.removesuffix(f"_{case.index}")
             if rail not in ("a", "a_n"):
                 raise ChainError(f"OpenSTA's path to the {edge} of {port} starts at {start.pin}")
@@ -492,21 +498,62 @@ def timed(paths, cases=CASES):
     return found
 
 
-def check_corner(liberty, corner=CORNER):
-    text = liberty.read_text(errors="replace")
+# Liberty corners
+
+def attribute(text, key, liberty):
+    """The value of a simple attribute that the Liberty gives exactly once, unquoted."""
+    found = re.findall(rf"^\s*{key}\s*:\s*([^;]*?)\s*;", text, re.M)
+    if not found:
+        raise ChainError(f"{liberty} gives no {key}")
+    if len(found) > 1:
+        raise ChainError(f"{liberty} gives {key} {len(found)} times")
+    return found[0].strip('"')
+
+
+def liberty_corner(liberty, corners):
+    """The corner that the Liberty's default operating conditions name, checked against its nominal
+    supply and temperature."""
+    try:
+        text = Path(liberty).read_text(errors="replace")
+    except OSError as error:
+        raise ChainError(f"can't read {liberty}: {error.strerror}") from None
+    name = attribute(text, "default_operating_conditions", liberty)
+    corner = next((corner for corner in corners if corner.name == name), None)
+    if corner is None:
+        raise ChainError(f"{liberty} is of corner {name}, which matches none of "
+                         f"{', '.join(corner.name for corner in corners)}")
     for key, value, unit in (("nom_voltage", corner.vdd, "V"), ("nom_temperature", corner.temp, "C")):
-        match = re.search(rf"\b{key}\s*:\s*({NUMBER})\s*;", text)
-        if not match:
-            raise ChainError(f"{liberty} gives no {key}")
-        if abs(float(match[1]) - value) > 1e-6:
-            raise ChainError(f"{liberty} has a {key} of {float(match[1]):g} {unit}, but the chain runs at {corner.name}")
+        given = attribute(text, key, liberty)
+        if not re.fullmatch(NUMBER, given):
+            raise ChainError(f"{liberty} gives {key} : {given}, which is no number")
+        if abs(float(given) - value) > 1e-6:
+            raise ChainError(f"{liberty} names corner {name} but has a {key} of {float(given):g} {unit}, "
+                             f"not {value:g} {unit}")
+    return corner
 
 
-def run_sta(liberty, folder, cases=CASES, sta=("sta",)):
+def liberty_corners(liberties, corners):
+    """[(corner, Liberty)] with exactly one Liberty for each corner of the specification, in its order."""
+    found = {}
+    for liberty in map(Path, liberties):
+        if not liberty.is_file():
+            raise ChainError(f"no Liberty {liberty}")
+        corner = liberty_corner(liberty, corners)
+        if corner.name in found:
+            raise ChainError(f"{found[corner.name]} and {liberty} are both of corner {corner.name}")
+        found[corner.name] = liberty
+    missing = [corner.name for corner in corners if corner.name not in found]
+    if missing:
+        raise ChainError(f"no Liberty of corner {', '.join(missing)}; the chain runs at every corner of the "
+                         "specification")
+    return [(corner, found[corner.name]) for corner in corners]
+
+
+def run_sta(liberty, corner, folder, cases=CASES, sta=("sta",)):
     liberty, folder = Path(liberty), Path(folder)
     if not liberty.is_file():
         raise ChainError(f"no Liberty {liberty}")
-    check_corner(liberty)
+    liberty_corner(liberty, [corner])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "chain.v").write_text(verilog(cases))
     (folder / "chain.tcl").write_text(script(liberty, cases))
@@ -544,6 +591,13 @@ class Row:
     sta_ps: float
     ngspice_slew_ps: float
     sta_slew_ps: float
+    timed_from: str
+    late_rail: str
+
+    @property
+    def early(self):
+        """OpenSTA timed the edge from the rail that arrives first, when the other one is late."""
+        return bool(self.late_rail) and self.timed_from != self.late_rail
 
     @property
     def difference_ps(self):
@@ -559,8 +613,10 @@ def rows(simulated, timed_paths, cases=CASES):
     for case in cases:
         for port, edge in outputs(case):
             key = (case.index, port)
+            start = timed_paths[key].startpoint.removesuffix(f"_{case.index}")
             found.append(Row(case.index, case.label, port.rsplit("_", 1)[0], edge, simulated[key].delay_ps,
-                             timed_paths[key].delay_ps, simulated[key].slew_ps, timed_paths[key].slew_ps))
+                             timed_paths[key].delay_ps, simulated[key].slew_ps, timed_paths[key].slew_ps, start,
+                             case.last if case.late else ""))
     return found
 
 
@@ -571,13 +627,35 @@ def worst(found):
     return max(found, key=lambda row: abs(row.share))
 
 
+@dataclass
+class CornerResult:
+    corner: spice.Corner
+    liberty: Path
+    low: float
+    high: float
+    rows: list
+
+
+def worst_of(results):
+    """(corner result, row) of the largest share over every corner, either sign."""
+    if not results:
+        raise ChainError("no corner to compare")
+    return max(((result, worst(result.rows)) for result in results), key=lambda pair: abs(pair[1].share))
+
+
 def table(found):
     lines = [f"{'case':34} {'output':8} {'ngspice ps':>10} {'OpenSTA ps':>10} {'diff ps':>8} {'share':>7} "
-             f"{'slew ngspice':>12} {'slew OpenSTA':>12}"]
+             f"{'slew ngspice':>12} {'slew OpenSTA':>12}  from"]
     for row in found:
         lines.append(f"{row.label:34} {row.port + ' ' + row.edge:8} {row.ngspice_ps:10.1f} {row.sta_ps:10.1f} "
-                     f"{row.difference_ps:+8.1f} {row.share:+7.1%} {row.ngspice_slew_ps:12.1f} {row.sta_slew_ps:12.1f}")
+                     f"{row.difference_ps:+8.1f} {row.share:+7.1%} {row.ngspice_slew_ps:12.1f} {row.sta_slew_ps:12.1f}"
+                     f"  {row.timed_from}{' (early)' if row.early else ''}")
     return "\n".join(lines)
+
+
+def early_edges(found):
+    """The edges that OpenSTA timed from the early rail, as text."""
+    return [f"{row.port} {row.edge} when {row.label}" for row in found if row.early]
 
 
 def verdict(row):
@@ -586,38 +664,64 @@ def verdict(row):
             f"{'over' if over else 'within'} the {LIMIT:.0%} limit")
 
 
-def rst(found, command, commit, liberty, low, high):
+def rst(found, command, commit):
     def cell(text):
         return f"     - {text}"
 
+    def heading(text, underline):
+        return [text, underline * len(text), ""]
+
     lines = [f".. Generated by prism.char.chain with '{command}' at commit {commit}. Do not edit.", "",
-             "Chain timing against the Liberty", "================================", "",
+             *heading("Chain timing against the Liberty", "="),
              f"Three gates are placed in a row, {AND2} into {XOR2} into {AND2}, with {LOAD_FF:g} fF on every output "
              "rail besides the pins of the next gate. The and2 stages hold B at 1 and the xor2 holds B at 0, so "
-             f"every stage passes its input on and y follows a. ngspice simulates the chain on the extracted "
-             f"netlists at tt ({CORNER.vdd:g} V, {CORNER.temp:g} C), and OpenSTA times a structural Verilog copy "
-             f"of it from the Liberty ``{liberty}``.", "",
+             "every stage passes its input on and y follows a. At each Liberty corner, ngspice simulates the chain "
+             "on the extracted netlists with the corner's model section, temperature and supply, and OpenSTA times "
+             "a structural Verilog copy of it from the corner's Liberty.", "",
              "A cross-coupled output rail rises only after the other rail has fallen, so each output edge waits "
-             "for the later of the two input rails. The input pair is therefore driven with its rails together, "
+             "for both rails of the input pair. The input pair is therefore driven with its rails together, "
              f"with the rising rail {SKEW_PS:g} ps late and with the falling rail {SKEW_PS:g} ps late, for both "
-             "directions. The input levels are those of the sign-off configuration (a low rail at "
-             f"{low:g} V and a high one at {high:g} V), and every ramp is straight with a {SLEW_PS:g} ps slew from 20 to 80 % of VDD, "
-             "as the characteriser drives its inputs. A delay runs from the later input rail crossing VDD/2 to the "
-             "output rail crossing VDD/2. In OpenSTA it is the arrival of the output edge less the input delay of the later rail, and "
-             "the check fails if OpenSTA takes any output edge from the earlier rail.", "",
-             "Results", "-------", "",
-             f"The share is the difference as a share of the ngspice delay. A share above {LIMIT:.0%} is reported "
-             "but does not fail the check. Slews run from 20 to 80 % of VDD.", "",
+             "directions. The input levels are those that the sign-off configuration states at the corner's "
+             f"supply, and every ramp is straight with a {SLEW_PS:g} ps slew from 20 to 80 % of VDD, as the "
+             "characteriser drives its inputs. A delay runs from the later input rail crossing VDD/2 to the output "
+             "rail crossing VDD/2. In OpenSTA it is the arrival of the output edge less the input delay of the "
+             "later rail, and the check fails if OpenSTA takes any output edge from the earlier rail.", "",
+             f"The share is the difference as a share of the ngspice delay. A share above {LIMIT:.0%} at a corner "
+             f"fails the check unless ``signoff/pending`` lists ``{PENDING_KEY}``, or the key narrowed to that "
+             f"corner (``{PENDING_KEY}:ss_100C_1v60``, for example), with its figure. The last column of each "
+             "table gives the input rail that OpenSTA timed the edge from.", "",
+             *heading("Corners", "-"),
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Case", cell("Output"), cell("ngspice (ps)"), cell("OpenSTA (ps)"), cell("Difference (ps)"),
-             cell("Share"), cell("Slew, ngspice (ps)"), cell("Slew, OpenSTA (ps)")]
-    for row in found:
-        lines += [f"   * - {row.label}", cell(f"{row.port} {row.edge}"), cell(f"{row.ngspice_ps:.1f}"),
-                  cell(f"{row.sta_ps:.1f}"), cell(f"{row.difference_ps:+.1f}"), cell(f"{row.share:+.1%}"),
-                  cell(f"{row.ngspice_slew_ps:.1f}"), cell(f"{row.sta_slew_ps:.1f}")]
-    row = worst(found)
-    lines += ["", f"The worst difference is {row.share:+.1%} of the path delay ({row.port} {row.edge}, {row.label}), "
-                  f"which is {'over' if abs(row.share) > LIMIT else 'within'} the {LIMIT:.0%} limit.", ""]
+             "   * - Corner", cell("Model section"), cell("Supply (V)"), cell("Temperature (C)"),
+             cell("Input low, high (V)"), cell("Liberty"), cell("Worst share")]
+    for result in found:
+        corner = result.corner
+        lines += [f"   * - {corner.name}", cell(corner.section), cell(f"{corner.vdd:g}"), cell(f"{corner.temp:g}"),
+                  cell(f"{result.low:g}, {result.high:g}"), cell(f"``{shown(result.liberty)}``"),
+                  cell(f"{worst(result.rows).share:+.1%}")]
+    result, row = worst_of(found)
+    lines += ["", f"The worst difference over the corners is {row.share:+.1%} of the path delay, at "
+                  f"{result.corner.name} ({row.port} {row.edge}, {row.label}).", ""]
+
+    for result in found:
+        lines += [*heading(f"Results at {result.corner.name}", "-"),
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Case", cell("Output"), cell("ngspice (ps)"), cell("OpenSTA (ps)"), cell("Difference (ps)"),
+                  cell("Share"), cell("Slew, ngspice (ps)"), cell("Slew, OpenSTA (ps)"), cell("OpenSTA from")]
+        for row in result.rows:
+            lines += [f"   * - {row.label}", cell(f"{row.port} {row.edge}"), cell(f"{row.ngspice_ps:.1f}"),
+                      cell(f"{row.sta_ps:.1f}"), cell(f"{row.difference_ps:+.1f}"), cell(f"{row.share:+.1%}"),
+                      cell(f"{row.ngspice_slew_ps:.1f}"), cell(f"{row.sta_slew_ps:.1f}"),
+                      cell(f"{row.timed_from} (early)" if row.early else row.timed_from)]
+        row = worst(result.rows)
+        lines += ["", f"The worst difference at {result.corner.name} is {row.share:+.1%} of the path delay "
+                      f"({row.port} {row.edge}, {row.label}), which is "
+                      f"{'over' if abs(row.share) > LIMIT else 'within'} the {LIMIT:.0%} limit."]
+        early = early_edges(result.rows)
+        if early:
+            lines += [f"OpenSTA timed {len(early)} of the {len(result.rows)} edges from the early rail "
+                      f"({'; '.join(early)}), which fails the check."]
+        lines += [""]
     return "\n".join(lines)
 
 
@@ -633,68 +737,117 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def check(liberty, netlists, out, config=CONFIG, ngspice=("ngspice",), sta=("sta",)):
-    out = Path(out)
-    if not Path(liberty).is_file():
-        raise ChainError(f"no Liberty {liberty}")
-    simulated = simulate(netlists, out / "ngspice", config, ngspice=ngspice)
-    return rows(simulated, run_sta(liberty, out / "sta", sta=sta))
+def run_corner(corner, liberty, netlists, out, config=CONFIG, ngspice=("ngspice",), sta=("sta",)):
+    folder = Path(out) / corner.name
+    simulated = simulate(netlists, folder / "ngspice", corner, config, ngspice=ngspice)
+    try:
+        timed_paths = run_sta(liberty, corner, folder / "sta", sta=sta)
+        low, high = stage_levels(read_config(config), corner.vdd)[0]["A"]
+    except ChainError as error:
+        raise ChainError(f"{corner.name}: {error}") from None
+    return CornerResult(corner, Path(liberty), low, high, rows(simulated, timed_paths))
+
+
+def check(liberties, netlists, out, config=CONFIG, ngspice=("ngspice",), sta=("sta",)):
+    """A CornerResult for each corner of the specification, the corners run side by side."""
+    pairs = liberty_corners(liberties, spec_corners(read_config(config)))
+    netlist_paths(netlists)
+    with ThreadPoolExecutor(len(pairs)) as pool:
+        futures = [pool.submit(run_corner, corner, liberty, netlists, out, config, ngspice, sta)
+                   for corner, liberty in pairs]
+    found, errors = [], []
+    for future in futures:
+        try:
+            found.append(future.result())
+        except ChainError as error:
+            errors.append(str(error))
+    if errors:
+        raise ChainError("\n".join(errors))
+    return found
+
+
+def corner_report(result):
+    corner = result.corner
+    return {"corner": corner.name, "section": corner.section, "liberty": shown(result.liberty), "vdd": corner.vdd,
+            "temp": corner.temp, "input_levels": [result.low, result.high], "worst_share": worst(result.rows).share,
+            "early_edges": early_edges(result.rows),
+            "rows": [asdict(row) | {"difference_ps": row.difference_ps, "share": row.share} for row in result.rows]}
 
 
 def main(argv=None, ngspice=("ngspice",), sta=("sta",)):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lib", type=Path, default=LIBERTY, help="tt Liberty")
+    parser.add_argument("--lib", type=Path, action="append",
+                        help="Liberty of one corner, given once for each corner of the specification "
+                             "(default: the committed tt and ss files)")
     parser.add_argument("--netlists", type=Path, default=EXTRACTED, help="folder of the extracted CELL.spice")
     parser.add_argument("--out", type=Path, default=BUILD, help="folder for the runs and report.json")
     parser.add_argument("--report", type=Path, default=REPORT, help="generated reStructuredText report")
-    parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with the input levels")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with corners and levels")
     parser.add_argument("--pending", type=Path, default=PENDING, help="the project's list of open items")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     (arguments.out / "report.json").unlink(missing_ok=True)
     try:
-        found = check(arguments.lib, arguments.netlists, arguments.out, arguments.config, ngspice, sta)
-        low, high = stage_levels(read_config(arguments.config), CORNER.vdd)[0]["A"]
+        found = check(arguments.lib or LIBERTIES, arguments.netlists, arguments.out, arguments.config, ngspice, sta)
+        at = commit()
     except ChainError as error:
-        print(f"chain: {error}", file=sys.stderr)
+        for line in str(error).split("\n"):
+            print(f"chain: {line}", file=sys.stderr)
         return 1
 
     seconds = time.monotonic() - started
     command = "python -m prism.char.chain " + shlex.join(sys.argv[1:] if argv is None else argv)
-    at = commit()
-    report = {"generator": "prism.char.chain", "commit": at, "liberty": shown(arguments.lib),
-              "seconds": round(seconds, 1), "limit": LIMIT, "worst_share": worst(found).share,
-              "rows": [asdict(row) | {"difference_ps": row.difference_ps, "share": row.share} for row in found]}
+    result, row = worst_of(found)
+    report = {"generator": "prism.char.chain", "commit": at, "seconds": round(seconds, 1), "limit": LIMIT,
+              "worst_share": row.share, "worst_corner": result.corner.name,
+              "corners": [corner_report(result) for result in found]}
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     arguments.report.parent.mkdir(parents=True, exist_ok=True)
-    arguments.report.write_text(rst(found, command, at, shown(arguments.lib), low, high))
+    arguments.report.write_text(rst(found, command, at))
 
-    print(table(found) + "\n")
-    print(f"chain: {verdict(worst(found))}")
+    for result in found:
+        corner = result.corner
+        print(f"{corner.name}: {corner.vdd:g} V, {corner.temp:g} C, {shown(result.liberty)}")
+        print(table(result.rows) + "\n")
+    for result in found:
+        print(f"chain: {result.corner.name}: {verdict(worst(result.rows))}")
     print(f"chain: done in {seconds:.1f} s, report in {shown(arguments.report)}")
-    if abs(worst(found).share) > LIMIT:
+
+    failed = False
+    for result in found:
+        name = result.corner.name
+        early = early_edges(result.rows)
+        if early:
+            print(f"chain: {name}: OpenSTA timed {len(early)} edges from the early rail, not from the late one: "
+                  f"{'; '.join(early)}", file=sys.stderr)
+            failed = True
+        if abs(worst(result.rows).share) <= LIMIT:
+            continue
         try:
-            listed = pending_row(arguments.pending)
+            listed = pending_row(arguments.pending, name)
         except ChainError as error:
             print(f"chain: {error}", file=sys.stderr)
             return 1
-        if not listed:
-            print(f"chain: over the limit, and {shown(arguments.pending)} has no {PENDING_KEY} row", file=sys.stderr)
-            return 1
-        print(f"chain: open, listed in {shown(arguments.pending)}: {listed}")
-    return 0
+        if listed:
+            print(f"chain: open at {name}, listed in {shown(arguments.pending)}: {listed}")
+        else:
+            print(f"chain: over the limit at {name}, and {shown(arguments.pending)} has no {PENDING_KEY} row "
+                  f"for it", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
-def pending_row(path):
-    """The row of the pending list that holds the chain check open, or ''."""
+def pending_row(path, corner):
+    """The row of the pending list that holds the chain check open at a corner, or ''."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ChainError(f"can't read {path}: {error.strerror}") from None
+    keys = (PENDING_KEY, f"{PENDING_KEY}:{corner}")
     for line in text.split("\n"):
         key = line.split(maxsplit=1)[0] if line.strip() else ""
-        if key == PENDING_KEY or key.startswith(PENDING_KEY + ":"):
+        if key in keys:
             return line.strip()
     return ""
 

@@ -19,6 +19,8 @@ library (chain_test) {
   nom_process : 1;
   nom_voltage : 1.8;
   nom_temperature : 25;
+  default_operating_conditions : "tt_025C_1v80";
+  operating_conditions ("tt_025C_1v80") { process : 1; voltage : 1.8; temperature : 25; }
   voltage_map (VPWR, 1.8);
   voltage_map (VPB, 1.8);
   voltage_map (VGND, 0);
