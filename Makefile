@@ -68,8 +68,9 @@ update-lef: $(BUILD)/lef/.built
 	for lef in $(BUILD)/lef/*.lef; do cell=$$(basename $$lef .lef); cp $$lef cells/$$cell/; done
 
 # Liberty of the built gates at every corner, from the netlists that signoff extract writes to
-# build/extracted; signoff's rebuilt check compares the committed files with these.
-CHAR_SOURCES := $(wildcard prism/char/*.py) $(wildcard cells/*/*.v) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
+# build/extracted; signoff's rebuilt check compares the committed files with these. chain.py and
+# timing.py only read the Liberty, so an edit to them does not characterise again.
+CHAR_SOURCES := $(filter-out prism/char/chain.py prism/char/timing.py,$(wildcard prism/char/*.py)) $(wildcard cells/*/*.v) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
 
 char: $(BUILD)/char/.built
 

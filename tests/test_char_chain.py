@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char_chain"
 LIBERTY = CASES / "chain.lib"
 LIBERTY_SS = CASES / "chain_ss.lib"
+# report.txt of chain.run_sta on chain.lib at tt with OpenSTA 3.1.0, copied as written because the reader
+# takes no comment line; capture it again when the cases change
 REPORT = CASES / "sta_report.txt"
 BY_INDEX = {case.index: case for case in chain.CASES}
 CORNERS = {corner.name: corner for corner in chain.spec_corners(chain.read_config(chain.CONFIG))}
@@ -82,22 +84,32 @@ def arguments(tmp_path, *libraries, pending=None):
 
 def test_captured_report_reads():
     paths = chain.read_report(REPORT.read_text())
-    assert len(paths) == 12
-    first = paths[0]
-    assert (first.startpoint, first.endpoint, first.edge, first.arrival) == ("a_n_1", "y_1", "rise", 1628.724)
+    assert len(paths) == 20
+    first, second = paths[:2]
+    assert (first.startpoint, first.endpoint, first.edge, first.arrival) == ("a_1", "y_1", "rise", 1300.0)
     assert [point.pin for point in first.points] == [
-        "a_n_1", "case_1/stage_1/Y", "case_1/stage_2/Y", "case_1/stage_3/Y", "y_1"]
-    assert [point.edge for point in first.points] == ["fall", "rise", "rise", "rise", "rise"]
-    assert first.points[-1].slew == 412.730
+        "a_1", "case_1/stage_1/Y", "case_1/stage_2/Y", "case_1/stage_3/Y", "y_1"]
+    assert [point.edge for point in first.points] == ["rise", "rise", "rise", "rise", "rise"]
+    assert first.points[-1].slew == 100.0
+    assert (second.endpoint, second.edge, second.arrival) == ("y_n_1", "fall", 1000.0)
+    assert [point.edge for point in second.points] == ["rise", "rise", "rise", "fall", "fall"]
+    assert second.points[-1].slew == 50.0
 
 
 def test_captured_report_times_every_edge_from_the_late_rail():
     timed = chain.timed(chain.read_report(REPORT.read_text()))
-    assert len(timed) == 12
-    # the rising rail 300 ps late: every arrival is 300 ps later than with both rails together
-    assert timed[(2, "y_2")].delay_ps == pytest.approx(timed[(1, "y_1")].delay_ps, abs=1e-9)
-    assert timed[(2, "y_2")].startpoint == "a_2"
-    assert timed[(3, "y_3")].startpoint == "a_n_3"
+    assert len(timed) == 20
+    # the rising rail 300 or 600 ps late: every arrival is that much later than with both rails together
+    for index in (2, 4):
+        assert timed[(index, f"y_{index}")].delay_ps == pytest.approx(timed[(1, "y_1")].delay_ps, abs=1e-9)
+        assert timed[(index, f"y_{index}")].startpoint == f"a_{index}"
+    for index in (3, 5):
+        assert timed[(index, f"y_{index}")].startpoint == f"a_n_{index}"
+    for index in (7, 9):
+        assert timed[(index, f"y_n_{index}")].delay_ps == pytest.approx(timed[(6, "y_n_6")].delay_ps, abs=1e-9)
+        assert timed[(index, f"y_n_{index}")].startpoint == f"a_n_{index}"
+    for index in (8, 10):
+        assert timed[(index, f"y_n_{index}")].startpoint == f"a_{index}"
 
 
 def lines_of(text, old, new):
@@ -106,11 +118,11 @@ def lines_of(text, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("1628.724   data arrival time", "1628.7x4   data arrival time", "cannot be read"),
+    ("1300.000   data arrival time", "1300.0x0   data arrival time", "cannot be read"),
     ("^ case_1/stage_1/Y (prism_dr_and2_1)", "^ case_1/stage_1/Y", "cannot be read"),
     ("Path Type: max", "Path Type: min", "no max path"),
     ("Endpoint: y_1 (output port)\n", "", "out of place"),
-    ("Startpoint: a_n_1 (input port)\n", "No paths found.\nStartpoint: a_n_1 (input port)\n", "all OpenSTA found"),
+    ("Startpoint: a_1 (input port)\n", "No paths found.\nStartpoint: a_1 (input port)\n", "all OpenSTA found"),
     ("    Slew    Delay     Time   Description", "   Delay     Time   Description", "cannot be read"),
 ])
 def test_garbled_report_fails(old, new, message):
@@ -132,8 +144,8 @@ def test_empty_report_fails():
 def test_report_without_an_edge_fails():
     text = REPORT.read_text()
     blocks = text.split("Startpoint:")
-    cut = "Startpoint:".join(block for block in blocks if "Endpoint: y_n_4 " not in block)
-    with pytest.raises(chain.ChainError, match="no path to the rise of y_n_4"):
+    cut = "Startpoint:".join(block for block in blocks if "Endpoint: y_n_6 " not in block)
+    with pytest.raises(chain.ChainError, match="no path to the rise of y_n_6"):
         chain.timed(chain.read_report(cut))
 
 
@@ -153,7 +165,7 @@ def test_report_that_sta_did_not_write_fails(tmp_path, report, message):
         with pytest.raises(chain.ChainError, match=message):
             chain.run_sta(LIBERTY, TT, tmp_path, sta=sta)
     else:
-        assert len(chain.run_sta(LIBERTY, TT, tmp_path, sta=sta)) == 12
+        assert len(chain.run_sta(LIBERTY, TT, tmp_path, sta=sta)) == 20
 
 
 # OpenSTA on a Liberty of scalar delays (see chain.lib; chain_ss.lib has 1.5 times each delay)
@@ -163,11 +175,17 @@ def test_report_that_sta_did_not_write_fails(tmp_path, report, message):
     (TT, 2, "a_2", 1300.0, 1000.0),
     # a_n 300 ps late: 350 + 500 + 400 ps to y, 350 + 500 + 100 ps to y_n
     (TT, 3, "a_n_3", 1250.0, 950.0),
-    # a falls with a_n 300 ps late, the mirror of case 2
-    (TT, 5, "a_n_5", 1000.0, 1300.0),
+    # 600 ps late, the same delays from the late rail
+    (TT, 4, "a_4", 1300.0, 1000.0),
+    (TT, 5, "a_n_5", 1250.0, 950.0),
+    # a falls with a_n late, the mirror of cases 2 and 4
+    (TT, 7, "a_n_7", 1000.0, 1300.0),
+    (TT, 9, "a_n_9", 1000.0, 1300.0),
     (SS, 2, "a_2", 1950.0, 1500.0),
     (SS, 3, "a_n_3", 1875.0, 1425.0),
-    (SS, 5, "a_n_5", 1500.0, 1950.0),
+    (SS, 5, "a_n_5", 1875.0, 1425.0),
+    (SS, 7, "a_n_7", 1500.0, 1950.0),
+    (SS, 10, "a_10", 1425.0, 1875.0),
 ])
 def test_sta_times_each_edge_from_the_late_rail(tmp_path, corner, index, start, y_ps, y_n_ps):
     timed = chain.run_sta(LIBERTIES[corner.name], corner, tmp_path)
@@ -176,20 +194,62 @@ def test_sta_times_each_edge_from_the_late_rail(tmp_path, corner, index, start, 
     assert {timed[(index, port)].startpoint for port in (f"y_{index}", f"y_n_{index}")} == {start}
 
 
+def own_network(liberty, path):
+    """The Liberty of finding 15: every output timed from the rails of its own network only."""
+    path.write_text("".join(line for line in liberty.read_text().splitlines(keepends=True)
+                            if "positive_unate" not in line))
+    return path
+
+
+# the edges that the Liberty of finding 15 times from the early rail, as (case, output, rail)
+OWN_NETWORK_EARLY = [(2, "y", "a_n"), (3, "y_n", "a"), (4, "y", "a_n"), (5, "y_n", "a"),
+                     (7, "y_n", "a"), (8, "y", "a_n"), (9, "y_n", "a"), (10, "y", "a_n")]
+
+
 def test_liberty_without_arcs_from_the_other_network_fails(tmp_path, capsys, timed_at):
-    # the Liberty of finding 15: every output timed from the rails of its own network only
-    text = "".join(line for line in LIBERTY.read_text().splitlines(keepends=True) if "positive_unate" not in line)
-    liberty = tmp_path / "own_network.lib"
-    liberty.write_text(text)
+    liberty = own_network(LIBERTY, tmp_path / "own_network.lib")
     simulated = {key: chain.Simulated(1000.0, 100.0) for key in chain.run_sta(LIBERTY, TT, tmp_path / "full")}
     found = chain.rows(simulated, chain.run_sta(liberty, TT, tmp_path / "sta"))
-    assert [(row.case, row.port, row.timed_from) for row in found if row.early] == [
-        (2, "y", "a_n"), (3, "y_n", "a"), (5, "y_n", "a"), (6, "y", "a_n")]
+    assert [(row.case, row.port, row.timed_from) for row in found if row.early] == OWN_NETWORK_EARLY
 
     printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
     assert chain.main(arguments(tmp_path, liberty, LIBERTY_SS), fake_ngspice(printed)) == 1
-    assert "tt_025C_1v80: OpenSTA timed 4 edges from the early rail, not from the late one" in capsys.readouterr().err
-    assert "y rise when a rises, a 300 ps late" in (tmp_path / "chain.rst").read_text()
+    err = capsys.readouterr().err
+    assert "tt_025C_1v80: OpenSTA timed 8 edges from the early rail, not from the late one" in err
+    assert "has no plan:check:chain_sta row for tt_025C_1v80" in err
+    text = (tmp_path / "chain.rst").read_text()
+    assert "y rise when a rises, a 300 ps late" in text
+    assert "y rise when a rises, a 600 ps late" in text
+
+
+# Early-rail edges at a corner fail as a share over the limit does, unless the pending list holds the
+# chain check open there.
+@pytest.mark.parametrize("listed, code", [
+    ("", 1),
+    ("plan:check:chain_sta:ss_100C_1v60  OpenSTA times y from a when a_n is late", 0),
+    ("plan:check:chain_sta  OpenSTA times y from a when a_n is late", 0),
+    ("plan:check:chain_sta:tt_025C_1v80  OpenSTA times y from a when a_n is late", 1),
+])
+def test_early_rail_at_ss_fails_unless_listed(tmp_path, capsys, timed_at, listed, code):
+    liberty = own_network(LIBERTY_SS, tmp_path / "own_network_ss.lib")
+    timed = {TT.name: timed_at[TT.name], SS.name: chain.run_sta(liberty, SS, tmp_path / "sta")}
+    printed = printed_at(tmp_path / "printed", timed, {TT.name: 0.0, SS.name: 0.0})
+    pending = tmp_path / "pending"
+    pending.write_text("plan:cell:prism_dr_maj3_1  not drawn yet\n" + (listed + "\n" if listed else ""))
+    assert chain.main(arguments(tmp_path, LIBERTY, liberty, pending=pending), fake_ngspice(printed)) == code
+
+    captured = capsys.readouterr()
+    assert "ss_100C_1v60: OpenSTA timed 8 edges from the early rail, not from the late one" in captured.err
+    assert "tt_025C_1v80: OpenSTA timed" not in captured.err
+    assert "over the 10% limit" not in captured.out + captured.err
+    if code:
+        assert "has no plan:check:chain_sta row for ss_100C_1v60" in captured.err
+        assert "chain: open at" not in captured.out
+    else:
+        assert f"chain: open at ss_100C_1v60, listed in {chain.shown(pending)}: {listed}" in captured.out
+    report = json.loads((tmp_path / "out" / "report.json").read_text())
+    by_corner = {item["corner"]: item for item in report["corners"]}
+    assert len(by_corner[SS.name]["early_edges"]) == 8 and by_corner[TT.name]["early_edges"] == []
 
 
 def test_liberty_warning_fails(tmp_path):
@@ -343,22 +403,25 @@ def test_report_gives_each_corner(tmp_path, timed_at):
     assert (report["worst_corner"], report["worst_share"]) == (SS.name, pytest.approx(-0.06, abs=1e-5))
     found = [(item["corner"], item["section"], item["vdd"], item["temp"], Path(item["liberty"]).name,
               item["input_levels"], len(item["rows"])) for item in report["corners"]]
-    assert found == [(TT.name, "tt", 1.8, 25.0, "chain.lib", [0.25, 1.8], 12),
-                     (SS.name, "ss", 1.6, 100.0, "chain_ss.lib", [0.25, 1.6], 12)]
+    assert found == [(TT.name, "tt", 1.8, 25.0, "chain.lib", [0.25, 1.8], 20),
+                     (SS.name, "ss", 1.6, 100.0, "chain_ss.lib", [0.25, 1.6], 20)]
     # the ss Liberty's delays are 1.5 times tt's, so each corner was timed from its own file
     tt_rows, ss_rows = (item["rows"] for item in report["corners"])
-    assert [ss["sta_ps"] / tt["sta_ps"] for tt, ss in zip(tt_rows, ss_rows)] == pytest.approx([1.5] * 12)
+    assert [ss["sta_ps"] / tt["sta_ps"] for tt, ss in zip(tt_rows, ss_rows)] == pytest.approx([1.5] * 20)
 
     text = (tmp_path / "chain.rst").read_text()
     assert "Results at tt_025C_1v80\n" in text and "Results at ss_100C_1v60\n" in text
     assert "reported but does not fail" not in text
-    assert "A share above 10% at a corner fails the check unless ``signoff/pending`` lists" in text
+    assert ("A share above 10% at a corner, or an output edge that OpenSTA times from the earlier rail, fails the "
+            "check unless ``signoff/pending`` lists") in " ".join(text.split())
+    assert "by 300 and 600 ps" in text
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("delay_2_y = ", "delay_2_y = x", "chain at ss_100C_1v60: the measurement delay_2_y did not come out"),
     ("TEMP = 100.000000", "TEMP = 25.000000", "chain at ss_100C_1v60 ran at 25.000000 C, not 100 C"),
-    ("slew_5_y_n = ", "slew_5_y_nn = ", "chain at ss_100C_1v60: ngspice printed no slew_5_y_n"),
+    ("slew_7_y_n = ", "slew_7_y_nn = ", "chain at ss_100C_1v60: ngspice printed no slew_7_y_n"),
+    ("delay_10_y = ", "delay_10_y = x", "chain at ss_100C_1v60: the measurement delay_10_y did not come out"),
 ])
 def test_garbled_ss_run_fails(tmp_path, capsys, timed_at, old, new, message):
     printed = printed_at(tmp_path / "printed", timed_at, {TT.name: 0.0, SS.name: 0.0})
@@ -381,8 +444,9 @@ def test_missing_netlist_fails(tmp_path):
 @pytest.mark.parametrize("skip, missing, message", [
     ("everything", None, "printed no measurement"),
     ("delay_1_y", None, "printed no delay_1_y"),
-    ("slew_4_y_n", None, "printed no slew_4_y_n"),
-    (None, "delay_6_y", "delay_6_y did not come out"),
+    ("slew_6_y_n", None, "printed no slew_6_y_n"),
+    (None, "delay_8_y", "delay_8_y did not come out"),
+    (None, "slew_9_y_n", "slew_9_y_n did not come out"),
 ])
 def test_run_without_a_measurement_fails(tmp_path, skip, missing, message):
     printed = tmp_path / "printed.txt"
@@ -404,7 +468,7 @@ def test_output_short_of_its_level_fails(tmp_path, corner, end, message):
         with pytest.raises(chain.ChainError, match=message):
             chain.simulate(*run, ngspice=fake_ngspice(printed))
     else:
-        assert len(chain.simulate(*run, ngspice=fake_ngspice(printed))) == 12
+        assert len(chain.simulate(*run, ngspice=fake_ngspice(printed))) == 20
 
 
 def test_ss_deck_takes_its_section_temperature_supply_and_levels(tmp_path):
