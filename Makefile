@@ -68,8 +68,9 @@ update-lef: $(BUILD)/lef/.built
 	for lef in $(BUILD)/lef/*.lef; do cell=$$(basename $$lef .lef); cp $$lef cells/$$cell/; done
 
 # Liberty of the built gates at every corner, from the netlists that signoff extract writes to
-# build/extracted; signoff's rebuilt check compares the committed files with these.
-CHAR_SOURCES := $(wildcard prism/char/*.py) $(wildcard cells/*/*.v) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
+# build/extracted; signoff's rebuilt check compares the committed files with these. chain.py and
+# timing.py only read the Liberty, so an edit to them does not characterise again.
+CHAR_SOURCES := $(filter-out prism/char/chain.py prism/char/timing.py,$(wildcard prism/char/*.py)) $(wildcard cells/*/*.v) prism/cells.py prism/spice.py signoff/prism.toml signoff/prism.limits.toml
 
 char: $(BUILD)/char/.built
 
@@ -86,13 +87,13 @@ update-lib: $(BUILD)/char/.built
 	cp $(BUILD)/char/lib/*.lib lib/
 	for model in $(BUILD)/char/verilog/*.v; do cell=$$(basename $$model .v); cp $$model cells/$$cell/; done
 
-# Three gates in a row timed by OpenSTA from the tt Liberty against ngspice, which stands in for
-# signoff's arcs check on skewed rails; CI writes its report under build/
+# Three gates in a row timed by OpenSTA from the Liberty against ngspice at tt and ss, which stands in
+# for signoff's arcs check on skewed rails; CI writes its report under build/
 CHAIN_REPORT ?= doc/results/chain.rst
 
 chain: $(BUILD)/char/.built
-	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --netlists $(BUILD)/extracted \
-		--out $(BUILD)/chain --report $(CHAIN_REPORT)
+	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --lib lib/prism_rails__ss_100C_1v60.lib \
+		--netlists $(BUILD)/extracted --out $(BUILD)/chain --report $(CHAIN_REPORT)
 
 # Delay and slew of the built gates and their kit cells from the tt Liberty files
 timing: $(VENV)/.installed
