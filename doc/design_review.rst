@@ -202,9 +202,15 @@ part is open in ``signoff/pending`` until it lands.
        the other rail already switched. The Verilog model holds its outputs while a
        pair is low on both rails. A three-stage chain timed by OpenSTA is compared
        with its transistor simulation.
-     - ``make chain`` (a CI stage): OpenSTA from the tt Liberty against ngspice on
-       the extracted chain, rails together and either rail 300 ps late, within 0.8 %
-       at commit 126bbf3. signoff's logic check passes. Its arcs check drives both
+     - ``make chain`` (a CI stage): OpenSTA from the tt and the ss Liberty against
+       ngspice on the extracted chain at each corner, rails together and either rail
+       300 or 600 ps late. OpenSTA is at most 0.8 % late at tt and 1.1 % at ss and
+       never early. At ss with a rising and a_n 300 ps late it times y and y_n from
+       the early rail a, where ngspice shows that a_n 300 ps late hardly moves the
+       outputs. That case stays open as ``plan:check:chain_sta:ss_100C_1v60``, and
+       with a_n 600 ps late OpenSTA times it from a_n. The figures are from
+       ``make chain`` at commit 7b311d3 (Chain timing against the Liberty).
+       signoff's logic check passes. Its arcs check drives both
        rails of a pair together, so its delay and slew items are 'tool:' rows of
        ``signoff/pending`` and the chain check stands in. The Verilog models'
        spacer and overlap states are tested with iverilog in
