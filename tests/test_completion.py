@@ -248,6 +248,23 @@ def test_lowest_settled_high_rail(first, second, worst, where):
     assert result.lowest_high_at == where
 
 
+# hand check: a changing rail of the ideal pair rises from 0.2 V at 100 ps to 1.8 V at 200 ps, so it
+# reaches the stated 1.75 V at 100 + 100 * 1.55 / 1.6 = 196.875 ps; the falling one is below 0.25 V
+# from 96.875 ps
+def test_slowest_change_by_hand():
+    result = judged(ideal(PLAN, RAILS.value))
+    assert result.slowest_s == pytest.approx(196.875e-12, abs=1e-15)
+
+
+# the slow change's rising rail is at 1.0 V 180 ps in and at 1.8 V 200 ps in: 1.75 V at 198.75 ps
+@pytest.mark.parametrize("slow, where", [(0, "A=0->1"), (1, "A=1->0")])
+def test_slowest_change(slow, where):
+    rising = (1.0, 0.0) if slow == 0 else (0.0, 1.0)
+    result = judged(ideal(PLAN, RAILS.value, path={slow: [(0.2, 0.2), (0.2, 0.2), rising]}))
+    assert result.slowest_s == pytest.approx(198.75e-12, abs=1e-15)
+    assert result.slowest_at == where
+
+
 @pytest.mark.parametrize("first, second, where", [(0.15, 0.1, "A=0->1, Y"), (0.1, 0.15, "A=1->0, Y")])
 def test_largest_glitch(first, second, where):
     path = {0: [(first * VDD, VDD)], 1: [(second * VDD, VDD)]}
@@ -350,11 +367,17 @@ def test_single_rail_input_and_its_driver(config):
 # hand check: an ideal and2 whose output rails are its input ramps, through the bench's deck and reader.
 # Paired rails cross halfway between the stated levels, (1.8 + 0.25) / 2 = 1.025 V or 0.569 VDD. With
 # the spacer the falling rails reach 0.25 V before the rising ones leave it, so the lower rail is never
-# above 0.25 V, 0.139 VDD.
-@pytest.mark.parametrize("form, level", [("paired", 1.025 / 1.8), ("spacer", 0.25 / 1.8)])
-def test_overlap_by_hand(tmp_path, config, form, level):
+# above 0.25 V, 0.139 VDD. Where A and B swap, Y = min(A, B) keeps its value: paired it follows the
+# rising rail up to that crossing, 0.569 VDD; with the spacer Y_N = max(A_N, B_N) drops to 0.25 V,
+# 1 - 0.139 = 0.861 VDD. The ramps never turn back and never leave the stated levels.
+@pytest.mark.parametrize("form, level, glitch", [("paired", 1.025 / 1.8, 1.025 / 1.8),
+                                                 ("spacer", 0.25 / 1.8, 1 - 0.25 / 1.8)])
+def test_overlap_by_hand(tmp_path, config, form, level, glitch):
     result = completion.transitions(AND2, CASES / "ideal_and2.spice", tmp_path, spice.TT, form, config)
     assert result.worst_overlap == pytest.approx(level, abs=1e-4)
+    assert result.worst_glitch == pytest.approx(glitch, abs=1e-4)
+    assert result.worst_turn_back == pytest.approx(0.0, abs=1e-6)
+    assert result.worst_kick == pytest.approx(0.0, abs=1e-6)
     assert result.highest_low_v == pytest.approx(0.25, abs=1e-6)
     assert result.lowest_high_v == pytest.approx(VDD, abs=1e-6)
     assert result.changes == 12
