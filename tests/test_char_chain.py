@@ -291,7 +291,8 @@ def test_missing_liberty_fails(tmp_path, capsys):
     (LIBERTY_SS, [('  default_operating_conditions : "ss_100C_1v60";\n', "")],
      "gives no default_operating_conditions"),
     (LIBERTY_SS, [("nom_temperature : 100;", "nom_temperature : 100;\n  nom_temperature : 25;")],
-     "gives nom_temperature 2 times"),
+     "gives nom_temperature more than once"),
+    (LIBERTY_SS, [("nom_voltage : 1.6;", "nom_voltage : 1.6")], "missing ';' after nom_voltage"),
 ])
 def test_liberty_of_no_known_corner_fails(tmp_path, liberty, edits, message):
     text = liberty.read_text()

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from prism import cells as cell_table
 from prism import repository, spice
-from prism.char import arcs, build, deck as decks, measure
+from prism.char import arcs, build, deck as decks, measure, reader
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
@@ -504,30 +504,29 @@ def timed(paths, cases=CASES):
 
 # Liberty corners
 
-def attribute(text, key, liberty):
-    """The value of a simple attribute that the Liberty gives exactly once, unquoted."""
-    found = re.findall(rf"^\s*{key}\s*:\s*([^;]*?)\s*;", text, re.M)
-    if not found:
+def attribute(library, key, liberty):
+    """The value of a simple library attribute that the Liberty gives exactly once."""
+    if key not in library.simple:
         raise ChainError(f"{liberty} gives no {key}")
-    if len(found) > 1:
-        raise ChainError(f"{liberty} gives {key} {len(found)} times")
-    return found[0].strip('"')
+    if key in library.repeated:
+        raise ChainError(f"{liberty} gives {key} more than once")
+    return library.simple[key]
 
 
 def liberty_corner(liberty, corners):
     """The corner that the Liberty's default operating conditions name, checked against its nominal
     supply and temperature."""
     try:
-        text = Path(liberty).read_text(errors="replace")
-    except OSError as error:
-        raise ChainError(f"can't read {liberty}: {error.strerror}") from None
-    name = attribute(text, "default_operating_conditions", liberty)
+        library = reader.read(liberty)
+    except reader.LibertyError as error:
+        raise ChainError(str(error)) from None
+    name = attribute(library, "default_operating_conditions", liberty)
     corner = next((corner for corner in corners if corner.name == name), None)
     if corner is None:
         raise ChainError(f"{liberty} is of corner {name}, which matches none of "
                          f"{', '.join(corner.name for corner in corners)}")
     for key, value, unit in (("nom_voltage", corner.vdd, "V"), ("nom_temperature", corner.temp, "C")):
-        given = attribute(text, key, liberty)
+        given = attribute(library, key, liberty)
         if not re.fullmatch(NUMBER, given):
             raise ChainError(f"{liberty} gives {key} : {given}, which is no number")
         if abs(float(given) - value) > 1e-6:

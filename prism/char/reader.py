@@ -28,6 +28,8 @@ class Group:
     groups: list = field(default_factory=list)
     # line of each attribute, for messages
     lines: dict = field(default_factory=dict)
+    # simple attributes given more than once; the last value stands in simple
+    repeated: set = field(default_factory=set)
     table: "Table | None" = None
 
     @property
@@ -233,6 +235,8 @@ class _Parser:
             words.append(token.text)
         if not words:
             self.fail(name.line, f"attribute {name.text} has no value")
+        if name.text in group.simple:
+            group.repeated.add(name.text)
         group.simple[name.text] = " ".join(words)
         group.lines[name.text] = name.line
 
