@@ -123,18 +123,20 @@ def liberty_supplies(config):
 def stated_levels(config, cell, vdd):
     """(input Levels, {output pin: (low, high)}) of the sign-off configuration. Off the Liberty corners'
     supplies every low level is the share of VDD that it is at REFERENCE_V."""
-    scale = 1.0 if vdd in liberty_supplies(config) else vdd / REFERENCE_V
+    scaled = vdd not in liberty_supplies(config)
     found = []
     for pins in (cell.inputs, cell.outputs):
         try:
             levels = char_deck.levels(config, cell, vdd, pins=pins)
-            reference = char_deck.levels(config, cell, REFERENCE_V, pins=pins)
+            if scaled:
+                reference = char_deck.levels(config, cell, REFERENCE_V, pins=pins)
+                levels = char_deck.Levels(vdd, tuple((pin, (reference.low(pin) * vdd / REFERENCE_V, high))
+                                                     for pin, (_, high) in levels.inputs))
         except char_deck.DeckError as error:
             raise CompletionError(str(error)) from None
-        found.append(tuple((pin, (reference.low(pin) * scale if scale != 1.0 else low, high))
-                           for pin, (low, high) in levels.inputs))
+        found.append(levels)
     inputs, outputs = found
-    return char_deck.Levels(vdd, inputs), dict(outputs)
+    return inputs, dict(outputs.inputs)
 
 
 def schedule(cell, order, vdd):
@@ -615,16 +617,22 @@ def runs_table(runs):
     return "\n".join(lines)
 
 
-def levels_table(levels):
+def level_groups(levels):
+    """(supplies from the highest, [((cell, corner, rail), {vdd: level})]) in the order of levels."""
     supplies = sorted({level["vdd"] for level in levels}, reverse=True)
+    groups = {}
+    for level in levels:
+        groups.setdefault((level["cell"], level["corner"], level["rail"]), {})[level["vdd"]] = level
+    return supplies, list(groups.items())
+
+
+def levels_table(levels):
+    supplies, groups = level_groups(levels)
     columns = " ".join(f"{f'{vdd:.2f} V':>7} {'vector':10}" for vdd in supplies)
     lines = [f"Contention: each rail against a fully-on pull-up in its worst vector, as a share of VDD "
              f"(limit {cell_table.CONTENTION_LIMIT:g})",
              f"{'cell':16} {'corner':16} {'rail':5} {columns} result"]
-    keys = dict.fromkeys((level["cell"], level["corner"], level["rail"]) for level in levels)
-    for cell, corner, rail in keys:
-        group = {level["vdd"]: level for level in levels if (level["cell"], level["corner"], level["rail"]) ==
-                 (cell, corner, rail)}
+    for (cell, corner, rail), group in groups:
         shares = " ".join(f"{group[vdd]['share']:7.3f} {group[vdd]['vector']:10}" if vdd in group else
                           f"{'-':>7} {'':10}" for vdd in supplies)
         result = "pass" if all(level["passed"] for level in group.values()) else "FAIL"
@@ -714,13 +722,10 @@ def rst(found, command, commit, seconds, jobs, sweep):
                   "Each output rail in its worst vector against a fully-on pull-up (the other rail held at 0 V), "
                   f"as a share of VDD. The limit is {cell_table.CONTENTION_LIMIT:g} VDD.", "",
                   ".. list-table::", "   :header-rows: 1", ""]
-        supplies = sorted({level["vdd"] for level in found["levels"]}, reverse=True)
+        supplies, groups = level_groups(found["levels"])
         headings = ["Cell", "Corner", "Rail"] + [f"{vdd:g} V, vector" for vdd in supplies]
         lines += [f"   {'*' if index == 0 else ' '} - {heading}" for index, heading in enumerate(headings)]
-        keys = dict.fromkeys((level["cell"], level["corner"], level["rail"]) for level in found["levels"])
-        for key in keys:
-            group = {level["vdd"]: level for level in found["levels"]
-                     if (level["cell"], level["corner"], level["rail"]) == key}
+        for key, group in groups:
             row = list(key) + [f"{group[vdd]['share']:.3f}, {group[vdd]['vector']}" if vdd in group else "-"
                                for vdd in supplies]
             lines += [f"   {'*' if index == 0 else ' '} - {value}" for index, value in enumerate(row)]
