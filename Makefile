@@ -27,6 +27,10 @@ if [ -z "$$found" ]; then \
 fi
 endef
 
+# Cells with a layout generator. signoff/prism.toml also lists the registers, whose benches run on
+# their schematics until their layouts land, and an extraction of those would fail.
+DRAWN := $(sort $(patsubst cells/%/layout.py,%,$(wildcard cells/*/layout.py)))
+
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
 .PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention \
@@ -76,7 +80,7 @@ char: $(BUILD)/char/.built
 
 $(BUILD)/char/.built: $(BUILD)/gds/.built $(CHAR_SOURCES)
 	rm -rf $(BUILD)/char
-	signoff extract signoff/prism.toml --out $(BUILD)/char/extract
+	signoff extract signoff/prism.toml $(DRAWN) --out $(BUILD)/char/extract
 	$(PY) -m prism.char.build --out $(BUILD)/char
 	$(PY) -m prism.char.verilog --lib $(BUILD)/char/lib/prism_rails__tt_025C_1v80.lib --out $(BUILD)/char/verilog
 	@touch $@
@@ -111,7 +115,7 @@ signoff: $(BUILD)/lef/.built $(BUILD)/char/.built
 # Extraction logs go to a folder of their own, because signoff empties its output folder
 # and build/signoff/prism holds the last sign-off report.
 levels: $(BUILD)/gds/.built
-	signoff extract signoff/prism.toml --out $(BUILD)/signoff/extract
+	signoff extract signoff/prism.toml $(DRAWN) --out $(BUILD)/signoff/extract
 	$(PY) benches/levels.py
 
 # Built gates beside their kit cells on one bench; writes doc/results/compare.rst
@@ -126,7 +130,7 @@ sizing: $(VENV)/.installed
 # Contention of the sizing rule, and every transition of the built gates in a fanout-of-four chain
 # at the skewed corner with mismatch. Extraction logs go to the bench's own folder, as for levels.
 contention: $(BUILD)/gds/.built
-	signoff extract signoff/prism.toml --out $(BUILD)/contention/extract
+	signoff extract signoff/prism.toml $(DRAWN) --out $(BUILD)/contention/extract
 	$(PY) -m prism.checks.contention
 
 # Every transition of the built dual-rail cells at tt, ss and the skewed corner, their contention levels,
@@ -137,7 +141,7 @@ COMPLETION_JOBS := $(if $(JOBS),--jobs $(JOBS))
 COMPLETION_REPORT ?= doc/results/completion.rst
 
 completion: $(BUILD)/gds/.built
-	signoff extract signoff/prism.toml --out $(BUILD)/completion/extract
+	signoff extract signoff/prism.toml $(DRAWN) --out $(BUILD)/completion/extract
 	$(PY) -m prism.checks.completion --out $(BUILD)/completion --report $(COMPLETION_REPORT) $(COMPLETION_JOBS)
 
 # The full mismatch sweep, every transition of every built cell over 30 samples at the skewed corner,
@@ -145,7 +149,7 @@ completion: $(BUILD)/gds/.built
 COMPLETION_MC_REPORT ?= doc/results/completion_mc.rst
 
 completion-mc: $(BUILD)/gds/.built
-	signoff extract signoff/prism.toml --out $(BUILD)/completion-mc/extract
+	signoff extract signoff/prism.toml $(DRAWN) --out $(BUILD)/completion-mc/extract
 	$(PY) -m prism.checks.completion --sweep --out $(BUILD)/completion-mc --report $(COMPLETION_MC_REPORT) \
 		$(COMPLETION_JOBS)
 

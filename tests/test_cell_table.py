@@ -57,8 +57,8 @@ def differences(found, expected, what, where):
     return missing + extra
 
 
-def cell_differences(config, built):
-    return differences(set(configured_cells(config)), {cell.name for cell in built}, "built cell", "configuration")
+def cell_differences(config, listed):
+    return differences(set(configured_cells(config)), {cell.name for cell in listed}, "cell", "configuration")
 
 
 # legal and levels
@@ -150,17 +150,17 @@ def port_differences(cell, cdl, lef, verilog):
 
 # the project as it stands
 
-def test_configuration_lists_exactly_the_built_cells():
+def test_configuration_lists_exactly_the_configured_cells():
     assert cells.built()
-    assert cell_differences(read_config(CONFIG), cells.built()) == []
+    assert cell_differences(read_config(CONFIG), cells.configured()) == []
 
 
-@pytest.mark.parametrize("name", [cell.name for cell in cells.built()])
+@pytest.mark.parametrize("name", [cell.name for cell in cells.configured()])
 def test_legal_pairs_the_inputs(name):
     assert legal_differences(read_config(CONFIG), cells.get(name)) == []
 
 
-@pytest.mark.parametrize("name", [cell.name for cell in cells.built()])
+@pytest.mark.parametrize("name", [cell.name for cell in cells.configured()])
 def test_levels_name_every_pin(name):
     assert levels_differences(read_config(CONFIG), cells.get(name)) == []
 
@@ -183,27 +183,27 @@ def test_a_built_cell_missing_is_found(position):
     config = read_config(CONFIG)
     dropped = config["library"]["cells"].pop(position)
     config["cell"] = [entry for entry in config.get("cell", []) if entry.get("name") != dropped]
-    assert cell_differences(config, cells.built()) == [f"configuration: no built cell {dropped}"]
+    assert cell_differences(config, cells.configured()) == [f"configuration: no cell {dropped}"]
 
 
 @pytest.mark.parametrize("position", [0, 2])
 def test_an_extra_cell_is_found(position):
     config = read_config(CONFIG)
     config["library"]["cells"].insert(position, "prism_dr_sum3_1")
-    assert cell_differences(config, cells.built()) == ["configuration: built cell prism_dr_sum3_1 does not match the cell table"]
+    assert cell_differences(config, cells.configured()) == ["configuration: cell prism_dr_sum3_1 does not match the cell table"]
 
 
 def test_an_extra_cell_of_its_own_is_found():
     config = read_config(CONFIG)
     config["cell"] = config.get("cell", []) + [{"name": "prism_dr_sum3_1"}]
-    assert cell_differences(config, cells.built()) == ["configuration: built cell prism_dr_sum3_1 does not match the cell table"]
+    assert cell_differences(config, cells.configured()) == ["configuration: cell prism_dr_sum3_1 does not match the cell table"]
 
 
 def test_a_cell_of_its_own_counts():
     config = read_config(CONFIG)
     name = config["library"]["cells"].pop()
     config["cell"] = [{"name": name}]
-    assert cell_differences(config, cells.built()) == []
+    assert cell_differences(config, cells.configured()) == []
 
 
 @pytest.mark.parametrize("position", [0, -1])
@@ -212,7 +212,7 @@ def test_own_values_of_a_listed_cell_count_once(position):
     name = config["library"]["cells"][position]
     config["cell"] = [{"name": name, "legal": "(A ^ A_N)"}]
     assert configured_cells(config).count(name) == 1
-    assert cell_differences(config, cells.built()) == []
+    assert cell_differences(config, cells.configured()) == []
 
 
 def test_two_blocks_of_one_cell_fail():
@@ -222,10 +222,10 @@ def test_two_blocks_of_one_cell_fail():
         configured_cells(config)
 
 
-def test_a_built_cell_missing_from_the_table_is_found():
-    built = [cell for cell in cells.built() if cell.name != "prism_dr_xor2_1"]
-    assert cell_differences(read_config(CONFIG), built) == [
-        "configuration: built cell prism_dr_xor2_1 does not match the cell table"]
+def test_a_cell_missing_from_the_table_is_found():
+    listed = [cell for cell in cells.configured() if cell.name != "prism_dr_xor2_1"]
+    assert cell_differences(read_config(CONFIG), listed) == [
+        "configuration: cell prism_dr_xor2_1 does not match the cell table"]
 
 
 @pytest.mark.parametrize("edit", [
@@ -237,7 +237,7 @@ def test_an_unreadable_cell_list_fails(edit):
     config = read_config(CONFIG)
     edit(config)
     with pytest.raises(TableError):
-        cell_differences(config, cells.built())
+        cell_differences(config, cells.configured())
 
 
 # legal
