@@ -77,7 +77,7 @@ vfirst_checked value_first_checked 0 {first_checked}
 
 .control
 * omega of equation 11 at the capture edge after a reversal, one period for each
-compose targets values 0.3 0.4 0.45 0.55 0.6
+compose targets values 0.3 0.45 0.55 0.6 0.61 0.62
 let periods = length(targets)
 let passes = 4
 

@@ -153,9 +153,10 @@ part is open in ``signoff/pending`` until it lands.
      - A pfet_01v8 input pair with a PMOS tail driven by an inverted CLK made in
        the cell, nodes reset low, a NOR SR latch. The pair's length is chosen so
        that it conducts both at the crossing and at VDD/2 at ss.
-     - ``sa_resolve`` and ``sadfe_resolve`` at VDD/2, a project row at the crossing
-       common mode, and ``dfe_reversal``. Comes with prism_sa_1 and
-       prism_sadfe_1.
+     - ``sa_resolve`` and ``sadfe_resolve`` at VDD/2 and at the networks' common
+       mode, ``crossing_resolve`` (rows ``sa_crossing_*`` and
+       ``sadfe_crossing_*``) at the crossing level of an xor2 measured in the same
+       run, and ``dfe_reversal``. Comes with prism_sa_1 and prism_sadfe_1.
    * - 12
      - A tap sized at omega times the settled input (155 mV) moves the threshold
        past the stated 50 mV input, so a repeated symbol after a stored 1 is
@@ -191,8 +192,9 @@ part is open in ``signoff/pending`` until it lands.
      - A tap that tracks the pair, simulated at both levels and at the study supply
        before sizing, with arms of equal capacitance. ``dfe_reversal`` sums its
        errors over several clock periods that span the stated omega range.
-     - ``sadfe_resolve`` at VDD/2, a project row at the crossing, and
-       ``dfe_reversal`` with the M2-removed fault. Comes with prism_sadfe_1.
+     - ``sadfe_resolve`` at VDD/2, ``sadfe_crossing_wrong_decisions`` at the
+       crossing, and ``dfe_reversal`` with the M2-removed fault. Comes with
+       prism_sadfe_1.
    * - 15
      - With cross-coupled pull-ups Y rises only after Y_N falls, which needs A, so
        Liberty arcs into Y only from A_N and B_N let OpenSTA place an edge 456 ps
