@@ -156,6 +156,7 @@ foreach sign 1 -1
         if $repeat eq 0
           let sa_wrong = sa_wrong + 1 - right
           let sa_decide_ps = max(sa_decide_ps, time_ps)
+          echo "case $cell sign $sign at $&cm V: right $&right, $&time_ps ps"
         end
       else
         if $repeat eq 0
@@ -165,8 +166,8 @@ foreach sign 1 -1
           let repeat_wrong = repeat_wrong + 1 - right
           let repeat_sense_ps = max(repeat_sense_ps, time_ps)
         end
+        echo "case $cell sign $sign repeat $repeat at $&cm V: right $&right, $&time_ps ps"
       end
-      echo "case $cell sign $sign repeat $repeat at $&cm V: right $&right, $&time_ps ps"
     end
   end
 end
