@@ -113,7 +113,7 @@ CELLS = [
     Cell("prism_s2d_2", ("A",), _rails("Y"), "Y = A", "buf_2", drive=2, pairs=_pairs("Y"), built=True,
          kit_complement="inv_2"),
     Cell("prism_sadfe_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK, with decision feedback",
-         "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK"),
+         "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK", built=True),
     Cell("prism_dr_mux2_1", _rails("A0", "A1", "S"), _rails("Y"), "Y = S ? A1 : A0", "mux2_1",
          pairs=_pairs("A0", "A1", "S", "Y")),
     Cell("prism_dr_ao21_1", _rails("A1", "A2", "B1"), _rails("Y"), "Y = A1 & A2 | B1", "a21o_1",
@@ -121,7 +121,7 @@ CELLS = [
     Cell("prism_dr_sum3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A ^ B ^ C", "xor3_1",
          pairs=_pairs("A", "B", "C", "Y")),
     Cell("prism_sa_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK", "dfxtp_1",
-         pairs=_pairs("D", "Q"), clock="CLK"),
+         pairs=_pairs("D", "Q"), clock="CLK", built=True),
     Cell("prism_d2s_2", _rails("A"), ("X",), "X = A", "buf_2", drive=2, pairs=_pairs("A")),
     Cell("prism_eqinv_1", ("A", "P", "N"), ("Y",), "Y = !A", "inv_1"),
 ]

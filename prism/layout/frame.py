@@ -69,11 +69,18 @@ def mirror(box, half):
 
 
 class CellLayout:
-    def __init__(self, name, sites, lvtn=True):
-        """`lvtn` False leaves out the low-threshold implant, for a cell whose nfets are all standard."""
+    def __init__(self, name, sites, lvtn=True, hvtp=True, rail_gaps=()):
+        """`lvtn` False leaves out the low-threshold implant, for a cell whose nfets are all standard, and
+        `hvtp` False the high-threshold one, for a cell whose pfets are all standard.
+
+        `rail_gaps` are (x0, x1) stretches where the li1 under the VPWR rail is left out, so that li1
+        can cross under the met1 rail there; a rail mcon is drawn only where li1 is left under it.
+        """
         self.name = name
         self.sites = sites
         self.lvtn = lvtn
+        self.hvtp = hvtp
+        self.rail_gaps = sorted(rail_gaps)
         self.width = sites * tech.SITE_WIDTH
         self.design = Design(name=name, libname="prism_rails")
         self.grids = tech.load_grids()
@@ -108,7 +115,7 @@ class CellLayout:
         self.rect(("areaid.standardc", "drawing"), (0, 0, width, HEIGHT))
         self.rect(("nwell", "drawing"), (-NWELL_SIDE, NWELL[0], width + NWELL_SIDE, NWELL[1]))
         self.rect(("psdm", "drawing"), (0, PSDM[0], width, PSDM[1]))
-        if cells.PULLUP.model == cells.PFET_HVT:
+        if self.hvtp and cells.PULLUP.model == cells.PFET_HVT:
             self.rect(("hvtp", "drawing"), (0, HVTP[0], width, HVTP[1]))
         if self.lvtn and cells.STACK[1].model == cells.NFET_LVT:
             for half in (0, 1):
@@ -119,17 +126,30 @@ class CellLayout:
             self.rect(("npc", "drawing"), (NPC_INSET, NPC_BAND[0], width - NPC_INSET, NPC_BAND[1]), half)
         for net, heights in RAILS.items():
             for y in heights:
-                self.rect(("li1", "drawing"), (0, y - RAIL_LI1 // 2, width, y + RAIL_LI1 // 2), net=net)
+                pieces = self._rail_pieces() if net == "VPWR" else [(0, width)]
+                for x0, x1 in pieces:
+                    self.rect(("li1", "drawing"), (x0, y - RAIL_LI1 // 2, x1, y + RAIL_LI1 // 2), net=net)
                 self.rect(("met1", "drawing"), (0, y - RAIL_MET1 // 2, width, y + RAIL_MET1 // 2), net=net)
                 self.pin(net, "met1", (0, y - RAIL_MET1 // 2, width, y + RAIL_MET1 // 2))
+                half = RULES["mcon.size"] // 2
                 for site in range(self.sites):
                     x = tech.li1_track_x(site)
-                    half = RULES["mcon.size"] // 2
-                    self.rect(("mcon", "drawing"), (x - half, y - half, x + half, y + half))
+                    if any(x0 <= x - half and x + half <= x1 for x0, x1 in pieces):
+                        self.rect(("mcon", "drawing"), (x - half, y - half, x + half, y + half))
 
         # body pins on the well and the substrate
         self.pin("VPB", "nwell", (0, NWELL[0], width, NWELL[1]))
         self.pin("VNB", "pwell", (0, -RAIL_LI1 // 2, width, RAIL_LI1 // 2))
+
+    def _rail_pieces(self):
+        pieces, start = [], 0
+        for x0, x1 in self.rail_gaps:
+            if x0 > start:
+                pieces.append((start, x0))
+            start = max(start, x1)
+        if start < self.width:
+            pieces.append((start, self.width))
+        return pieces
 
     # devices
     def device(self, kind, half, column, params, nets):
