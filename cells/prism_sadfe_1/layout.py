@@ -558,7 +558,12 @@ class Half:
         for column in tails:
             up(column, TOP, "XRR")
         pen.poly_contact(x(g), BOTTOM)
-        self.clock = x(g)
+
+        # clk_n comes from the clock inverter at the end of the bottom row on li1, under the poly contacts,
+        # because three met1 routes already cross the middle in each half. The turned copy of the lane
+        # is drawn too and ends open, so that both sides see the same wiring.
+        pen.li((x(self.inverter + 2) - LI, LANE[0], x(g) + LI, LANE[1]), BOTTOM)
+        pen.li((x(g) - LI, LANE[0], x(g) + LI, ZONE), BOTTOM)
 
         # D: the first group of D lines on the bottom row, with the pin; the others after the switch lines
         d_groups = groups(self.bottom, "D")
@@ -659,24 +664,18 @@ class Half:
         pad = pen.poly_contact(x(i), BOTTOM)
         pen.pin("CLK", pad, BOTTOM)
 
-        # clk_n to the tail lines on li1, under the poly contacts, because met1 has no track left here:
-        # three routes cross the middle in each half
-        outputs = [column for column, item in pfet.items() if item == ("c", "clk_n")]
-        pen.li((x(max(outputs)) - LI, LANE[0], self.clock + LI, LANE[1]), BOTTOM)
-        pen.li((self.clock - LI, LANE[0], self.clock + LI, ZONE), BOTTOM)
 
 
 def rail_vias(cell):
-    """An mcon on every piece of the VPWR rail's li1 that holds a supply contact but no rail mcon."""
+    """An mcon on every piece of the VPWR rail's li1 that has no rail mcon, over a supply contact where one is."""
     half = MCON
     tracks = [tech.li1_track_x(site) for site in range(cell.sites)]
     for x0, x1 in cell._rail_pieces():
-        if any(x0 <= track - half and track + half <= x1 for track in tracks):
+        if x1 - x0 < 2 * half or any(x0 <= track - half and track + half <= x1 for track in tracks):
             continue
         inside = sorted(x for x in cell.vpwr if x0 <= x - half and x + half <= x1)
-        if inside:
-            x = inside[len(inside) // 2]
-            cell.rect(("mcon", "drawing"), (x - half, tech.ROW_HEIGHT - half, x + half, tech.ROW_HEIGHT + half), 0)
+        x = inside[len(inside) // 2] if inside else (x0 + x1) // 2
+        cell.rect(("mcon", "drawing"), (x - half, tech.ROW_HEIGHT - half, x + half, tech.ROW_HEIGHT + half), 0)
 
 
 def draw(name="prism_sadfe_1", feedback=True):
