@@ -1,7 +1,9 @@
 """Layout of prism_sadfe_1, and of prism_sa_1, which is the same cell without M1 and M2."""
 
+import itertools
+
 from prism import tech
-from prism.layout.frame import HEIGHT, PAD_REACH, PAD_SIDE, CellLayout
+from prism.layout.frame import HEIGHT, NPC_BAND, PAD_REACH, PAD_SIDE, CellLayout
 from prism.tech import mos
 from prism.tech.rules import RULES
 
@@ -109,17 +111,74 @@ def other(net, pair):
     return pair[1] if net == pair[0] else pair[0]
 
 
-def aligned_start(rows, net, least=0):
-    """First column from `least` where every row can go on with `net`: by plain diffusion or after a break."""
+def aligned_start(rows, net, least=0, lead=None):
+    """First column from `least` where every row can go on with `net`, by plain diffusion or after a break.
+
+    `lead` gives a row's columns that must come before that column on a diffusion of their own.
+    """
+    lead = lead or {}
     column = max([row.end for row in rows] + [least])
-    while not all(column >= row.end + BREAK or row.net() == net and column >= row.end and (column - row.end) % 2 == 0
-                  for row in rows):
+
+    def fits(row):
+        if lead.get(row):
+            return column - lead[row] >= row.end + BREAK
+        return column >= row.end + BREAK or row.net() == net and column >= row.end and (column - row.end) % 2 == 0
+
+    while not all(fits(row) for row in rows):
         column += 1
     return column
 
 
-def plan(sizes, feedback):
-    """Both pfet rows of the left half, and where its latch and the clock inverter go."""
+def chain(node, blocks):
+    """How far `blocks` of (ends, count) chain from `node`: the number chained and the node reached."""
+    done = 0
+    for (first, second), count in blocks:
+        if node not in (first, second):
+            break
+        if count % 2:
+            node = second if node == first else first
+        done += 1
+    return done, node
+
+
+def best_order(node, blocks, goal):
+    """The order of `blocks` that chains most of them from `node`, ending on `goal` where it can."""
+    orders = list(itertools.permutations(blocks)) or [()]
+    return max(orders, key=lambda order: (chain(node, [(block[0], block[1]) for block in order])[0],
+                                          chain(node, [(block[0], block[1]) for block in order])[1] == goal))
+
+
+def plans(sizes, feedback):
+    """Every way of ordering the core that chains, narrowest first."""
+    fingers = {name: count for name, (count, width) in sizes.items()}
+    found = []
+    for rank, order in enumerate(core_orders(fingers["XPD"] // 2, min(fingers["XPFRD"], fingers["XPFRN"]),
+                                             fingers["XM2"] // 2 if feedback else 0, "fr" if feedback else "tail")):
+        rows = plan(sizes, feedback, order)
+        found.append((max(rows[0].end, rows[1].end), rank, rows))
+    return [rows for end, rank, rows in sorted(found, key=lambda item: item[:2])]
+
+
+def core_orders(pairs, split, switch_pairs, source):
+    """Orders of the input pair, feedback pairs and switches after the tail, best first: all chained, ending
+    on the arm, in few blocks, with the input pair next to the tail. The input pair may be split in two."""
+    def pair(count):
+        return (("tail", "arm_r"), count, ("D", "D"), ("XPD", "XPD"))
+
+    others = [block for block in [(("arm_r", source), split, ("D", "D_N"), ("XPFRD", "XPFRN")),
+                                  (("fr", "tail"), switch_pairs, ("Q_N", "Q_N"), ("XM2", "XM2"))] if block[1]]
+    orders = {}
+    for first in range(pairs + 1):
+        parts = [pair(count) for count in (first, pairs - first) if count]
+        for order in itertools.permutations(parts + others):
+            done, reached = chain("tail", [(block[0], block[1]) for block in order])
+            orders[order] = (done == len(order), reached == "arm_r", -len(order), order[0][3][0] == "XPD")
+    return sorted(orders, key=orders.get, reverse=True)
+
+
+def plan(sizes, feedback, order):
+    """Both pfet rows of the left half, counted outwards from the middle of the core, with the core in
+    `order`, and the column of the li1 slot that carries Q_N through both rows when no switch line does."""
     fingers = {name: count for name, (count, width) in sizes.items()}
     if fingers["XPT"] % 2:
         raise ValueError("the tail is split between the halves, so it needs an even finger count")
@@ -127,82 +186,75 @@ def plan(sizes, feedback):
     bottom, top = Row(), Row()
     rows = (bottom, top)
 
-    # stacked devices: one gate line through both rows is a finger in each
+    # Stacked devices: a gate line through both rows is a finger in each. A device with an odd count
+    # keeps its last finger for the bottom row alone; the tail's goes beside the clock inverter.
     tail_pairs, tail_single = divmod(fingers["XPT"] // 2, 2)
     pair_pairs, pair_single = divmod(fingers["XPD"], 2)
     split = min(fingers["XPFRD"], fingers["XPFRN"])
     switch_pairs, switch_single = divmod(fingers["XM2"], 2) if feedback else (0, 0)
     cross_pairs, cross_single = divmod(fingers["XPR"], 2)
+    if tail_pairs < 2 or not pair_pairs or not split or not cross_pairs:
+        raise ValueError("the core needs at least eight tail fingers, two input-pair fingers, a feedback finger "
+                         "on each input and two cross-coupled fingers")
 
+    # the tail in the middle, ending on tail on both sides
     first = "tail" if tail_pairs % 2 == 0 else "VPWR"
     for row in rows:
         row.start(0, first)
     for _ in range(tail_pairs):
         for row in rows:
             row.add("clk_n", "XPT", other(row.net(), ("tail", "VPWR")))
-    for _ in range(pair_pairs):
-        for row in rows:
-            row.add("D", "XPD", other(row.net(), ("tail", "arm_r")))
 
-    def feedback_pairs():
-        for _ in range(split):
-            bottom.add("D", "XPFRD", other(bottom.net(), ("arm_r", source)))
-            top.add("D_N", "XPFRN", other(top.net(), ("arm_r", source)))
-
-    def switches():
-        for _ in range(switch_pairs):
+    # input pair, feedback pairs and switches
+    for (ends, count, nets, devices) in order:
+        if bottom.net() not in ends:
+            column = aligned_start(rows, None)
             for row in rows:
-                row.add("Q_N", "XM2", other(row.net(), ("fr", "tail")))
+                row.start(column, ends[0] if count % 2 == 0 or ends[1] != "arm_r" else ends[1])
+        for _ in range(count):
+            for row, net, device in zip(rows, nets, devices):
+                row.add(net, device, other(row.net(), ends))
 
-    if bottom.net() == "arm_r":
-        feedback_pairs()
-        if bottom.net() == "fr":
-            switches()
-    else:
-        switches()
-        if bottom.net() == source:
-            feedback_pairs()
-        elif split:
-            raise ValueError("the feedback pairs found no place in the core; change the finger counts")
-
-    # Without the switches no gate line crosses the rail for the latch, so both rows break and Q_N
+    # Without a stacked switch no gate line crosses the rail for the latch, so both rows break and Q_N
     # crosses on li1 in the gap.
     slot = None
-    if not feedback:
+    if not switch_pairs:
         slot = max(row.end for row in rows) + 2
 
-    # single fingers go to the bottom row, chained where their nets allow
-    singles = [("clk_n", "XPT", ("VPWR", "tail"))] * tail_single
-    singles += [("D", "XPD", ("tail", "arm_r"))] * pair_single
-    singles += [("Q_N", "XM2", ("fr", "tail"))] * switch_single
-    singles += [("D", "XPFRD", ("arm_r", source))] * (fingers["XPFRD"] - split)
-    top_singles = [("D_N", "XPFRN", ("arm_r", source))] * (fingers["XPFRN"] - split)
-    for row, left in ((bottom, singles), (top, top_singles)):
-        if slot is not None and left:
-            first = left[0][2]
-            row.start(slot + 2, first[0] if first[1] == "arm_r" else first[1])
-        while left:
-            found = next((single for single in left if row.net() in single[2]), None)
-            if found is None:
-                raise ValueError(f"single fingers {left} found no place in the core; change the finger counts")
-            left.remove(found)
-            row.add(found[0], found[1], other(row.net(), found[2]))
-
-    # cross-coupled pair, stacked, continuing a row that ends on the arm or on a diffusion of its own
-    if cross_pairs:
-        column = aligned_start(rows, "arm_r", 0 if slot is None else slot + 2)
-        for row in rows:
-            if row.net() == "arm_r" and column >= row.end and (column - row.end) % 2 == 0:
-                row.fill(column)
+    # single fingers, chained where their nets allow, on a diffusion of their own where not
+    singles = {bottom: [(("tail", "arm_r"), 1, "D", "XPD")] * pair_single
+               + [(("fr", "tail"), 1, "Q_N", "XM2")] * switch_single
+               + [(("arm_r", source), 1, "D", "XPFRD")] * (fingers["XPFRD"] - split),
+               top: [(("arm_r", source), 1, "D_N", "XPFRN")] * (fingers["XPFRN"] - split)}
+    for row, left in singles.items():
+        if not left:
+            continue
+        order = best_order(row.net() if slot is None else "arm_r", left, "arm_r")
+        done, reached = chain(row.net(), [(ends, count) for ends, count, net, device in order])
+        if slot is not None or done < len(order):
+            for start in (order[0][0][0], order[0][0][1]):
+                order = best_order(start, left, "arm_r")
+                if chain(start, [(ends, count) for ends, count, net, device in order])[0] == len(order):
+                    break
             else:
-                row.start(column, "arm_r")
-        for _ in range(cross_pairs):
-            for row in rows:
-                row.add("s", "XPR", other(row.net(), ("arm_r", "r")))
-    if cross_single:
-        if bottom.net() not in ("arm_r", "r"):
-            bottom.start(bottom.end + BREAK, "arm_r")
-        bottom.add("s", "XPR", other(bottom.net(), ("arm_r", "r")))
+                raise ValueError(f"the single fingers {left} do not chain; change the finger counts")
+            row.start(row.end + BREAK if slot is None else slot + 2, start)
+        for ends, count, net, device in order:
+            row.add(net, device, other(row.net(), ends))
+
+    # cross-coupled pair last, so that both rows end on r; an odd finger leads the bottom row's part
+    column = aligned_start(rows, "arm_r", 0 if slot is None else slot + 2, lead={bottom: 2 * cross_single})
+    for row in rows:
+        lead = 2 * cross_single if row is bottom else 0
+        if not lead and row.net() == "arm_r" and column >= row.end and (column - row.end) % 2 == 0:
+            row.fill(column)
+        else:
+            row.start(column - lead, "r" if lead else "arm_r")
+            if lead:
+                row.add("s", "XPR", "arm_r")
+    for _ in range(cross_pairs):
+        for row in rows:
+            row.add("s", "XPR", other(row.net(), ("arm_r", "r")))
     return bottom, top, slot
 
 
@@ -210,7 +262,11 @@ def plan(sizes, feedback):
 THROUGH_POLY = (mos.PMOS_TOP + RULES["poly.endcap"], HEIGHT - mos.PMOS_TOP - RULES["poly.endcap"])
 ZONE = 1270  # row of poly contacts between the nfet and pfet rows, on the npc band
 PAD_LI = RULES["licon.size"] // 2 + RULES["li1.licon_enclosure_end"]
+# a poly contact below the band, clear of the pfet lines beside it, with npc of its own down from the band
+LOW_ZONE = mos.PMOS_TOP - 890 - RULES["poly.endcap"] - RULES["poly.space"] - PAD_REACH
 BAR = (ZONE - PAD_REACH, ZONE + PAD_REACH)  # poly bars that join gate lines, as tall as a poly contact
+# poly under the row of contacts, poly.space below it
+UNDERPASS = (BAR[0] - RULES["poly.space"] - RULES["poly.width"], BAR[0] - RULES["poly.space"])
 # met1 tracks: over the pfet row (A, B), on the poly contacts (C), between (D), on the nfet row (E)
 LEVELS = {"A": 2210, "B": 1870, "C": ZONE, "D": 850, "E": 510}
 LANDING = {"g": "C", "n": "E"}
@@ -400,7 +456,7 @@ def groups(row, net):
 class Half:
     """The left half of the cell: its rows, its nfets, its latch, and everything that joins them."""
 
-    def __init__(self, sizes, feedback):
+    def __init__(self, sizes, feedback, rows):
         self.sizes = sizes
         self.feedback = feedback
         widths = {width for name, (count, width) in sizes.items() if name.startswith(("XP", "XM"))}
@@ -410,21 +466,23 @@ class Half:
         for name, size in sizes.items():
             if partner(name) in sizes and sizes[partner(name)] != size:
                 raise ValueError(f"{name} and {partner(name)} must have the same size")
-        self.bottom, self.top, self.slot = plan(sizes, feedback)
+        self.bottom, self.top, self.slot = rows
         if not (self.bottom.net() == self.top.net() == "r" and self.bottom.end == self.top.end):
             raise ValueError("both rows must end on r; change the finger counts")
         self.end = self.bottom.end
         self.latch = self.end + BREAK + 1
-        self.inverter = self.end + BREAK
-        tails = self.bottom.gates("clk_n")
-        self.reset = max(tails)
+        # an odd tail finger of the half leads the clock inverter's diffusion, sharing its VPWR contact
+        self.tail_single = sizes["XPT"][0] // 2 % 2
+        self.inverter = self.end + BREAK + 2 * self.tail_single
         self.through = [column for column, item in self.bottom.items.items()
                         if item[0] == "c" and item[1] != "VPWR" and self.top.items.get(column) == item]
-        self.lines = [column for column, item in self.bottom.items.items()
-                      if item[0] == "g" and self.top.items.get(column, ("",))[:2] == item[:2]]
+        self.lines = sorted(column for column, item in self.bottom.items.items()
+                            if item[0] == "g" and self.top.items.get(column, ("",))[:2] == item[:2])
+        self.tails = [column for column in self.lines if self.bottom.items[column][1] == "clk_n"]
+        self.reset = max(self.tails)
 
     def extent(self):
-        return max(self.latch, self.inverter) + 4 + MARGIN
+        return max(self.latch + 4, self.inverter + 2 * self.sizes["XPC"][0]) + MARGIN
 
     def width(self, name):
         return self.sizes[name][1]
@@ -446,9 +504,7 @@ class Half:
         pen.strip("p", TOP, latch, a, a + 4, self.pfet)
 
         # nfets: both resets of the r side under the tail lines, the r side of the regenerative pair, the latch
-        tails = self.bottom.gates("clk_n")[:2]
-        if len(tails) < 2:
-            raise ValueError("the resets sit under two tail lines on each side, so the tail needs eight fingers or more")
+        tails = self.tails[:2]
         if self.width("XRR") != self.width("XRAR") or self.width("XNQ1") != self.width("XNQ2"):
             raise ValueError("the resets, and the latch nfets, each share one diffusion, so they need one width")
         inner, outer = tails
@@ -459,8 +515,6 @@ class Half:
             (TOP, {a: ("c", "VGND"), a + 1: ("g", "Q_N", "XNQ2"), a + 2: ("c", "Q"), a + 3: ("g", "r", "XNQ1"),
                    a + 4: ("c", "VGND")}, "XNQ1"),
         ]
-        if outer != inner + 2:
-            raise ValueError("the two tail lines of the resets must be neighbours")
         for half, items, name in nfets:
             pen.strip("n", half, items, min(items), max(items), self.width(name))
         nfet_top = {name: contact_span("n", self.width(name)) for half, items, name in nfets}
@@ -502,48 +556,85 @@ class Half:
             return pen.poly_contact(x(column), half)
 
         # Poly contacts of neighbouring lines would come closer than poly.space, and one beside an li1
-        # strip closer than li1.space, so each contact takes the first free place near its lines.
+        # strip closer than li1.space, so each contact takes the first free place near its lines: on the
+        # npc band, or below it where the lines beside it end at their pfet.
         taken = {BOTTOM: [], TOP: []}
         strips = {BOTTOM: [], TOP: []}
+        reach = {BOTTOM: set(), TOP: set()}
         rows_by_half = {BOTTOM: self.bottom, TOP: self.top}
+        nfet_columns = {BOTTOM: set(), TOP: set()}
+        for half, items, name in nfets:
+            nfet_columns[half] |= set(range(min(items) - 2, max(items) + 3))
         pad_space = 2 * PAD_SIDE + RULES["poly.space"]
         strip_space = 2 * LI + RULES["li1.space"]
+        lane = (2, self.inverter + 2)
 
-        def free(column, half, net):
+        def free(column, half, net, low):
             if any(abs(x(column) - other) < pad_space for other in taken[half]):
                 return False
             if any(abs(x(column) - other) < strip_space for other in strips[half]):
                 return False
+            if low and (column in nfet_columns[half] or half == BOTTOM and lane[0] - 2 <= column <= lane[1] + 2):
+                return False
             row = rows_by_half[half].items
             for side in (column - 1, column + 1):
-                if row.get(side, ("",))[0] == "g" and row[side][1] != net:
+                if row.get(side, ("",))[0] == "g" and row[side][1] != net and (not low or side in reach[half]):
                     return False
             return True
 
-        def contact(group, half, net, stubs=True):
+        def candidates(group, half, net, stubs):
             middle = group[len(group) // 2]
-            candidates = [middle] + [column for column in group if column != middle]
+            columns = [middle] + [column for column in group if column != middle]
             if stubs:
-                candidates += [group[-1] + 1, group[0] - 1, group[-1] + 2]
-            for column in candidates:
-                if free(column, half, net):
-                    if column not in group:
-                        stub(group[-1] if column > group[-1] else group[0], column, half)
-                    pad = pen.poly_contact(x(column), half)
-                    taken[half].append(x(column))
-                    return x(column), pad
-            raise ValueError(f"no place for the poly contact of {net} near columns {group}")
+                columns += [group[-1] + 1, group[0] - 1]
+            return [(column, low) for low in (False, True) for column in columns]
+
+        def place(requests):
+            """A free place for every (group, half, net, stubs) request, searched in turn."""
+            chosen = []
+
+            def search(index):
+                if index == len(requests):
+                    return True
+                group, half, net, stubs = requests[index]
+                for column, low in candidates(group, half, net, stubs):
+                    if free(column, half, net, low):
+                        taken[half].append(x(column))
+                        chosen.append((column, low))
+                        if search(index + 1):
+                            return True
+                        taken[half].pop()
+                        chosen.pop()
+                return False
+
+            if not search(0):
+                raise ValueError(f"no place for the poly contacts of {[request[2] for request in requests]}; "
+                                 "change the finger counts")
+            pads = []
+            for (group, half, net, stubs), (column, low) in zip(requests, chosen):
+                y = LOW_ZONE if low else ZONE
+                if column not in group:
+                    line = group[-1] if column > group[-1] else group[0]
+                    pen.poly((min(x(line), x(column)) - LINE, y - PAD_REACH, max(x(line), x(column)) + LINE,
+                              y + PAD_REACH), half)
+                if low:
+                    margin = MCON + RULES["npc.licon_enclosure"]
+                    pen.rect("npc", (x(column) - margin, y - margin, x(column) + margin, NPC_BAND[0]), half)
+                pads.append((x(column), pen.poly_contact(x(column), half, y)))
+            return pads
 
         def lines(group, halves):
             for half in halves:
                 for column in group:
                     down(column, half)
+                    reach[half].add(column)
                 bar(group[0], group[-1], half)
 
         # fixed contacts and li1 strips: clock, latch, the r side's nfet, the reset of the arm, the slot
         arm = min(self.top.contacts("arm_r"))
         jog = (ZONE - PAD_LI, ZONE - PAD_LI + RULES["li1.width"])
-        taken[BOTTOM].append(x(g))
+        clock = 2  # the clk_n contact sits between the first two tail lines, clear of the lines beyond them
+        taken[BOTTOM].append(x(clock))
         taken[TOP] += [x(a - 2), x(a + 4)]
         strips[TOP] += [x(e), x(a), x(a + 1), x(a + 2)] + [x(column) for column in range(g + 1, arm + 1)]
         if self.slot is not None:
@@ -552,53 +643,77 @@ class Half:
 
         # clk_n: the tail lines joined on both sides of the rail, up to the resets, with a contact on the outer line
         for half in (BOTTOM, TOP):
-            for column in self.bottom.gates("clk_n"):
+            for column in self.tails:
                 down(column, half)
+                reach[half].add(column)
             pen.poly((x(g) - LINE, BAR[0], x(0), BAR[1]), half)
         for column in tails:
             up(column, TOP, "XRR")
-        pen.poly_contact(x(g), BOTTOM)
+        pen.poly_contact(x(clock), BOTTOM)
 
         # clk_n comes from the clock inverter at the end of the bottom row on li1, under the poly contacts,
         # because three met1 routes already cross the middle in each half. The turned copy of the lane
         # is drawn too and ends open, so that both sides see the same wiring.
-        pen.li((x(self.inverter + 2) - LI, LANE[0], x(g) + LI, LANE[1]), BOTTOM)
-        pen.li((x(g) - LI, LANE[0], x(g) + LI, ZONE), BOTTOM)
+        pen.li((x(self.inverter + 2) - LI, LANE[0], x(clock) + LI, LANE[1]), BOTTOM)
+        pen.li((x(clock) - LI, LANE[0], x(clock) + LI, ZONE), BOTTOM)
 
-        # D: the first group of D lines on the bottom row, with the pin; the others after the switch lines
-        d_groups = groups(self.bottom, "D")
-        lines(d_groups[0], (BOTTOM,))
-        d_pads, pad = contact(d_groups[0], BOTTOM, "D", stubs=False)
-        d_pads = [d_pads]
-        pen.pin("D", pad, BOTTOM)
-
-        # D_N: the top row's feedback lines, fed from the turned D route
-        d_n_pads = []
-        for group in groups(self.top, "D_N"):
+        # every group of lines and its bar first, so that the contacts see all of them
+        d_groups = sorted(groups(self.bottom, "D"), key=len, reverse=True)
+        d_n_groups = groups(self.top, "D_N")
+        switch_groups = groups(self.bottom, "Q_N")
+        stacked = [group for group in switch_groups if group[0] in self.lines]
+        tail_singles = [group for group in groups(self.bottom, "clk_n") if group[0] not in self.tails]
+        cross = groups(self.top, "s")[0]
+        for group in d_groups + tail_singles:
+            lines(group, (BOTTOM,))
+        # Every D line of the bottom row is joined by poly under the row of contacts, where no nfet lies on
+        # this side and the lines between end at their contacts, so that D needs one contact there.
+        if len(d_groups) > 1:
+            ends = [column for group in d_groups for column in (group[0], group[-1])]
+            for column in ends:
+                pen.poly((x(column) - LINE, UNDERPASS[0], x(column) + LINE, BAR[0]), BOTTOM)
+            pen.poly((x(max(ends)) - LINE, UNDERPASS[0], x(min(ends)) + LINE, UNDERPASS[1]), BOTTOM)
+        for group in d_n_groups:
             lines(group, (TOP,))
-            d_n_pads.append(contact(group, TOP, "D_N")[0])
+        for group in switch_groups:
+            lines(group, (BOTTOM, TOP) if group in stacked else (BOTTOM,))
+        lines(groups(self.bottom, "s")[0], (BOTTOM,))
+        lines(cross, (TOP,))
+        up(cross[-1], TOP, "XNR")
+        reach[TOP].add(cross[-1])
+        for column in (a + 1, a + 3):
+            down(column, TOP)
+            up(column, TOP, "XNQ1")
+            reach[TOP].add(column)
 
-        # Q_N: the switch lines, contacted below from the turned Q_N route and above for the latch; without
-        # them, an li1 strip through both rows' gap
-        if self.slot is None:
-            group = groups(self.bottom, "Q_N")[0]
-            lines(group, (BOTTOM, TOP))
-            switch_bottom = contact(group, BOTTOM, "Q_N")[0]
-            switch_top = contact(group, TOP, "Q_N")[0]
+        # Every group's contact in one search: the largest group of D lines on the bottom row, which holds
+        # the pin; the top row's feedback lines (D_N), fed from the turned D route; the stacked switch lines
+        # (Q_N), contacted below from the turned Q_N route and above for the latch; the cross-coupled lines,
+        # contacted below from the turned r route; then the single fingers of the bottom row.
+        single_switches = [group for group in switch_groups if group not in stacked]
+        requests = [(d_groups[0], BOTTOM, "D", False)]
+        requests += [(group, TOP, "D_N", True) for group in d_n_groups]
+        requests += [(group, half, "Q_N", True) for group in stacked[:1] for half in (BOTTOM, TOP)]
+        requests += [(groups(self.bottom, "s")[0], BOTTOM, "s", True)]
+        requests += [(group, BOTTOM, "Q_N", True) for group in single_switches]
+        requests += [(group, BOTTOM, "clk_n", True) for group in tail_singles]
+        pads = iter(place(requests))
+        d_pads = [next(pads)]
+        pen.pin("D", d_pads[0][1], BOTTOM)
+        d_n_pads = [next(pads)[0] for group in d_n_groups]
+        if stacked:
+            switch_bottom, switch_top = next(pads)[0], next(pads)[0]
         else:
+            # without them, Q_N crosses on an li1 strip through both rows' gap
             pen.li((x(self.slot) - LI, ZONE - PAD_LI, x(self.slot) + LI, HEIGHT - ZONE + PAD_LI), BOTTOM)
             switch_bottom = switch_top = x(self.slot)
-
-        # s: the cross-coupled lines, up to the r side's nfet, contacted below the rail from the turned r route
-        cross = groups(self.top, "s")[0]
-        lines(cross, (BOTTOM, TOP))
-        up(cross[-1], TOP, "XNR")
-        cross_pad = contact(cross, BOTTOM, "s")[0]
+        cross_pad = next(pads)[0]
+        switch_singles = [next(pads)[0] for group in single_switches]
+        d_pads = [d_pads[0][0]]
+        for group in tail_singles:
+            found = next(pads)[0]
+            pen.li((found - LI, LANE[0], found + LI, ZONE), BOTTOM)
         pen.li((x(e) - LI, nfet_top["XNR"][1], x(e) + LI, pfet_low), TOP)
-
-        for group in d_groups[1:]:
-            lines(group, (BOTTOM,))
-            d_pads.append(contact(group, BOTTOM, "D")[0])
 
         # reset of the arm: from the nearest arm contact of the top row across to the nfet
         pen.li((x(arm) - LI, jog[0], x(arm) + LI, pfet_low), TOP)
@@ -606,9 +721,6 @@ class Half:
         pen.li((x(g + 1) - LI, nfet_top["XRR"][1], x(g + 1) + LI, jog[1]), TOP)
 
         # latch: Q_N from beside its inner end, r beside its outer end, Q from the pfet across to the nfets
-        for column in (a + 1, a + 3):
-            down(column, TOP)
-            up(column, TOP, "XNQ1")
         stub(a + 1, a - 2, TOP)
         stub(a + 3, a + 4, TOP)
         pen.li((x(a) - LI, jog[0], x(a) + LI, pfet_low), TOP)
@@ -622,8 +734,9 @@ class Half:
         router.add("tail", BOTTOM, [(x(column), "p") for column in self.bottom.contacts("tail")], ("A",))
         router.add("arm_r", TOP, [(x(column), "p") for column in self.top.contacts("arm_r")], ("A",))
         router.add("D", BOTTOM, [(pad, "g") for pad in d_pads] + [(turned - pad, "g") for pad in d_n_pads])
-        router.add("r", TOP, [(x(a + 4), "g"), (x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad, "g")])
-        router.add("Q", TOP, [(x(a), "p"), (turned - switch_bottom, "g")])
+        router.add("r", TOP, [(x(a + 4), "g"), (x(e), "n")])
+        router.add("r", TOP, [(x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad, "g")])
+        router.add("Q", TOP, [(x(a), "p"), (turned - switch_bottom, "g")] + [(turned - pad, "g") for pad in switch_singles])
         router.add("Q_N", TOP, [(switch_top, "g"), (x(a - 2), "g")])
 
     def draw_inverter(self, pen, router):
@@ -634,6 +747,8 @@ class Half:
         if nfets > count:
             raise ValueError("the clock inverter has more nfet than pfet fingers")
         pfet = {i: ("c", "VPWR")}
+        if self.tail_single:
+            pfet |= {i - 2: ("c", "tail"), i - 1: ("g", "clk_n", "XPT")}
         for finger in range(count):
             pfet[i + 2 * finger + 1] = ("g", "CLK", "XPC")
             pfet[i + 2 * finger + 2] = ("c", ("clk_n", "VPWR")[finger % 2])
@@ -642,8 +757,8 @@ class Half:
         for finger in range(nfets):
             nfet[i + 2 * finger + 3] = ("g", "CLK", "XNC")
             nfet[i + 2 * finger + 4] = ("c", ("VGND", "clk_n")[finger % 2])
-        last = max(pfet)
-        pen.strip("p", BOTTOM, pfet, i, last, self.width("XPC"))
+        first, last = min(pfet), max(pfet)
+        pen.strip("p", BOTTOM, pfet, first, last, self.width("XPC"))
         pen.strip("n", BOTTOM, nfet, i + 2, max(nfet), self.width("XNC"))
         pfet_low, pfet_high = contact_span("p", self.width("XPC"))
         nfet_low, nfet_high = contact_span("n", self.width("XNC"))
@@ -652,18 +767,25 @@ class Half:
             if item == ("c", "VPWR"):
                 pen.li((x(column) - LI, pfet_high, x(column) + LI, tech.ROW_HEIGHT), BOTTOM)
                 pen.cell.vpwr.append(x(column))
-            elif item[0] == "c":
+            elif item[0] == "c" and item[1] == "clk_n":
                 pen.li((x(column) - LI, nfet_high if column in nfet else LANE[0], x(column) + LI, pfet_low), BOTTOM)
-            else:
+            elif item[0] == "g" and item[1] == "CLK":
                 top = gate_span("n", self.width("XNC"))[1] if column in nfet else BAR[0]
                 pen.poly((x(column) - LINE, top, x(column) + LINE, line_low), BOTTOM)
         for column, item in nfet.items():
             if item == ("c", "VGND"):
                 pen.li((x(column) - LI, 0, x(column) + LI, nfet_low), BOTTOM)
-        pen.poly((x(last - 1) - LINE, BAR[0], x(i) + LINE, BAR[1]), BOTTOM)
-        pad = pen.poly_contact(x(i), BOTTOM)
+        # CLK on a bar under its lines, contacted at the outer end, clear of the lane's riser
+        pen.poly((x(last - 1) - LINE, BAR[0], x(last) + LINE, BAR[1]), BOTTOM)
+        pen.poly((x(i + 1) - LINE, BAR[0], x(last - 1) + LINE, BAR[1]), BOTTOM)
+        pad = pen.poly_contact(x(last), BOTTOM)
         pen.pin("CLK", pad, BOTTOM)
-
+        if self.tail_single:
+            # the odd tail finger: its line down to a contact on the lane, its tail contact on the tail bus
+            pen.poly((x(i - 1) - LINE, BAR[0], x(i - 1) + LINE, line_low), BOTTOM)
+            pad = pen.poly_contact(x(i - 1), BOTTOM)
+            pen.li((pad[0], LANE[0], pad[2], pad[1]), BOTTOM)
+            router.add("tail", BOTTOM, [(x(i - 2), "p"), (x(0), "p")], ("A",), turned=False)
 
 
 def rail_vias(cell):
@@ -680,7 +802,17 @@ def rail_vias(cell):
 
 def draw(name="prism_sadfe_1", feedback=True):
     sizes = {key: value for key, value in SIZES.items() if feedback or key not in ("XM1", "XM2")}
-    half = Half(sizes, feedback)
+    failure = None
+    for rows in plans(sizes, feedback):
+        try:
+            return draw_rows(name, sizes, feedback, rows)
+        except ValueError as error:
+            failure = error
+    raise failure or ValueError("no order of the core chains; change the finger counts")
+
+
+def draw_rows(name, sizes, feedback, rows):
+    half = Half(sizes, feedback, rows)
     sites = half.extent() + half.extent() % 2
     centre = sites * PITCH
     reach = LI + RULES["li1.space"]
