@@ -111,10 +111,11 @@ def other(net, pair):
     return pair[1] if net == pair[0] else pair[0]
 
 
-def aligned_start(rows, net, least=0, lead=None):
+def aligned_start(rows, net, least=0, lead=None, wall=None):
     """First column from `least` where every row can go on with `net`, by plain diffusion or after a break.
 
-    `lead` gives a row's columns that must come before that column on a diffusion of their own.
+    `lead` gives a row's columns that must come before that column on a diffusion of their own; no
+    diffusion is stretched across the column `wall`.
     """
     lead = lead or {}
     column = max([row.end for row in rows] + [least])
@@ -122,11 +123,17 @@ def aligned_start(rows, net, least=0, lead=None):
     def fits(row):
         if lead.get(row):
             return column - lead[row] >= row.end + BREAK
-        return column >= row.end + BREAK or row.net() == net and column >= row.end and (column - row.end) % 2 == 0
+        return column >= row.end + BREAK or stretches(row, net, column, wall)
 
     while not all(fits(row) for row in rows):
         column += 1
     return column
+
+
+def stretches(row, net, column, wall):
+    """Whether `row` can reach `column` by plain diffusion, ending on `net`."""
+    crossed = wall is not None and row.end < wall < column
+    return row.net() == net and column >= row.end and (column - row.end) % 2 == 0 and not crossed
 
 
 def chain(node, blocks):
@@ -243,10 +250,10 @@ def plan(sizes, feedback, order):
             row.add(net, device, other(row.net(), ends))
 
     # cross-coupled pair last, so that both rows end on r; an odd finger leads the bottom row's part
-    column = aligned_start(rows, "arm_r", 0 if slot is None else slot + 2, lead={bottom: 2 * cross_single})
+    column = aligned_start(rows, "arm_r", 0 if slot is None else slot + 2, {bottom: 2 * cross_single}, slot)
     for row in rows:
         lead = 2 * cross_single if row is bottom else 0
-        if not lead and row.net() == "arm_r" and column >= row.end and (column - row.end) % 2 == 0:
+        if not lead and stretches(row, "arm_r", column, slot):
             row.fill(column)
         else:
             row.start(column - lead, "r" if lead else "arm_r")
@@ -269,7 +276,9 @@ BAR = (ZONE - PAD_REACH, ZONE + PAD_REACH)  # poly bars that join gate lines, as
 UNDERPASS = (BAR[0] - RULES["poly.space"] - RULES["poly.width"], BAR[0] - RULES["poly.space"])
 # met1 tracks: over the pfet row (A, B), on the poly contacts (C), between (D), on the nfet row (E)
 LEVELS = {"A": 2210, "B": 1870, "C": ZONE, "D": 850, "E": 510}
-LANDING = {"g": "C", "n": "E"}
+TRUNKS = tuple(LEVELS)
+LEVELS["L"] = LOW_ZONE  # landings on poly contacts below the band only
+LANDING = {"g": "C", "l": "L", "n": "E"}
 # li1 lane of the clock inverter's output, between the nfet row and the poly contacts
 LANE = (600, 600 + RULES["li1.width"])
 
@@ -362,7 +371,7 @@ class Router:
         self.fixed = [("VGND", (-10 ** 6, -rail, 10 ** 6, rail)), ("VGND", (-10 ** 6, HEIGHT - rail, 10 ** 6, HEIGHT + rail)),
                       ("VPWR", (-10 ** 6, tech.ROW_HEIGHT - rail, 10 ** 6, tech.ROW_HEIGHT + rail))]
 
-    def add(self, net, half, landings, levels=tuple(LEVELS), turned=True):
+    def add(self, net, half, landings, levels=TRUNKS, turned=True):
         """`landings` are (x, kind): 'p' a pfet contact (lands on A or B), 'g' a poly contact, 'n' an nfet contact.
 
         `turned` False draws the route once, as it is given.
@@ -587,7 +596,9 @@ class Half:
             columns = [middle] + [column for column in group if column != middle]
             if stubs:
                 columns += [group[-1] + 1, group[0] - 1]
-            return [(column, low) for low in (False, True) for column in columns]
+            # a pin stays on the band, which holds an li1 track
+            return [(column, low) for low in ((False,) if net in ("D", "D_N") and not stubs else (False, True))
+                    for column in columns]
 
         def place(requests):
             """A free place for every (group, half, net, stubs) request, searched in turn."""
@@ -620,7 +631,7 @@ class Half:
                 if low:
                     margin = MCON + RULES["npc.licon_enclosure"]
                     pen.rect("npc", (x(column) - margin, y - margin, x(column) + margin, NPC_BAND[0]), half)
-                pads.append((x(column), pen.poly_contact(x(column), half, y)))
+                pads.append(((x(column), "l" if low else "g"), pen.poly_contact(x(column), half, y)))
             return pads
 
         def lines(group, halves):
@@ -698,21 +709,20 @@ class Half:
         requests += [(group, BOTTOM, "Q_N", True) for group in single_switches]
         requests += [(group, BOTTOM, "clk_n", True) for group in tail_singles]
         pads = iter(place(requests))
-        d_pads = [next(pads)]
-        pen.pin("D", d_pads[0][1], BOTTOM)
+        d_pad, pin = next(pads)
+        pen.pin("D", pin, BOTTOM)
         d_n_pads = [next(pads)[0] for group in d_n_groups]
         if stacked:
             switch_bottom, switch_top = next(pads)[0], next(pads)[0]
         else:
             # without them, Q_N crosses on an li1 strip through both rows' gap
             pen.li((x(self.slot) - LI, ZONE - PAD_LI, x(self.slot) + LI, HEIGHT - ZONE + PAD_LI), BOTTOM)
-            switch_bottom = switch_top = x(self.slot)
+            switch_bottom = switch_top = (x(self.slot), "g")
         cross_pad = next(pads)[0]
         switch_singles = [next(pads)[0] for group in single_switches]
-        d_pads = [d_pads[0][0]]
         for group in tail_singles:
-            found = next(pads)[0]
-            pen.li((found - LI, LANE[0], found + LI, ZONE), BOTTOM)
+            box = next(pads)[1]
+            pen.li((box[0], LANE[0], box[2], box[1]), BOTTOM)
         pen.li((x(e) - LI, nfet_top["XNR"][1], x(e) + LI, pfet_low), TOP)
 
         # reset of the arm: from the nearest arm contact of the top row across to the nfet
@@ -733,11 +743,11 @@ class Half:
         turned = 2 * pen.centre
         router.add("tail", BOTTOM, [(x(column), "p") for column in self.bottom.contacts("tail")], ("A",))
         router.add("arm_r", TOP, [(x(column), "p") for column in self.top.contacts("arm_r")], ("A",))
-        router.add("D", BOTTOM, [(pad, "g") for pad in d_pads] + [(turned - pad, "g") for pad in d_n_pads])
+        router.add("D", BOTTOM, [d_pad] + [(turned - pad, kind) for pad, kind in d_n_pads])
         router.add("r", TOP, [(x(a + 4), "g"), (x(e), "n")])
-        router.add("r", TOP, [(x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad, "g")])
-        router.add("Q", TOP, [(x(a), "p"), (turned - switch_bottom, "g")] + [(turned - pad, "g") for pad in switch_singles])
-        router.add("Q_N", TOP, [(switch_top, "g"), (x(a - 2), "g")])
+        router.add("r", TOP, [(x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad[0], cross_pad[1])])
+        router.add("Q", TOP, [(x(a), "p")] + [(turned - pad, kind) for pad, kind in [switch_bottom] + switch_singles])
+        router.add("Q_N", TOP, [switch_top, (x(a - 2), "g")])
 
     def draw_inverter(self, pen, router):
         """The clock inverter, drawn once at the left end of the bottom row."""
