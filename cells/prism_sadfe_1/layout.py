@@ -668,6 +668,18 @@ class Half:
         pen.li((x(self.inverter + 2) - LI, LANE[0], x(clock) + LI, LANE[1]), BOTTOM)
         pen.li((x(clock) - LI, LANE[0], x(clock) + LI, ZONE), BOTTOM)
 
+        # An odd tail finger of the half sits at the end of the bottom row, on the lane; on the left it shares
+        # the clock inverter's VPWR contact.
+        i = self.inverter
+        if self.tail_single:
+            single = {i - 2: ("c", "tail"), i - 1: ("g", "clk_n", "XPT"), i: ("c", "VPWR")}
+            pen.strip("p", BOTTOM, single, i - 2, i, self.pfet)
+            pen.li((x(i) - LI, pfet_high, x(i) + LI, tech.ROW_HEIGHT), BOTTOM)
+            pen.cell.vpwr.append(pen.place((x(i), 0, x(i), 0), BOTTOM)[0][0])
+            pen.poly((x(i - 1) - LINE, BAR[0], x(i - 1) + LINE, line_low), BOTTOM)
+            pad = pen.poly_contact(x(i - 1), BOTTOM)
+            pen.li((pad[0], LANE[0], pad[2], pad[1]), BOTTOM)
+
         # every group of lines and its bar first, so that the contacts see all of them
         d_groups = sorted(groups(self.bottom, "D"), key=len, reverse=True)
         d_n_groups = groups(self.top, "D_N")
@@ -741,7 +753,12 @@ class Half:
         if router is None:
             return
         turned = 2 * pen.centre
-        router.add("tail", BOTTOM, [(x(column), "p") for column in self.bottom.contacts("tail")], ("A",))
+        # The tail bus of each half reaches the other half's first tail contact, because the middle
+        # contact is VPWR when each half has an odd number of tail pairs.
+        tail = [(x(column), "p") for column in self.bottom.contacts("tail")] + [(turned - x(min(self.top.contacts("tail"))), "p")]
+        if self.tail_single:
+            tail.append((x(self.inverter - 2), "p"))
+        router.add("tail", BOTTOM, tail, ("A",))
         router.add("arm_r", TOP, [(x(column), "p") for column in self.top.contacts("arm_r")], ("A",))
         router.add("D", BOTTOM, [d_pad] + [(turned - pad, kind) for pad, kind in d_n_pads])
         router.add("r", TOP, [(x(a + 4), "g"), (x(e), "n")])
@@ -757,8 +774,6 @@ class Half:
         if nfets > count:
             raise ValueError("the clock inverter has more nfet than pfet fingers")
         pfet = {i: ("c", "VPWR")}
-        if self.tail_single:
-            pfet |= {i - 2: ("c", "tail"), i - 1: ("g", "clk_n", "XPT")}
         for finger in range(count):
             pfet[i + 2 * finger + 1] = ("g", "CLK", "XPC")
             pfet[i + 2 * finger + 2] = ("c", ("clk_n", "VPWR")[finger % 2])
@@ -767,8 +782,8 @@ class Half:
         for finger in range(nfets):
             nfet[i + 2 * finger + 3] = ("g", "CLK", "XNC")
             nfet[i + 2 * finger + 4] = ("c", ("VGND", "clk_n")[finger % 2])
-        first, last = min(pfet), max(pfet)
-        pen.strip("p", BOTTOM, pfet, first, last, self.width("XPC"))
+        last = max(pfet)
+        pen.strip("p", BOTTOM, pfet, i, last, self.width("XPC"))
         pen.strip("n", BOTTOM, nfet, i + 2, max(nfet), self.width("XNC"))
         pfet_low, pfet_high = contact_span("p", self.width("XPC"))
         nfet_low, nfet_high = contact_span("n", self.width("XNC"))
@@ -790,12 +805,6 @@ class Half:
         pen.poly((x(i + 1) - LINE, BAR[0], x(last - 1) + LINE, BAR[1]), BOTTOM)
         pad = pen.poly_contact(x(last), BOTTOM)
         pen.pin("CLK", pad, BOTTOM)
-        if self.tail_single:
-            # the odd tail finger: its line down to a contact on the lane, its tail contact on the tail bus
-            pen.poly((x(i - 1) - LINE, BAR[0], x(i - 1) + LINE, line_low), BOTTOM)
-            pad = pen.poly_contact(x(i - 1), BOTTOM)
-            pen.li((pad[0], LANE[0], pad[2], pad[1]), BOTTOM)
-            router.add("tail", BOTTOM, [(x(i - 2), "p"), (x(0), "p")], ("A",), turned=False)
 
 
 def rail_vias(cell):
