@@ -647,7 +647,7 @@ class Half:
         clock = 2  # the clk_n contact sits between the first two tail lines, clear of the lines beyond them
         taken[BOTTOM].append(x(clock))
         taken[TOP] += [x(a - 2), x(a + 4)]
-        strips[TOP] += [x(e), x(a), x(a + 1), x(a + 2)] + [x(column) for column in range(g + 1, arm + 1)]
+        strips[TOP] += [x(e), x(a), x(a + 1), x(a + 2)] + [x(column) for column in range(outer + 1, arm + 1)]
         if self.slot is not None:
             for half in (BOTTOM, TOP):
                 strips[half].append(x(self.slot))
@@ -739,8 +739,8 @@ class Half:
 
         # reset of the arm: from the nearest arm contact of the top row across to the nfet
         pen.li((x(arm) - LI, jog[0], x(arm) + LI, pfet_low), TOP)
-        pen.li((min(x(arm), x(g + 1)) - LI, jog[0], max(x(arm), x(g + 1)) + LI, jog[1]), TOP)
-        pen.li((x(g + 1) - LI, nfet_top["XRR"][1], x(g + 1) + LI, jog[1]), TOP)
+        pen.li((min(x(arm), x(outer + 1)) - LI, jog[0], max(x(arm), x(outer + 1)) + LI, jog[1]), TOP)
+        pen.li((x(outer + 1) - LI, nfet_top["XRR"][1], x(outer + 1) + LI, jog[1]), TOP)
 
         # latch: Q_N from beside its inner end, r beside its outer end, Q from the pfet across to the nfets
         stub(a + 1, a - 2, TOP)
