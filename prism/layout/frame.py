@@ -142,13 +142,14 @@ class CellLayout:
         self.pin("VNB", "pwell", (0, -RAIL_LI1 // 2, width, RAIL_LI1 // 2))
 
     def _rail_pieces(self):
+        """Stretches of the VPWR rail's li1 between the gaps; a piece under li1's minimum area is left out."""
+        shortest = -(-RULES["li1.area"] // RAIL_LI1)
         pieces, start = [], 0
-        for x0, x1 in self.rail_gaps:
-            if x0 > start:
-                pieces.append((start, x0))
+        for x0, x1 in self.rail_gaps + [(self.width, self.width)]:
+            if x0 - start >= shortest or start == 0 or x0 == self.width:
+                if x0 > start:
+                    pieces.append((start, x0))
             start = max(start, x1)
-        if start < self.width:
-            pieces.append((start, self.width))
         return pieces
 
     # devices

@@ -25,6 +25,7 @@ RULES = {
     # li1 and met1
     "li1.width": 170,
     "li1.space": 170,
+    "li1.area": 56100,  # nm2
     "li1.licon_enclosure_end": 80,
     "mcon.size": 170,
     "mcon.space": 190,
