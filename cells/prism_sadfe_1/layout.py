@@ -97,6 +97,12 @@ class Row:
             self.end += 2
             self.runs[-1][1] = self.end
 
+    @classmethod
+    def of(cls, items):
+        row = cls()
+        row.items = dict(items)
+        return row
+
     def net(self):
         return self.items[self.end][1]
 
@@ -491,7 +497,27 @@ class Half:
         self.reset = max(self.tails)
 
     def extent(self):
-        return max(self.latch + 4, self.inverter + 2 * self.sizes["XPC"][0]) + MARGIN
+        return max(max(self.latch_items()[0]), self.inverter + 2 * self.sizes["XPC"][0]) + MARGIN
+
+    def latch_items(self):
+        """The latch's pfets and nfets on the top row: a pull-up stack over an nfet pair per branch, every
+        other branch turned, so that neighbouring branches share their Q or VPWR contact."""
+        branches = self.sizes["XPQ1"][0]
+        if not branches == self.sizes["XPQ2"][0] == self.sizes["XNQ1"][0] == self.sizes["XNQ2"][0]:
+            raise ValueError("the latch is drawn as branches of one pull-up stack over one nfet pair, so XPQ1, "
+                             "XPQ2, XNQ1 and XNQ2 need one finger count")
+        pfets, nfets = {}, {}
+        for branch in range(branches):
+            start = self.latch + 4 * branch
+            order = [("Q", "Q_N", "pq", "r", "VPWR"), ("VPWR", "r", "pq", "Q_N", "Q")][branch % 2]
+            for offset, net in enumerate(order):
+                if offset % 2:
+                    pfets[start + offset] = ("g", net, {"Q_N": "XPQ2", "r": "XPQ1"}[net])
+                    nfets[start + offset] = ("g", net, {"Q_N": "XNQ2", "r": "XNQ1"}[net])
+                else:
+                    pfets[start + offset] = ("c", net)
+                    nfets[start + offset] = ("c", "Q" if net == "pq" else "VGND")
+        return pfets, nfets
 
     def width(self, name):
         return self.sizes[name][1]
@@ -508,9 +534,8 @@ class Half:
         for half, row in rows:
             for first, last in row.runs:
                 pen.strip("p", half, row.items, first, last, self.pfet)
-        latch = {a: ("c", "Q"), a + 1: ("g", "Q_N", "XPQ2"), a + 2: ("c", "pq"), a + 3: ("g", "r", "XPQ1"),
-                 a + 4: ("c", "VPWR")}
-        pen.strip("p", TOP, latch, a, a + 4, self.pfet)
+        latch, latch_nfets = self.latch_items()
+        pen.strip("p", TOP, latch, a, max(latch), self.pfet)
 
         # nfets: both resets of the r side under the tail lines, the r side of the regenerative pair, the latch
         tails = self.tails[:2]
@@ -521,8 +546,7 @@ class Half:
             (TOP, {inner - 1: ("c", "r"), inner: ("g", "clk_n", "XRR"), inner + 1: ("c", "VGND"),
                    outer: ("g", "clk_n", "XRAR"), outer + 1: ("c", "arm_r")}, "XRR"),
             (TOP, {e - 2: ("c", "VGND"), e - 1: ("g", "s", "XNR"), e: ("c", "r")}, "XNR"),
-            (TOP, {a: ("c", "VGND"), a + 1: ("g", "Q_N", "XNQ2"), a + 2: ("c", "Q"), a + 3: ("g", "r", "XNQ1"),
-                   a + 4: ("c", "VGND")}, "XNQ1"),
+            (TOP, latch_nfets, "XNQ1"),
         ]
         for half, items, name in nfets:
             pen.strip("n", half, items, min(items), max(items), self.width(name))
@@ -575,6 +599,7 @@ class Half:
         for half, items, name in nfets:
             nfet_columns[half] |= set(range(min(items) - 2, max(items) + 3))
         pad_space = 2 * PAD_SIDE + RULES["poly.space"]
+        outermost = max(latch)
         strip_space = 2 * LI + RULES["li1.space"]
         lane = (2, self.inverter + 2)
 
@@ -594,8 +619,10 @@ class Half:
         def candidates(group, half, net, stubs):
             middle = group[len(group) // 2]
             columns = [middle] + [column for column in group if column != middle]
+            columns += list(range(group[0] + 1, group[-1], 2))
             if stubs:
-                columns += [group[-1] + 1, group[0] - 1]
+                columns += [group[-1] + 1, group[0] - 1, group[-1] + 3, group[0] - 3]
+            columns = [column for column in columns if column <= outermost]
             # a pin stays on the band, which holds an li1 track
             return [(column, low) for low in ((False,) if net in ("D", "D_N") and not stubs else (False, True))
                     for column in columns]
@@ -646,8 +673,11 @@ class Half:
         jog = (ZONE - PAD_LI, ZONE - PAD_LI + RULES["li1.width"])
         clock = 2  # the clk_n contact sits between the first two tail lines, clear of the lines beyond them
         taken[BOTTOM].append(x(clock))
-        taken[TOP] += [x(a - 2), x(a + 4)]
-        strips[TOP] += [x(e), x(a), x(a + 1), x(a + 2)] + [x(column) for column in range(outer + 1, arm + 1)]
+        # the latch's Q joins, each from a pfet Q contact across to the nfet Q contact beside it
+        jogs = [(column, nfet) for column, item in latch.items() if item == ("c", "Q")
+                for nfet in (column - 2, column + 2) if latch_nfets.get(nfet) == ("c", "Q")]
+        strips[TOP] += [x(e)] + [x(column) for column in range(outer + 1, arm + 1)]
+        strips[TOP] += [x(column) for pfet, nfet in jogs for column in range(min(pfet, nfet), max(pfet, nfet) + 1)]
         if self.slot is not None:
             for half in (BOTTOM, TOP):
                 strips[half].append(x(self.slot))
@@ -704,10 +734,14 @@ class Half:
         lines(cross, (TOP,))
         up(cross[-1], TOP, "XNR")
         reach[TOP].add(cross[-1])
-        for column in (a + 1, a + 3):
-            down(column, TOP)
-            up(column, TOP, "XNQ1")
-            reach[TOP].add(column)
+        latch_lines = {net: groups(Row.of(latch), net) for net in ("Q_N", "r")}
+        for net, found in latch_lines.items():
+            for group in found:
+                for column in group:
+                    down(column, TOP)
+                    up(column, TOP, "XNQ1")
+                    reach[TOP].add(column)
+                bar(group[0], group[-1], TOP)
 
         # Every group's contact in one search: the largest group of D lines on the bottom row, which holds
         # the pin; the top row's feedback lines (D_N), fed from the turned D route; the stacked switch lines
@@ -720,6 +754,7 @@ class Half:
         requests += [(groups(self.bottom, "s")[0], BOTTOM, "s", True)]
         requests += [(group, BOTTOM, "Q_N", True) for group in single_switches]
         requests += [(group, BOTTOM, "clk_n", True) for group in tail_singles]
+        requests += [(group, TOP, net, True) for net in ("Q_N", "r") for group in latch_lines[net]]
         pads = iter(place(requests))
         d_pad, pin = next(pads)
         pen.pin("D", pin, BOTTOM)
@@ -735,6 +770,7 @@ class Half:
         for group in tail_singles:
             box = next(pads)[1]
             pen.li((box[0], LANE[0], box[2], box[1]), BOTTOM)
+        latch_pads = {net: [next(pads)[0] for group in latch_lines[net]] for net in ("Q_N", "r")}
         pen.li((x(e) - LI, nfet_top["XNR"][1], x(e) + LI, pfet_low), TOP)
 
         # reset of the arm: from the nearest arm contact of the top row across to the nfet
@@ -742,12 +778,11 @@ class Half:
         pen.li((min(x(arm), x(outer + 1)) - LI, jog[0], max(x(arm), x(outer + 1)) + LI, jog[1]), TOP)
         pen.li((x(outer + 1) - LI, nfet_top["XRR"][1], x(outer + 1) + LI, jog[1]), TOP)
 
-        # latch: Q_N from beside its inner end, r beside its outer end, Q from the pfet across to the nfets
-        stub(a + 1, a - 2, TOP)
-        stub(a + 3, a + 4, TOP)
-        pen.li((x(a) - LI, jog[0], x(a) + LI, pfet_low), TOP)
-        pen.li((min(x(a), x(a + 2)) - LI, jog[0], max(x(a), x(a + 2)) + LI, jog[1]), TOP)
-        pen.li((x(a + 2) - LI, nfet_top["XNQ1"][1], x(a + 2) + LI, jog[1]), TOP)
+        # latch: Q from each pfet Q contact across to the nfet Q contact beside it, with the pin on the first
+        for pfet, nfet in jogs:
+            pen.li((x(pfet) - LI, jog[0], x(pfet) + LI, pfet_low), TOP)
+            pen.li((min(x(pfet), x(nfet)) - LI, jog[0], max(x(pfet), x(nfet)) + LI, jog[1]), TOP)
+            pen.li((x(nfet) - LI, nfet_top["XNQ1"][1], x(nfet) + LI, jog[1]), TOP)
         pen.pin("Q", (x(a + 1) - LI, jog[0], x(a + 1) + LI, jog[1]), TOP)
 
         if router is None:
@@ -761,10 +796,14 @@ class Half:
         router.add("tail", BOTTOM, tail, ("A",))
         router.add("arm_r", TOP, [(x(column), "p") for column in self.top.contacts("arm_r")], ("A",))
         router.add("D", BOTTOM, [d_pad] + [(turned - pad, kind) for pad, kind in d_n_pads])
-        router.add("r", TOP, [(x(a + 4), "g"), (x(e), "n")])
+        router.add("r", TOP, latch_pads["r"] + [(x(e), "n")])
         router.add("r", TOP, [(x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad[0], cross_pad[1])])
-        router.add("Q", TOP, [(x(a), "p")] + [(turned - pad, kind) for pad, kind in [switch_bottom] + switch_singles])
-        router.add("Q_N", TOP, [switch_top, (x(a - 2), "g")])
+        outputs = [(x(column), "p") for column, item in latch.items() if item == ("c", "Q")]
+        router.add("Q", TOP, outputs + [(turned - pad, kind) for pad, kind in [switch_bottom] + switch_singles])
+        router.add("Q_N", TOP, [switch_top] + latch_pads["Q_N"])
+        inner_nodes = [(x(column), "p") for column, item in latch.items() if item == ("c", "pq")]
+        if len(inner_nodes) > 1:
+            router.add("pq", TOP, inner_nodes)
 
     def draw_inverter(self, pen, router):
         """The clock inverter, drawn once at the left end of the bottom row."""
