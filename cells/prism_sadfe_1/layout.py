@@ -336,12 +336,6 @@ class Pen:
         self.cell.device(kind, half if self.side == 0 else 1 - half, start,
                          {"w": width, "columns": columns}, nets)
 
-    def contact(self, kind, width, column, half):
-        """li1 box of a source or drain contact at `column`, in the half's frame."""
-        x = self.x(column)
-        low, high = contact_span(kind, width)
-        return (x - LI, low, x + LI, high)
-
     def poly_contact(self, x, half, y=ZONE):
         self.poly((x - PAD_SIDE, y - PAD_REACH, x + PAD_SIDE, y + PAD_REACH), half)
         self.rect("licon1", (x - MCON, y - MCON, x + MCON, y + MCON), half)
@@ -419,14 +413,32 @@ class Router:
         return False
 
     def solve(self):
-        order = sorted(range(len(self.routes)), key=lambda index: (len(self.routes[index][3]), -self.span(self.routes[index])))
+        """A track for every route; where none is found, routes of three landings or more are split into
+        hops between neighbouring landings, each on a track of its own."""
+        chosen = self.search(self.routes)
+        if chosen is None:
+            hops = []
+            for net, half, landings, levels, turned in self.routes:
+                ordered = sorted(landings)
+                if len(levels) > 1 and len(ordered) > 2:
+                    hops += [(net, half, list(pair), levels, turned) for pair in zip(ordered, ordered[1:])]
+                else:
+                    hops.append((net, half, landings, levels, turned))
+            self.routes = hops
+            chosen = self.search(self.routes)
+        if chosen is None:
+            raise ValueError("the met1 routes found no tracks; the finger counts leave too little room")
+        return chosen
+
+    def search(self, routes):
+        order = sorted(range(len(routes)), key=lambda index: (len(routes[index][3]), -self.span(routes[index])))
         chosen = {}
 
-        def search(position, placed):
+        def place(position, placed):
             if position == len(order):
                 return True
             index = order[position]
-            route = self.routes[index]
+            route = routes[index]
             for level in route[3]:
                 drawn = [self.shapes(route, level, turned) for turned in ((False, True) if route[4] else (False,))]
                 if any(self.clash(net, boxes, placed) for net, boxes, vias in drawn):
@@ -435,13 +447,11 @@ class Router:
                     continue
                 chosen[index] = level
                 added = [(net, box) for net, boxes, vias in drawn for box in boxes]
-                if search(position + 1, placed + added):
+                if place(position + 1, placed + added):
                     return True
             return False
 
-        if not search(0, list(self.fixed)):
-            raise ValueError("the met1 routes found no tracks; the finger counts leave too little room")
-        return chosen
+        return chosen if place(0, list(self.fixed)) else None
 
     def span(self, route):
         xs = [x for x, kind in route[2]]
@@ -471,9 +481,8 @@ def groups(row, net):
 class Half:
     """The left half of the cell: its rows, its nfets, its latch, and everything that joins them."""
 
-    def __init__(self, sizes, feedback, rows):
+    def __init__(self, sizes, rows):
         self.sizes = sizes
-        self.feedback = feedback
         widths = {width for name, (count, width) in sizes.items() if name.startswith(("XP", "XM"))}
         if len(widths) != 1:
             raise ValueError(f"every pfet finger must have one width, not {sorted(widths)}")
@@ -481,6 +490,9 @@ class Half:
         for name, size in sizes.items():
             if partner(name) in sizes and sizes[partner(name)] != size:
                 raise ValueError(f"{name} and {partner(name)} must have the same size")
+        for name in ("XRR", "XRAR", "XNR"):
+            if sizes[name][0] != 1:
+                raise ValueError(f"{name} is drawn with one finger under its gate line")
         self.bottom, self.top, self.slot = rows
         if not (self.bottom.net() == self.top.net() == "r" and self.bottom.end == self.top.end):
             raise ValueError("both rows must end on r; change the finger counts")
@@ -497,26 +509,18 @@ class Half:
         self.reset = max(self.tails)
 
     def extent(self):
-        return max(max(self.latch_items()[0]), self.inverter + 2 * self.sizes["XPC"][0]) + MARGIN
+        return max(max(self.latch_items()[0]), max(self.inverter_items()[0])) + MARGIN
 
     def latch_items(self):
-        """The latch's pfets and nfets on the top row: a pull-up stack over an nfet pair per branch, every
-        other branch turned, so that neighbouring branches share their Q or VPWR contact."""
-        branches = self.sizes["XPQ1"][0]
-        if not branches == self.sizes["XPQ2"][0] == self.sizes["XNQ1"][0] == self.sizes["XNQ2"][0]:
-            raise ValueError("the latch is drawn as branches of one pull-up stack over one nfet pair, so XPQ1, "
-                             "XPQ2, XNQ1 and XNQ2 need one finger count")
-        pfets, nfets = {}, {}
-        for branch in range(branches):
-            start = self.latch + 4 * branch
-            order = [("Q", "Q_N", "pq", "r", "VPWR"), ("VPWR", "r", "pq", "Q_N", "Q")][branch % 2]
-            for offset, net in enumerate(order):
-                if offset % 2:
-                    pfets[start + offset] = ("g", net, {"Q_N": "XPQ2", "r": "XPQ1"}[net])
-                    nfets[start + offset] = ("g", net, {"Q_N": "XNQ2", "r": "XNQ1"}[net])
-                else:
-                    pfets[start + offset] = ("c", net)
-                    nfets[start + offset] = ("c", "Q" if net == "pq" else "VGND")
+        """The latch's pfets and nfets on the top row: the pull-up stack over the nfet pair."""
+        if any(self.sizes[name][0] != 1 for name in ("XPQ1", "XPQ2", "XNQ1", "XNQ2")):
+            raise ValueError("the SR latch is drawn with one finger per device; a second pull-up branch finds no "
+                             "contacts and met1 tracks beside the latch")
+        a = self.latch
+        pfets = {a: ("c", "Q"), a + 1: ("g", "Q_N", "XPQ2"), a + 2: ("c", "pq"), a + 3: ("g", "r", "XPQ1"),
+                 a + 4: ("c", "VPWR")}
+        nfets = {a: ("c", "VGND"), a + 1: ("g", "Q_N", "XNQ2"), a + 2: ("c", "Q"), a + 3: ("g", "r", "XNQ1"),
+                 a + 4: ("c", "VGND")}
         return pfets, nfets
 
     def width(self, name):
@@ -584,17 +588,14 @@ class Half:
         def bar(first, last, half):
             pen.poly((min(x(first), x(last)) - LINE, BAR[0], max(x(first), x(last)) + LINE, BAR[1]), half)
 
-        def stub(line, column, half):
-            pen.poly((min(x(line), x(column)) - LINE, BAR[0], max(x(line), x(column)) + LINE, BAR[1]), half)
-            return pen.poly_contact(x(column), half)
-
         # Poly contacts of neighbouring lines would come closer than poly.space, and one beside an li1
         # strip closer than li1.space, so each contact takes the first free place near its lines: on the
         # npc band, or below it where the lines beside it end at their pfet.
         taken = {BOTTOM: [], TOP: []}
         strips = {BOTTOM: [], TOP: []}
         reach = {BOTTOM: set(), TOP: set()}
-        rows_by_half = {BOTTOM: self.bottom, TOP: self.top}
+        rows_by_half = {BOTTOM: Row.of(self.bottom.items | self.inverter_items()[0]),
+                        TOP: Row.of(self.top.items | latch)}
         nfet_columns = {BOTTOM: set(), TOP: set()}
         for half, items, name in nfets:
             nfet_columns[half] |= set(range(min(items) - 2, max(items) + 3))
@@ -622,7 +623,14 @@ class Half:
             columns += list(range(group[0] + 1, group[-1], 2))
             if stubs:
                 columns += [group[-1] + 1, group[0] - 1, group[-1] + 3, group[0] - 3]
-            columns = [column for column in columns if column <= outermost]
+            row = rows_by_half[half].items
+
+            def crossed(column):
+                line = group[-1] if column > group[-1] else group[0]
+                between = range(min(line, column) + 1, max(line, column))
+                return any(row.get(other, ("",))[0] == "g" and row[other][1] != net for other in between)
+
+            columns = [column for column in columns if column <= outermost and not crossed(column)]
             # a pin stays on the band, which holds an li1 track
             return [(column, low) for low in ((False,) if net in ("D", "D_N") and not stubs else (False, True))
                     for column in columns]
@@ -801,26 +809,30 @@ class Half:
         outputs = [(x(column), "p") for column, item in latch.items() if item == ("c", "Q")]
         router.add("Q", TOP, outputs + [(turned - pad, kind) for pad, kind in [switch_bottom] + switch_singles])
         router.add("Q_N", TOP, [switch_top] + latch_pads["Q_N"])
-        inner_nodes = [(x(column), "p") for column, item in latch.items() if item == ("c", "pq")]
-        if len(inner_nodes) > 1:
-            router.add("pq", TOP, inner_nodes)
+
+    def inverter_items(self):
+        """The clock inverter's pfets and nfets at the end of the bottom row. The nfet starts under the
+        second line, so that nothing of it lies in the way of the lane to the tail lines."""
+        i = self.inverter
+        count, nfets = self.sizes["XPC"][0], self.sizes["XNC"][0]
+        if nfets >= count:
+            raise ValueError("the clock inverter's nfet sits under all but its first pfet line, so XNC needs "
+                             "fewer fingers than XPC")
+        pfet = {i: ("c", "VPWR")}
+        for finger in range(count):
+            pfet[i + 2 * finger + 1] = ("g", "CLK", "XPC")
+            pfet[i + 2 * finger + 2] = ("c", ("clk_n", "VPWR")[finger % 2])
+        nfet = {i + 2: ("c", "clk_n")}
+        for finger in range(nfets):
+            nfet[i + 2 * finger + 3] = ("g", "CLK", "XNC")
+            nfet[i + 2 * finger + 4] = ("c", ("VGND", "clk_n")[finger % 2])
+        return pfet, nfet
 
     def draw_inverter(self, pen, router):
         """The clock inverter, drawn once at the left end of the bottom row."""
         x = pen.x
         i = self.inverter
-        count, nfets = self.sizes["XPC"][0], self.sizes["XNC"][0]
-        if nfets > count:
-            raise ValueError("the clock inverter has more nfet than pfet fingers")
-        pfet = {i: ("c", "VPWR")}
-        for finger in range(count):
-            pfet[i + 2 * finger + 1] = ("g", "CLK", "XPC")
-            pfet[i + 2 * finger + 2] = ("c", ("clk_n", "VPWR")[finger % 2])
-        # the nfet starts under the second line, so that nothing of it lies in the lane's way
-        nfet = {i + 2: ("c", "clk_n")}
-        for finger in range(nfets):
-            nfet[i + 2 * finger + 3] = ("g", "CLK", "XNC")
-            nfet[i + 2 * finger + 4] = ("c", ("VGND", "clk_n")[finger % 2])
+        pfet, nfet = self.inverter_items()
         last = max(pfet)
         pen.strip("p", BOTTOM, pfet, i, last, self.width("XPC"))
         pen.strip("n", BOTTOM, nfet, i + 2, max(nfet), self.width("XNC"))
@@ -870,7 +882,7 @@ def draw(name="prism_sadfe_1", feedback=True):
 
 
 def draw_rows(name, sizes, feedback, rows):
-    half = Half(sizes, feedback, rows)
+    half = Half(sizes, rows)
     sites = half.extent() + half.extent() % 2
     centre = sites * PITCH
     reach = LI + RULES["li1.space"]
