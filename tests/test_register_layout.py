@@ -79,3 +79,30 @@ def test_latch_of_two_branches_is_refused(monkeypatch):
     monkeypatch.setattr(GENERATOR, "SIZES", resized(XPQ1=2, XPQ2=2, XPQN1=2, XPQN2=2))
     with pytest.raises(ValueError, match="one finger per device"):
         GENERATOR.draw("nokit_cell")
+
+
+# the fault that leaves out M2
+def gate_fingers(layout, net):
+    return sum(kind == "p" and gate == net for kind, gate, width, length in layout.devices)
+
+
+def test_m2_fault_leaves_out_only_m2(tmp_path):
+    import importlib.util
+    import shutil
+    import sys
+
+    from prism.layout.build import ROOT
+
+    sys.path.insert(0, str(ROOT / "tests"))
+    from patching import apply_patch
+
+    shutil.copytree(ROOT / "cells" / "prism_sadfe_1", tmp_path / "cells" / "prism_sadfe_1")
+    apply_patch(ROOT / "tests" / "faults" / "sadfe_m2_removed.patch", tmp_path)
+    assert "XM2 " not in (tmp_path / "cells" / "prism_sadfe_1" / "prism_sadfe_1.cdl").read_text()
+    spec = importlib.util.spec_from_file_location("patched_sadfe", tmp_path / "cells" / "prism_sadfe_1" / "layout.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    before, after = GENERATOR.draw(), patched.draw()
+    # M2 and the latch's XPQ2 take Q_N on their gates, M1 and XPQN2 take Q
+    assert (gate_fingers(before, "Q_N"), gate_fingers(before, "Q")) == (3, 3)
+    assert (gate_fingers(after, "Q_N"), gate_fingers(after, "Q")) == (1, 3)
