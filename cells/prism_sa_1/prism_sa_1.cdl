@@ -4,16 +4,16 @@
 * clock inverter; the tail conducts and the resets let go while CLK is high
 XPC clk_n CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 XNC clk_n CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPT tail clk_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=8
+XPT tail clk_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
 * input pair: D feeds the arm that decides 0, D_N the arm that decides 1
-XPD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=7
-XPDN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=7
+XPD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
+XPDN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
 * the feedback pairs of prism_sadfe_1, fed from the tail without M1 and M2, so that the inputs and
 * both arms carry the same capacitance as there
-XPFRD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFRN arm_r D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFSD arm_s D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFSN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
+XPFRD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFRN arm_r D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFSD arm_s D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFSN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 * regenerative latch
 XPS s r arm_s VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 XPR r s arm_r VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2

@@ -4,16 +4,16 @@
 * clock inverter; the tail conducts and the resets let go while CLK is high
 XPC clk_n CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 XNC clk_n CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPT tail clk_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=8
+XPT tail clk_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
 * input pair: D feeds the arm that decides 0, D_N the arm that decides 1
-XPD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=7
-XPDN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=7
+XPD arm_r D tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
+XPDN arm_s D_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=12
 * feedback pairs, one into each arm, and M1 and M2, which feed the pair of the arm that the stored
 * decision does not hold: M2 while Q is high, M1 while Q is low
-XPFRD arm_r D fr VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFRN arm_r D_N fr VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFSD arm_s D fs VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
-XPFSN arm_s D_N fs VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15
+XPFRD arm_r D fr VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFRN arm_r D_N fr VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFSD arm_s D fs VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
+XPFSN arm_s D_N fs VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 XM1 fs Q tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 XM2 fr Q_N tail VPB sky130_fd_pr__pfet_01v8 w=0.89 l=0.15 m=2
 * regenerative latch
