@@ -30,7 +30,7 @@ endef
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
 .PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention \
-	completion completion-mc test clean
+	completion completion-mc register test clean
 
 all: signoff
 
@@ -148,6 +148,15 @@ completion-mc: $(BUILD)/gds/.built
 	signoff extract signoff/prism.toml --out $(BUILD)/completion-mc/extract
 	$(PY) -m prism.checks.completion --sweep --out $(BUILD)/completion-mc --report $(COMPLETION_MC_REPORT) \
 		$(COMPLETION_JOBS)
+
+# Input pair, tap and offset of the sense-amplifier registers: the pair's current against an nfet pair,
+# the tap at every input level and supply, and the offset over mismatch on the extracted cells; writes
+# doc/results/register.rst
+REGISTER_JOBS := $(if $(JOBS),--jobs $(JOBS))
+
+register: $(BUILD)/gds/.built
+	signoff extract signoff/prism.toml --out $(BUILD)/register/extract
+	$(PY) -m prism.studies.register --netlists $(BUILD)/extracted $(REGISTER_JOBS)
 
 # Unit tests
 test: $(VENV)/.installed
