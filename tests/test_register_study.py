@@ -150,3 +150,20 @@ print abs(i(vd))
     alone = float(re.search(r"abs\(i\(vd\)\)\s*=\s*(" + spice.NUMBER + ")", log)[1])
     assert current == pytest.approx(alone, rel=0.02)
     assert current > 1e-6
+
+
+def test_no_threshold_is_reported_as_none(monkeypatch):
+    def dead(*arguments):
+        raise register.NoThreshold("no threshold")
+    monkeypatch.setattr(register, "threshold", dead)
+    assert register.threshold_or_none(NETLIST, TT, 0.9, 0, None) is None
+    tap = register.Tap(None, 0.01)
+    assert not tap.decided and tap.tap is None and tap.offset is None
+
+
+def test_other_errors_are_not_swallowed(monkeypatch):
+    def broken(*arguments):
+        raise spice.SpiceError("ngspice crashed")
+    monkeypatch.setattr(register, "threshold", broken)
+    with pytest.raises(spice.SpiceError):
+        register.threshold_or_none(NETLIST, TT, 0.9, 0, None)

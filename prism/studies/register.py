@@ -41,12 +41,17 @@ PRESET_V = 0.3
 HIGH_NS = 4.0
 # a decided register has its outputs this far apart, as a share of VDD
 DECIDED = 0.8
+NO_DECISION = "no decision"
 
 DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s+(.*)$", re.I)
 
 
 class StudyError(Exception):
     pass
+
+
+class NoThreshold(StudyError):
+    """Both ends of the span gave the same decision, or none."""
 
 
 # netlists
@@ -164,7 +169,7 @@ def threshold(netlist, point, common, stored, folder, seed=None, offset=0.0, spa
                                                       offset, ngspice))
     low, high = -span, span
     if decider(low) != 0 or decider(high) != 1:
-        raise StudyError(f"{netlist.cell} at {point[0]} {point[2]:g} V, {common:.3g} V: no threshold within "
+        raise NoThreshold(f"{netlist.cell} at {point[0]} {point[2]:g} V, {common:.3g} V: no threshold within "
                          f"+-{span * 1e3:.0f} mV after a stored {stored}")
     while high - low > resolution:
         middle = (low + high) / 2
@@ -182,12 +187,16 @@ class Tap:
     after_1: float
 
     @property
+    def decided(self):
+        return self.after_0 is not None and self.after_1 is not None
+
+    @property
     def tap(self):
-        return (self.after_1 - self.after_0) / 2
+        return (self.after_1 - self.after_0) / 2 if self.decided else None
 
     @property
     def offset(self):
-        return (self.after_1 + self.after_0) / 2
+        return (self.after_1 + self.after_0) / 2 if self.decided else None
 
 
 def worst(values, key=abs):
@@ -205,15 +214,23 @@ def pool_map(function, jobs, processes):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
+def threshold_or_none(*arguments):
+    """The threshold, or None where the register makes no decision across the whole span."""
+    try:
+        return threshold(*arguments)
+    except NoThreshold:
+        return None
+
+
 def tap_runs(netlist, points, commons, folder, processes, seed=None):
-    """{(point name, vdd, common): Tap}."""
+    """{(point name, vdd, common): Tap}; a stored decision with no threshold leaves None in the Tap."""
     jobs = []
     for point in points:
         for common in commons(point[2]):
             for stored in (0, 1):
                 name = f"{netlist.label}_{point[0]}_{point[2]:g}_{common:.3f}_{stored}" + (f"_s{seed}" if seed else "")
                 jobs.append((netlist, point, common, stored, Path(folder) / name, seed))
-    found = pool_map(threshold, jobs, processes)
+    found = pool_map(threshold_or_none, jobs, processes)
     taps = {}
     for (_, point, common, stored, _, _), value in zip(jobs, found):
         taps.setdefault((point[0], point[2], common), {})[stored] = value
@@ -350,11 +367,13 @@ def run(netlists, out, report, samples, jobs):
     for netlist in variants:
         taps = tap_runs(netlist, SIGNOFF_CORNERS + STUDY_CORNERS, commons_at, out / "taps", jobs)
         for (name, vdd, common), tap in taps.items():
-            rows.append([netlist.label, f"{name}, {vdd:g} V", f"{common:.3f}", f"{tap.after_0 * 1e3:+.1f}",
-                         f"{tap.after_1 * 1e3:+.1f}", f"{tap.tap * 1e3:.1f}"])
+            millivolts = [NO_DECISION if value is None else f"{value * 1e3:+.1f}"
+                          for value in (tap.after_0, tap.after_1, tap.tap)]
+            rows.append([netlist.label, f"{name}, {vdd:g} V", f"{common:.3f}", *millivolts])
     sections.append(("Tap", "Threshold after each stored decision and the tap (half their difference), by bisection "
                      f"to {RESOLUTION_V * 1e3:g} mV, nominal models. {SADFE} is the extracted cell; hvt_feedback is its "
-                     "schematic with pfet_01v8_hvt feedback pairs.",
+                     "schematic with pfet_01v8_hvt feedback pairs. 'no decision' marks a stored decision after which "
+                     f"the register took the same decision, or none, at both ends of +-{SPAN_V * 1e3:.0f} mV.",
                      table(["netlist", "corner and supply", "common mode (V)", "after 0 (mV)", "after 1 (mV)", "tap (mV)"],
                            rows)))
 
