@@ -16,6 +16,8 @@ AND2 = cells.get("prism_dr_and2_1")
 XOR2 = cells.get("prism_dr_xor2_1")
 GATES = ["prism_dr_and2_1", "prism_dr_xor2_1"]
 MODELS = [ROOT / "cells" / name / f"{name}.v" for name in GATES]
+REGISTERS = ["prism_sadfe_1", "prism_sa_1"]
+TT = ROOT / "lib" / "prism_rails__tt_025C_1v80.lib"
 
 
 def tool(name):
@@ -222,7 +224,7 @@ def test_garbled_when_fails(when, message):
     ("missing_cell.lib", [], "{lib}:2: library small has no cell prism_dr_xor2_1"),
     ("missing_arc.lib", [], "{lib}:14: cell prism_dr_and2_1 has no timing from B_N to Y"),
     ("small.lib", ["prism_dr_maj4_1"], "no cell 'prism_dr_maj4_1' in the cell table"),
-    ("small.lib", ["prism_sa_1"], "prism_sa_1 has no dual-rail output, and the specify writer takes only such cells"),
+    ("small.lib", ["prism_d2s_2"], "prism_d2s_2 has no dual-rail output, and the specify writer takes only such cells"),
 ])
 def test_a_missing_input_writes_nothing(tmp_path, lib, names, message):
     with pytest.raises(verilog.VerilogError) as error:
@@ -238,6 +240,56 @@ def test_a_template_without_markers_writes_nothing(tmp_path):
     assert str(error.value) == (f"{template}: needs one line '// specify from Liberty: begin' "
                                 "and after it one line '// specify from Liberty: end'")
     assert not (tmp_path / "out").exists()
+
+
+# registers
+
+def test_register_models_are_copied_unchanged(tmp_path):
+    written = verilog.generate(SMALL, tmp_path, REGISTERS)
+    for path in written:
+        model = ROOT / "cells" / path.stem / path.name
+        assert path.read_bytes() == model.read_bytes()
+        assert path.read_text().split("\n")[0] == verilog.REGISTER_HEADER
+
+
+def test_the_committed_library_gives_the_committed_models(tmp_path):
+    written = verilog.generate(TT, tmp_path)
+    assert sorted(path.stem for path in written) == sorted(cell.name for cell in cells.built())
+    for path in written:
+        assert path.read_bytes() == (ROOT / "cells" / path.stem / path.name).read_bytes(), path.name
+
+
+REGISTER = ROOT / "cells" / "prism_sa_1" / "prism_sa_1.v"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (verilog.REGISTER_HEADER, verilog.HEADER, "prism_sa_1 is clocked, so the first line must be"),
+    ("module prism_sa_1 (", "module prism_sa (", "no module prism_sa_1"),
+    ("    assign Q = q;\n", "    assign Q = q;\n    specify\n        (CLK => Q) = 0.2;\n    endspecify\n",
+     "prism_sa_1 is clocked, and its model may hold no specify block yet"),
+    ("    assign Q = q;\n", f"    assign Q = q;\n    {verilog.BEGIN}\n    {verilog.END}\n",
+     "prism_sa_1 is clocked, and its model may hold no specify block yet"),
+])
+def test_a_register_model_that_the_writer_would_change_writes_nothing(tmp_path, old, new, message):
+    text = REGISTER.read_text()
+    assert text.count(old) == 1
+    template = tmp_path / "templates" / "prism_sa_1" / "prism_sa_1.v"
+    template.parent.mkdir(parents=True)
+    template.write_text(text.replace(old, new))
+    (tmp_path / "templates" / "prism_dr_and2_1").mkdir()
+    shutil.copy(MODELS[0], tmp_path / "templates" / "prism_dr_and2_1")
+    with pytest.raises(verilog.VerilogError) as error:
+        verilog.generate(SMALL, tmp_path / "out", ["prism_dr_and2_1", "prism_sa_1"], templates=tmp_path / "templates")
+    assert str(error.value).startswith(f"{template}: {message}")
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_line_says_which_models_were_copied(tmp_path, capsys):
+    assert verilog.main(["--lib", str(TT), "--out", str(tmp_path), "prism_dr_and2_1", "prism_sa_1"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"wrote {tmp_path / 'prism_dr_and2_1.v'}",
+                       f"copied {tmp_path / 'prism_sa_1.v'} unchanged, because prism_sa_1 is clocked and the "
+                       "Liberty has no sequential arcs yet"]
 
 
 def test_command_line_reports_a_failure(tmp_path, capsys):

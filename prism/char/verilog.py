@@ -15,6 +15,9 @@ TEMPLATES = ROOT / "cells"
 COMMAND = "python -m prism.char.verilog"
 
 HEADER = "// specify block filled by prism/char/verilog.py from the tt Liberty; the rest is written by hand"
+# The Liberty holds no clocked cell yet, so a register's model is copied as it is written.
+REGISTER_HEADER = ("// written by hand and copied unchanged by prism/char/verilog.py, with no specify block until the "
+                   "tt Liberty has clock to Q, setup and hold")
 BEGIN = "// specify from Liberty: begin"
 END = "// specify from Liberty: end"
 
@@ -270,8 +273,20 @@ def fill(template, cell, found, where):
     return "\n".join(lines[:begin + 1] + block + lines[end:])
 
 
+def unfilled(template, cell, where):
+    """A clocked cell's model, as it is written."""
+    if template.split("\n")[0] != REGISTER_HEADER:
+        raise VerilogError(f"{where}: {cell.name} is clocked, so the first line must be {REGISTER_HEADER!r}")
+    if not re.search(rf"^\s*module\s+{re.escape(cell.name)}\b", template, re.M):
+        raise VerilogError(f"{where}: no module {cell.name}")
+    if re.search(rf"^\s*(specify\b|{re.escape(BEGIN)}|{re.escape(END)})", template, re.M):
+        raise VerilogError(f"{where}: {cell.name} is clocked, and its model may hold no specify block yet")
+    return template
+
+
 def generate(lib, out, names=(), templates=TEMPLATES):
-    """Write out/CELL.v for each named cell (default: every built cell); nothing is written on an error."""
+    """Write out/CELL.v for each named cell (default: every built cell); nothing is written on an error.
+    A clocked cell's model is written as it stands."""
     try:
         chosen = [cell_table.get(name) for name in names] if names else cell_table.built()
     except KeyError as error:
@@ -279,7 +294,7 @@ def generate(lib, out, names=(), templates=TEMPLATES):
     texts = {}
     try:
         library = reader.read(lib)
-        found = {cell.name: arcs(library, cell) for cell in chosen}
+        found = {cell.name: arcs(library, cell) for cell in chosen if not cell.clock}
     except reader.LibertyError as error:
         raise VerilogError(str(error)) from None
     for cell in chosen:
@@ -288,7 +303,10 @@ def generate(lib, out, names=(), templates=TEMPLATES):
             text = template.read_text()
         except FileNotFoundError:
             raise VerilogError(f"no Verilog template {template}") from None
-        texts[Path(out) / f"{cell.name}.v"] = fill(text, cell, found[cell.name], str(template))
+        if cell.clock:
+            texts[Path(out) / f"{cell.name}.v"] = unfilled(text, cell, str(template))
+        else:
+            texts[Path(out) / f"{cell.name}.v"] = fill(text, cell, found[cell.name], str(template))
     Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
         path.write_text(text)
@@ -307,7 +325,10 @@ def main(argv=None):
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     for path in written:
-        print(f"wrote {path}")
+        if cell_table.get(path.stem).clock:
+            print(f"copied {path} unchanged, because {path.stem} is clocked and the Liberty has no sequential arcs yet")
+        else:
+            print(f"wrote {path}")
     return 0
 
 

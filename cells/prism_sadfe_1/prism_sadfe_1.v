@@ -1,0 +1,34 @@
+// written by hand and copied unchanged by prism/char/verilog.py, with no specify block until the tt Liberty has clock to Q, setup and hold
+`timescale 1ns / 1ps
+`default_nettype none
+
+// Sense-amplifier register with decision feedback. Q takes D and Q_N takes D_N at the rising edge of
+// CLK, and both hold until the next edge. The feedback only moves the amplifier's threshold toward a
+// change of Q, so a legal pair is stored as in prism_sa_1. A pair with both rails at one level at the
+// edge leaves the decision to the offset and the tap, and the register stores x.
+module prism_sadfe_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB,
+`endif
+    input wire CLK,
+    input wire D,
+    input wire D_N,
+    output wire Q,
+    output wire Q_N
+);
+    reg q, sample;
+
+    // An edge that ends at x or z stores x unless the sample equals what is held, as in the kit's flops.
+    always @(posedge CLK) begin
+        sample = (D ^ D_N) === 1'b1 ? D : 1'bx;
+        q <= CLK === 1'b1 || sample === q ? sample : 1'bx;
+    end
+
+    assign Q = q;
+    assign Q_N = !q;
+endmodule
+
+`default_nettype wire
