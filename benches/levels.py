@@ -20,6 +20,7 @@ from prism.checks import contention  # noqa: E402
 MODELS = spice.MODELS
 BUILD = ROOT / "build" / "levels"
 LOW_INPUT = 0.25
+LEFT_OUT = "the bench holds static input vectors and drives no clock"
 
 
 class LevelsError(Exception):
@@ -55,6 +56,12 @@ def logic(cell):
         return cell_table.logic(cell)
     except cell_table.CellError as error:
         raise LevelsError(error.args[0]) from None
+
+
+def default_cells():
+    """(every built dual-rail gate, names of the built clocked cells left out)."""
+    cells, clocked = cell_table.without_clock(cell_table.built())
+    return [cell.name for cell in cells if is_gate(cell.name)], clocked
 
 
 def label(vector):
@@ -272,7 +279,7 @@ def main(argv=None):
                         help="one corner (default: all)")
     parser.add_argument("--out", type=Path, default=BUILD, help="folder for runs and CELL.json")
     arguments = parser.parse_args(argv)
-    names = arguments.cells or [cell.name for cell in cell_table.built() if is_gate(cell.name)]
+    names, left_out = (arguments.cells, []) if arguments.cells else default_cells()
     corners = [corner for corner in CORNERS if not arguments.corner or corner.name in arguments.corner]
     try:
         results = measure(names, arguments.netlist, corners, arguments.out)
@@ -281,6 +288,8 @@ def main(argv=None):
         return 1
     for name, result in results.items():
         print(table(name, result) + "\n")
+    if left_out:
+        print(cell_table.left_out(left_out, LEFT_OUT))
     return 0
 
 

@@ -113,7 +113,7 @@ CELLS = [
     Cell("prism_s2d_2", ("A",), _rails("Y"), "Y = A", "buf_2", drive=2, pairs=_pairs("Y"), built=True,
          kit_complement="inv_2"),
     Cell("prism_sadfe_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK, with decision feedback",
-         "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK"),
+         "dfxtp_1", pairs=_pairs("D", "Q"), clock="CLK", built=True),
     Cell("prism_dr_mux2_1", _rails("A0", "A1", "S"), _rails("Y"), "Y = S ? A1 : A0", "mux2_1",
          pairs=_pairs("A0", "A1", "S", "Y")),
     Cell("prism_dr_ao21_1", _rails("A1", "A2", "B1"), _rails("Y"), "Y = A1 & A2 | B1", "a21o_1",
@@ -121,7 +121,7 @@ CELLS = [
     Cell("prism_dr_sum3_1", _rails("A", "B", "C"), _rails("Y"), "Y = A ^ B ^ C", "xor3_1",
          pairs=_pairs("A", "B", "C", "Y")),
     Cell("prism_sa_1", ("CLK", "D", "D_N"), _rails("Q"), "Q = D at rising CLK", "dfxtp_1",
-         pairs=_pairs("D", "Q"), clock="CLK"),
+         pairs=_pairs("D", "Q"), clock="CLK", built=True),
     Cell("prism_d2s_2", _rails("A"), ("X",), "X = A", "buf_2", drive=2, pairs=_pairs("A")),
     Cell("prism_eqinv_1", ("A", "P", "N"), ("Y",), "Y = !A", "inv_1"),
 ]
@@ -138,6 +138,22 @@ def get(name):
 
 def built():
     return [cell for cell in CELLS if cell.built]
+
+
+# clocked cells
+
+def without_clock(cells):
+    """(the cells without a clock, the names of the clocked ones), each in the order given."""
+    cells = list(cells)
+    return [cell for cell in cells if not cell.clock], [cell.name for cell in cells if cell.clock]
+
+
+def left_out(names, reason):
+    """The sentence with which a tool states the clocked cells that it leaves out, or "" for none."""
+    if not names:
+        return ""
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"{listed} {'is' if len(names) == 1 else 'are'} clocked and left out, because {reason}."
 
 
 # logic of the dual-rail gates
@@ -172,8 +188,10 @@ def check_dual_rail(cell):
 def check_dual_rail_output(cell):
     """The cell, if its outputs are one rail pair and it has no clock; inputs may be single rails,
     as the converter prism_s2d_2 has."""
+    if cell.clock:
+        raise CellError(f"{cell.name} is clocked")
     outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
-    if cell.clock or len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
+    if len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
         raise CellError(f"{cell.name} has no dual-rail output")
     return cell
 

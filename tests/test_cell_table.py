@@ -6,10 +6,14 @@ import pytest
 
 from prism import cells
 
+import undrawn
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "prism.toml"
 CASES = ROOT / "tests" / "cases" / "cell_table"
 AND2 = cells.get("prism_dr_and2_1")
+SADFE = cells.get("prism_sadfe_1")
+FULL_SWING = [0, "vdd"]
 
 
 class TableError(Exception):
@@ -93,11 +97,41 @@ def legal_differences(config, cell):
     return differences(found, input_pairs(cell), "legal pair", cell.name)
 
 
-def levels_differences(config, cell):
+def stated_levels(config, cell):
     levels = setting(config, cell.name, "levels") or {}
     if not isinstance(levels, dict):
         raise TableError(f"{cell.name}: levels {levels!r} is no table")
-    return differences(set(levels), set(cell.pins), "levels pin", cell.name)
+    return levels
+
+
+def levels_differences(config, cell):
+    return differences(set(stated_levels(config, cell)), set(cell.pins), "levels pin", cell.name)
+
+
+def gate_output_levels(config):
+    """The one swing that every built cell with a dual-rail output and no clock states for its output rails."""
+    found = {}
+    for cell in cells.built():
+        outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
+        if cell.clock or len(outputs) != 1:
+            continue
+        levels = stated_levels(config, cell)
+        for rail in outputs[0]:
+            level = levels.get(rail)
+            found.setdefault(tuple(level) if isinstance(level, list) else level, []).append(f"{cell.name} {rail}")
+    if len(found) != 1 or not isinstance(next(iter(found)), tuple):
+        raise TableError(f"the gates do not state their outputs at one swing: {found}")
+    return list(next(iter(found)))
+
+
+def register_levels_differences(config, cell):
+    """A clocked cell's paired inputs at the swing that the gates state for their outputs, because gates
+    feed them, and its clock and outputs at full swing."""
+    levels, swing = stated_levels(config, cell), gate_output_levels(config)
+    expected = {cell.clock: FULL_SWING} | {pin: FULL_SWING for pin in cell.outputs}
+    expected |= {rail: swing for pair in cell.pairs if pair[0] in cell.inputs for rail in pair}
+    return [f"{cell.name}: {pin} is stated at {levels[pin]}, not {level}"
+            for pin, level in expected.items() if pin in levels and levels[pin] != level]
 
 
 # views
@@ -138,14 +172,18 @@ def view_paths(cell):
     return {view: folder / f"{cell.name}.{view}" for view in ("cdl", "lef", "v")} | {"layout": folder / "layout.py"}
 
 
-def port_differences(cell, cdl, lef, verilog):
+def written_port_differences(cell, cdl, verilog):
+    """Ports of the views written by hand, the schematic in the cell table's order."""
     found = []
     ports = cdl_ports(cdl, cell.name)
     if ports != list(cell.ports):
         found.append(f"{cell.name}: the CDL has the ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
-    found += differences(lef_pins(lef, cell.name), set(cell.ports), "LEF pin", cell.name)
-    found += differences(verilog_ports(verilog, cell.name), set(cell.ports), "Verilog port", cell.name)
-    return found
+    return found + differences(verilog_ports(verilog, cell.name), set(cell.ports), "Verilog port", cell.name)
+
+
+def port_differences(cell, cdl, lef, verilog):
+    return written_port_differences(cell, cdl, verilog) + differences(lef_pins(lef, cell.name), set(cell.ports),
+                                                                      "LEF pin", cell.name)
 
 
 # the project as it stands
@@ -165,7 +203,21 @@ def test_levels_name_every_pin(name):
     assert levels_differences(read_config(CONFIG), cells.get(name)) == []
 
 
+@pytest.mark.parametrize("name", [cell.name for cell in cells.built() if cell.clock])
+def test_register_levels_follow_the_gates(name):
+    assert register_levels_differences(read_config(CONFIG), cells.get(name)) == []
+
+
 @pytest.mark.parametrize("name", [cell.name for cell in cells.built()])
+def test_written_views_follow_the_port_order(name):
+    cell = cells.get(name)
+    paths = view_paths(cell)
+    absent = [str(paths[view].relative_to(ROOT)) for view in ("cdl", "v") if not paths[view].is_file()]
+    assert not absent, f"missing views: {absent}"
+    assert written_port_differences(cell, paths["cdl"].read_text(), paths["v"].read_text()) == []
+
+
+@pytest.mark.parametrize("name", undrawn.built_cells())
 def test_views_follow_the_port_order(name):
     cell = cells.get(name)
     paths = view_paths(cell)
@@ -174,6 +226,26 @@ def test_views_follow_the_port_order(name):
     assert f'"{name}"' in paths["layout"].read_text()
     texts = {view: paths[view].read_text() for view in ("cdl", "lef", "v")}
     assert port_differences(cell, texts["cdl"], texts["lef"], texts["v"]) == []
+
+
+# clocked cells
+
+def test_the_table_tells_clocked_cells_apart():
+    others, clocked = cells.without_clock(cells.CELLS)
+    assert clocked == ["prism_sadfe_1", "prism_sa_1"]
+    assert all(not cell.clock for cell in others) and len(others) + len(clocked) == len(cells.CELLS)
+    assert cells.without_clock([AND2]) == ([AND2], [])
+
+
+@pytest.mark.parametrize("names, sentence", [
+    ([], ""),
+    (["prism_sa_1"], "prism_sa_1 is clocked and left out, because it has no bench."),
+    (["prism_sadfe_1", "prism_sa_1"],
+     "prism_sadfe_1 and prism_sa_1 are clocked and left out, because it has no bench."),
+    (["one", "two", "three"], "one, two and three are clocked and left out, because it has no bench."),
+])
+def test_a_tool_states_the_clocked_cells_it_leaves_out(names, sentence):
+    assert cells.left_out(names, "it has no bench") == sentence
 
 
 # cells missing or extra
@@ -278,6 +350,37 @@ def test_legal_taken_away_is_found():
     assert len(legal_differences(config, AND2)) == 2
 
 
+def own_block(config, name):
+    return next(entry for entry in config["cell"] if entry["name"] == name)
+
+
+def with_cell(name, key, value):
+    """The configuration with one key of a cell's own block set, or taken out with None."""
+    config = read_config(CONFIG)
+    if value is None:
+        del own_block(config, name)[key]
+    else:
+        own_block(config, name)[key] = value
+    return config
+
+
+def test_a_single_pair_without_brackets_is_read():
+    assert legal_pairs("D ^ D_N") == {"D ^ D_N"}
+
+
+@pytest.mark.parametrize("legal, found", [
+    (None, ["prism_sadfe_1: no legal pair D ^ D_N",
+            "prism_sadfe_1: legal pair A ^ A_N does not match the cell table",
+            "prism_sadfe_1: legal pair B ^ B_N does not match the cell table"]),
+    ("", ["prism_sadfe_1: no legal pair D ^ D_N"]),
+    ("(D ^ D_N) & (CLK ^ Q)", ["prism_sadfe_1: legal pair CLK ^ Q does not match the cell table"]),
+    ("D ^ Q", ["prism_sadfe_1: no legal pair D ^ D_N",
+               "prism_sadfe_1: legal pair D ^ Q does not match the cell table"]),
+])
+def test_a_register_legal_that_misses_its_pair_is_found(legal, found):
+    assert legal_differences(with_cell(SADFE.name, "legal", legal), SADFE) == found
+
+
 @pytest.mark.parametrize("expression", ["(A ^ A_N) & (B ^", "(A | A_N) & (B ^ B_N)", "A ^ A_N ^ B", "(A ^ A_N) && (B ^ B_N)",
                                         ["A", "A_N"]])
 def test_a_garbled_legal_fails(expression):
@@ -304,10 +407,54 @@ def test_an_extra_pin_in_levels_is_found():
         "prism_dr_and2_1: levels pin C does not match the cell table"]
 
 
+def test_register_levels_as_committed_are_read():
+    config = read_config(CONFIG)
+    assert gate_output_levels(config) == [0.25, "vdd - 0.05"]
+    assert register_levels_differences(config, SADFE) == []
+
+
+@pytest.mark.parametrize("pin, level, stated", [
+    ("D", [0.25, "vdd"], [0.25, "vdd - 0.05"]),
+    ("D_N", [0, "vdd - 0.05"], [0.25, "vdd - 0.05"]),
+    ("CLK", [0.25, "vdd"], FULL_SWING),
+    ("Q", [0.25, "vdd - 0.05"], FULL_SWING),
+    ("Q_N", [0, "vdd - 0.05"], FULL_SWING),
+])
+def test_a_register_pin_at_another_swing_is_found(pin, level, stated):
+    config = read_config(CONFIG)
+    config = with_cell(SADFE.name, "levels", own_block(config, SADFE.name)["levels"] | {pin: level})
+    assert register_levels_differences(config, SADFE) == [f"prism_sadfe_1: {pin} is stated at {level}, not {stated}"]
+
+
+def test_register_levels_taken_from_the_library_are_found():
+    missing = [f"prism_sadfe_1: no levels pin {pin}" for pin in ("CLK", "D", "D_N", "Q", "Q_N")]
+    extra = [f"prism_sadfe_1: levels pin {pin} does not match the cell table"
+             for pin in ("A", "A_N", "B", "B_N", "Y", "Y_N")]
+    assert levels_differences(with_cell(SADFE.name, "levels", None), SADFE) == missing + extra
+
+
+def test_gates_that_state_their_outputs_at_two_swings_fail():
+    levels = own_block(read_config(CONFIG), "prism_dr_maj3_1")["levels"] | {"Y_N": [0.3, "vdd - 0.05"]}
+    config = with_cell("prism_dr_maj3_1", "levels", levels)
+    with pytest.raises(TableError, match="one swing"):
+        register_levels_differences(config, SADFE)
+
+
+def test_a_gate_output_without_levels_fails():
+    levels = dict(read_config(CONFIG)["library"]["levels"])
+    del levels["Y"]
+    with pytest.raises(TableError, match="one swing"):
+        gate_output_levels(with_library("levels", levels))
+
+
 # views
 
 def real(view):
     return view_paths(AND2)[view].read_text()
+
+
+def real_register(view):
+    return view_paths(SADFE)[view].read_text()
 
 
 def test_outputs_in_the_wrong_order_are_found():
@@ -327,6 +474,33 @@ def test_a_lef_pin_missing_is_found():
 def test_an_extra_verilog_port_is_found():
     found = port_differences(AND2, real("cdl"), real("lef"), (CASES / "and2_extra_pin.v").read_text())
     assert found == ["prism_dr_and2_1: Verilog port C does not match the cell table"]
+
+
+def register_model(old, new):
+    model = real_register("v")
+    assert model.count(old) == 1
+    return model.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ("    output wire Q,\n    output wire Q_N\n", "    output wire Q\n", "prism_sadfe_1: no Verilog port Q_N"),
+    ("    input wire CLK,\n", "    input wire CLK,\n    input wire RESET_B,\n",
+     "prism_sadfe_1: Verilog port RESET_B does not match the cell table"),
+])
+def test_a_register_model_with_other_ports_is_found(old, new, found):
+    assert written_port_differences(SADFE, real_register("cdl"), register_model(old, new)) == [found]
+
+
+def test_a_register_model_with_a_garbled_port_list_fails():
+    model = register_model("    output wire Q,\n", "    output wire Q\n")
+    with pytest.raises(TableError, match="can't read the port"):
+        written_port_differences(SADFE, real_register("cdl"), model)
+
+
+def test_a_register_schematic_with_the_inputs_in_another_order_is_found():
+    cdl = real_register("cdl").replace(".SUBCKT prism_sadfe_1 CLK D D_N", ".SUBCKT prism_sadfe_1 D D_N CLK")
+    found = written_port_differences(SADFE, cdl, real_register("v"))
+    assert len(found) == 1 and "the CDL has the ports D D_N CLK VGND" in found[0]
 
 
 @pytest.mark.parametrize("cdl, lef, verilog", [

@@ -369,6 +369,33 @@ def test_a_lef_without_a_size_fails(tmp_path):
         build.area(lef)
 
 
+# clocked cells
+
+def test_clocked_cells_are_left_out_by_default():
+    names, left_out = build.cell_names()
+    assert names == [cell.name for cell in cell_table.built() if not cell.clock]
+    assert {AND2.name, XOR2.name, MAJ3.name, S2D.name} <= set(names)
+    assert left_out == ["prism_sadfe_1", "prism_sa_1"]
+    assert all(cell_table.get(name).clock == "CLK" for name in left_out)
+
+
+def test_the_committed_libraries_hold_the_cells_without_a_clock():
+    names, _ = build.cell_names()
+    for path in sorted((ROOT / "lib").glob("*.lib")):
+        assert re.findall(r'^\s*cell \("(\w+)"\)', path.read_text(), re.M) == names, path.name
+
+
+@pytest.mark.parametrize("names, message", [
+    (["prism_sa_1"], "prism_sa_1 is clocked, and the characteriser measures no clock to Q"),
+    (["prism_dr_and2_1", "prism_sadfe_1", "prism_sa_1"], "prism_sadfe_1 prism_sa_1 are clocked, and"),
+])
+def test_a_clocked_cell_named_fails(names, message, capsys):
+    with pytest.raises(build.BuildError, match=message):
+        build.cell_names(names)
+    assert build.main(names) == 1
+    assert message in capsys.readouterr().err
+
+
 def test_the_area_is_the_lef_size():
     assert build.area(ROOT / "cells" / AND2.name / f"{AND2.name}.lef") == pytest.approx(2.30 * 5.44)
 

@@ -64,3 +64,10 @@ def test_an_edge_without_an_arc_fails(tmp_path):
 def test_a_missing_library_fails(tmp_path):
     with pytest.raises(reader.LibertyError):
         timing.report(str(tmp_path / "absent_{corner}.lib"))
+
+
+def test_the_report_leaves_out_clocked_cells_and_says_so():
+    text = timing.report(corners=("tt_025C_1v80",))
+    assert ("prism_sadfe_1 and prism_sa_1 are clocked and left out, because the Liberty holds no clock to Q, "
+            "setup or hold yet.") in text
+    assert "   * - prism_dr_and2_1" in text and "   * - prism_s2d_2" in text and "prism_sa_1\n" not in text

@@ -335,9 +335,10 @@ def test_contention_at_the_limit_fails(share, passed):
 # cells and schedules
 
 def test_built_cells_by_default_and_others_when_named():
-    names = completion.default_cells()
+    names, left_out = completion.default_cells()
     assert AND2 in names and XOR2 in names
     assert all(cell_table.get(name).built for name in names)
+    assert left_out == ["prism_sadfe_1", "prism_sa_1"] and not set(left_out) & set(names)
     assert completion.checked_cell(S2D).inputs == ("A",)
     assert completion.checked_cell("prism_dr_maj3_1")
     for name in ("prism_sa_1", "prism_d2s_2", "prism_eqinv_1", "nokit_cell"):
@@ -556,6 +557,7 @@ def test_single_rail_converter_passes(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert status == 0 and report["passed"] and report["errors"] == []
     assert list(report)[:3] == ["generator", "commit", "seconds"]
+    assert report["cells"] == [S2D] and report["left_out"] == [] and "clocked" not in printed
     kinds = sorted((run["corner"], run["kind"]) for run in report["runs"])
     assert len(kinds) == 11
     assert ("fs_mm_100C_1v60", "mismatch") in kinds and ("fs_mm_100C_1v00", "mismatch") in kinds
@@ -586,8 +588,9 @@ def test_check_with_a_silent_ngspice_fails(tmp_path, capsys):
     assert "completion: FAIL" in capsys.readouterr().out
 
 
-def test_cell_without_an_output_pair_fails(tmp_path, capsys):
-    assert completion.main(["prism_d2s_2", "--out", str(tmp_path / "out")], SILENT) == 1
+@pytest.mark.parametrize("name", ["prism_d2s_2", "prism_sa_1"])
+def test_cell_without_an_output_pair_or_with_a_clock_fails(tmp_path, capsys, name):
+    assert completion.main([name, "--out", str(tmp_path / "out")], SILENT) == 1
     assert "not a clock-free cell with one output pair" in capsys.readouterr().err
     assert not (tmp_path / "out" / "report.json").exists()
 
@@ -622,6 +625,22 @@ def test_report_names_the_worst_run_in_either_order(first, second, worst_cell):
     assert f"- overlap: 0.120 VDD, {worst_cell[0]} sweep at fs_mm_100C_1v60, A=0->1" in text
     assert f"- slowest change: 3.00 ns, {worst_cell[1]} sweep at fs_mm_100C_1v60, A=1->0" in text
     assert "Supplies: 1.6 V (held 10 ns). Mismatch samples: 3 (seeds 1 to 3)." in text
+
+
+@pytest.mark.parametrize("left_out, sentence", [
+    ([], None),
+    (["prism_sa_1"], "prism_sa_1 is clocked and left out, because the check steps through input vectors and drives "
+                     "no clock."),
+    (["prism_sadfe_1", "prism_sa_1"], "prism_sadfe_1 and prism_sa_1 are clocked and left out, because"),
+])
+def test_report_states_the_clocked_cells_left_out(left_out, sentence):
+    runs = [report_run("one", 0.1, 2e-9)]
+    text = completion.rst({"runs": runs, "levels": [], "errors": [], "passed": True}, "make it", "abc1234", 1.0, 2,
+                          False, left_out)
+    if sentence:
+        assert sentence in text
+    else:
+        assert "clocked" not in text
 
 
 def test_report_of_runs_that_never_settled():

@@ -379,7 +379,10 @@ def test_bench_report(tmp_path, failing, capsys):
     assert status == (1 if failing else 0)
     assert report["passed"] is (failing is None)
     assert [item["cell"] for item in report["chains"] if not item["completed"]] == ([failing] if failing else [])
-    assert ("contention: PASS" in capsys.readouterr().out) is (failing is None)
+    assert report["left_out"] == ["prism_sadfe_1", "prism_sa_1"]
+    printed = capsys.readouterr().out
+    assert ("contention: PASS" in printed) is (failing is None)
+    assert "contention: prism_sadfe_1 and prism_sa_1 are clocked and left out, because the sizing rule" in printed
 
 
 def test_bench_without_a_netlist_fails(tmp_path, capsys):

@@ -238,3 +238,17 @@ def test_the_converter_has_no_targets_and_the_gates_keep_theirs():
     for name, limited in (("prism_s2d_2", False), ("prism_dr_maj3_1", True)):
         found = compare.rows(cells.get(name), figures, figures, areas)
         assert any(row.limit is not None for row in found) == limited
+
+
+# clocked cells
+
+def test_clocked_cells_are_left_out_and_the_report_says_so():
+    assert [cell.name for cell in compare.gates()] == [cell.name for cell in cells.built() if not cell.clock]
+    assert compare.left_out() == ["prism_sadfe_1", "prism_sa_1"]
+    assert compare.left_out(["prism_dr_and2_1"]) == []
+    with pytest.raises(compare.CompareError, match="not a built cell with a dual-rail output: prism_sa_1"):
+        compare.gates(["prism_sa_1"])
+    text = " ".join(compare.document({}, gatebench.TT, compare.left_out()).split())
+    assert ("prism_sadfe_1 and prism_sa_1 are clocked and left out, because the bench times a change of the "
+            "inputs and drives no clock.") in text
+    assert "clocked" not in compare.document({}, gatebench.TT)

@@ -235,3 +235,10 @@ print v(y_n)
     bench = results["prism_dr_and2_1"]["corners"][corner.name]["contention_v"]
     assert 0.1 < held < 0.16
     assert bench == pytest.approx(held, rel=0.03)
+
+
+def test_clocked_cells_are_left_out_by_default():
+    names, left_out = levels.default_cells()
+    assert names == [cell.name for cell in levels.cell_table.built() if levels.is_gate(cell.name)]
+    assert "prism_dr_and2_1" in names and "prism_s2d_2" not in names
+    assert left_out == ["prism_sadfe_1", "prism_sa_1"]

@@ -7,6 +7,8 @@ from prism.layout import build, frame, gds
 from prism.tech import mos
 from prism.tech.rules import RULES
 
+import undrawn
+
 PULLUP = {"w": 420, "l": 320, "columns": "c-g-c"}
 STACK = {"w": 650, "l": 150, "columns": "cg-gcg-gc"}
 
@@ -101,7 +103,7 @@ def test_ndiff_to_nwell(well, clean):
 
 
 # the drawn cells
-@pytest.fixture(scope="module", params=[cell.name for cell in cells.built()])
+@pytest.fixture(scope="module", params=undrawn.built_cells())
 def drawn(request):
     layout = build.generator(request.param).draw()
     shapes, labels = frame.boxes_by_layer(layout.design)
@@ -217,6 +219,16 @@ def test_lef_port_classes():
     assert table["VGND"] == ("inout", "ground")
     assert table["VPB"] == ("inout", "power")
     assert list(table) == list(cells.get("prism_dr_xor2_1").ports)
+
+
+def test_lef_port_classes_of_a_register():
+    from prism.layout import lef
+
+    table = {name: (direction, use) for name, direction, use in lef.port_table(cells.get("prism_sadfe_1"))}
+    assert table["CLK"] == ("input", "clock")
+    assert table["D"] == table["D_N"] == ("input", "signal")
+    assert table["Q"] == table["Q_N"] == ("output", "signal")
+    assert list(table) == ["CLK", "D", "D_N", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]
 
 
 # fingers: short gates share contacts on the 230 nm pitch, long ones take two pitches

@@ -18,6 +18,7 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.li
 REPORT = ROOT / "doc" / "results" / "timing.rst"
 SLEW_NS = 0.05
 LOAD_FF = cell_table.TYPICAL_LOAD_FF
+LEFT_OUT = "the Liberty holds no clock to Q, setup or hold yet"
 
 
 class TimingError(Exception):
@@ -83,10 +84,15 @@ def commit():
         raise TimingError(str(error)) from None
 
 
+def reported():
+    """(built cells without a clock, names of the clocked ones)."""
+    return cell_table.without_clock(cell_table.built())
+
+
 def edge_rows(library, kit):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Output edge", "     - Delay (ps)", "     - Slew (ps)", "     - From"]
-    for cell in cell_table.built():
+    for cell in reported()[0]:
         kit_cell = reader.cell(kit, cell.kit_name)
         kit_outputs = tuple(pin.name for pin in kit_cell.children("pin") if pin.simple.get("direction") == "output")
         for name, source, outputs in ((cell.name, library, cell.outputs), (cell.kit_name, kit, kit_outputs)):
@@ -99,7 +105,7 @@ def edge_rows(library, kit):
 def capacitance_rows(library, kit):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Pin", "     - Rise (fF)",
              "     - Fall (fF)"]
-    for cell in cell_table.built():
+    for cell in reported()[0]:
         for name, source in ((cell.name, library), (cell.kit_name, kit)):
             group = reader.cell(source, name)
             scale = float(reader.load_unit_ff(source))
@@ -122,6 +128,9 @@ def report(library_pattern=str(LIBRARY), corners=CORNERS, kit_pattern=None):
              "from the kit's at the same corner. Kit tables are "
              "interpolated between their points. An arc from a falling rail starts from the overlap (both rails "
              "of the pair high), so the slowest arc into a rise is normally the one from the rising rail."]
+    left_out = cell_table.left_out(reported()[1], LEFT_OUT)
+    if left_out:
+        lines += ["", left_out]
     for corner in corners:
         library = reader.read(library_pattern.format(corner=corner))
         kit = reader.read(kit_pattern.format(corner=corner) if kit_pattern else kit_library(corner))

@@ -57,6 +57,9 @@ HOLD_S = ((1.5, 10e-9), (0.0, 20e-9))
 MAX_STEP_S = 10e-12
 
 
+LEFT_OUT = "the check steps through input vectors and drives no clock"
+
+
 def hold_s(vdd):
     return next(hold for supply, hold in HOLD_S if vdd >= supply)
 
@@ -82,15 +85,17 @@ def checked_cell(name):
 
 
 def default_cells():
+    """(every built cell that the check takes, names of the built clocked cells left out)."""
+    cells, clocked = cell_table.without_clock(cell_table.built())
     found = []
-    for cell in cell_table.built():
+    for cell in cells:
         try:
             found.append(checked_cell(cell.name).name)
         except CompletionError:
             continue
     if not found:
         raise CompletionError("the cell table has no built cell with one output pair")
-    return found
+    return found, clocked
 
 
 def rails(cell):
@@ -665,7 +670,7 @@ def supplies_text(runs):
                      sorted({(run["vdd"], run["hold_ns"]) for run in runs}, reverse=True))
 
 
-def rst(found, command, commit, seconds, jobs, sweep):
+def rst(found, command, commit, seconds, jobs, sweep, left_out=()):
     runs = found["runs"]
     count = sum(run["changes"] * max(run["samples"], 1) for run in runs)
     sampled = sorted({(run["samples"], run["first_seed"], run["last_seed"]) for run in runs if run["samples"]})
@@ -682,6 +687,8 @@ def rst(found, command, commit, seconds, jobs, sweep):
                      f"{DRIVER_LOAD_FF:g} fF per rail into {LIGHT_LOAD_FF:g} fF (heavy). The changes into each "
                      "rail's worst contention vector run over the kit's mismatch samples at section fs_mm "
                      "(mismatch).")
+    if left_out:
+        lines += ["", cell_table.left_out(list(left_out), LEFT_OUT)]
     lines += ["", f"Supplies: {supplies_text(runs)}. Mismatch samples: " +
               ("; ".join(f"{samples} (seeds {first} to {last})" for samples, first, last in sampled) or "none") +
               f". ngspice's time step is at most {MAX_STEP_S * 1e12:g} ps. Input rails ramp in "
@@ -763,7 +770,7 @@ def main(argv=None, ngspice=("ngspice",)):
     report_path.unlink(missing_ok=True)
     jobs = arguments.jobs or waves.cores()
     try:
-        names = list(dict.fromkeys(arguments.cells)) or default_cells()
+        names, left_out = (list(dict.fromkeys(arguments.cells)), []) if arguments.cells else default_cells()
         for name in names:
             checked_cell(name)
         found = check(names, arguments.out, arguments.extracted, jobs, ngspice, full=arguments.sweep,
@@ -775,7 +782,7 @@ def main(argv=None, ngspice=("ngspice",)):
     seconds = time.monotonic() - started
     command = f"python -m {GENERATOR} " + shlex.join(sys.argv[1:] if argv is None else argv)
     report = {"generator": GENERATOR, "commit": contention.commit(), "seconds": round(seconds, 1), "command": command,
-              "jobs": jobs, "cells": names} | found
+              "jobs": jobs, "cells": names, "left_out": left_out} | found
     arguments.out.mkdir(parents=True, exist_ok=True)
     report_path.write_text(json.dumps(report, indent=2) + "\n")
     if arguments.report:
@@ -788,7 +795,7 @@ def main(argv=None, ngspice=("ngspice",)):
             print("completion: no run came out, so no report is written", file=sys.stderr)
             return 1
         arguments.report.parent.mkdir(parents=True, exist_ok=True)
-        arguments.report.write_text(rst(found, command, at, seconds, jobs, arguments.sweep))
+        arguments.report.write_text(rst(found, command, at, seconds, jobs, arguments.sweep, left_out))
 
     if found["runs"]:
         print(runs_table(found["runs"]) + "\n")
@@ -799,6 +806,8 @@ def main(argv=None, ngspice=("ngspice",)):
         print(failures + "\n")
     for error in found["errors"]:
         print(f"completion: {error}", file=sys.stderr)
+    if left_out:
+        print(f"completion: {cell_table.left_out(left_out, LEFT_OUT)}")
     print(f"completion: {'PASS' if found['passed'] else 'FAIL'} in {seconds:.1f} s with {jobs} ngspice processes "
           f"at once, report in {shown(report_path)}")
     return 0 if found["passed"] else 1

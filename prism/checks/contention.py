@@ -424,16 +424,23 @@ def judge_rule(points, volts, rule=cell_table):
     return rows
 
 
+LEFT_OUT = "the sizing rule and the chains are those of the dual-rail gates"
+
+
 def gates():
-    found = [cell.name for cell in cell_table.built() if cell.pairs and is_gate(cell.name)]
+    """(every built dual-rail gate, names of the built clocked cells left out)."""
+    cells, clocked = cell_table.without_clock(cell_table.built())
+    found = [cell.name for cell in cells if cell.pairs and is_gate(cell.name)]
     if not found:
         raise ContentionError("the cell table has no built dual-rail gate")
-    return found
+    return found, clocked
 
 
 def check(out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",), corners=CHAIN_CORNERS, seed=SEED):
-    """{passed, rule, chains, errors} of the whole bench, one ngspice process per section and per cell and corner."""
-    out, names = Path(out), gates()
+    """{passed, rule, chains, errors, left_out} of the whole bench, one ngspice process per section and per cell
+    and corner."""
+    out = Path(out)
+    names, left_out = gates()
     points = {section: rule_points(section, temp) for section, temp in RULE_SECTIONS}
 
     # mismatch runs first, because they take longest
@@ -464,7 +471,7 @@ def check(out=BUILD, extracted=EXTRACTED, jobs=None, ngspice=("ngspice",), corne
                       "samples": corner.samples, "first_seed": seed if corner.samples else None,
                       "hold_ns": hold_s(corner.vdd) * 1e9} | dataclasses.asdict(future.result()))
     passed = not errors and all(row["passed"] for row in rows) and all(item["completed"] for item in items)
-    return {"passed": passed, "rule": rows, "chains": items, "errors": errors}
+    return {"passed": passed, "rule": rows, "chains": items, "errors": errors, "left_out": left_out}
 
 
 def size(device):
@@ -543,6 +550,8 @@ def main(argv=None, ngspice=("ngspice",), corners=CHAIN_CORNERS):
         print(chain_table(found["chains"]) + "\n")
     for error in found["errors"]:
         print(f"contention: {error}", file=sys.stderr)
+    if found["left_out"]:
+        print(f"contention: {cell_table.left_out(found['left_out'], LEFT_OUT)}")
     shown = report_path.resolve().relative_to(ROOT) if report_path.resolve().is_relative_to(ROOT) else report_path
     print(f"contention: {'PASS' if found['passed'] else 'FAIL'} in {report['seconds']:g} s, report in {shown}")
     return 0 if found["passed"] else 1
