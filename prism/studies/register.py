@@ -35,8 +35,6 @@ PROCESSES = 6
 # bisection of the differential input
 SPAN_V = 0.3
 RESOLUTION_V = 0.0005
-# large input of the cycle that sets the stored decision
-PRESET_V = 0.3
 # CLK high long enough for a decision near the threshold at 1.0 V
 HIGH_NS = 4.0
 # a decided register has its outputs this far apart, as a share of VDD
@@ -107,15 +105,14 @@ def with_model(model):
 # decision deck
 
 def decision_deck(netlist, section, vdd, temp, common, differential, stored, seed=None, offset=0.0):
-    """Two cycles: a large input stores `stored`, then `differential` at `common` is decided.
+    """Two cycles: settled full-swing rails store `stored`, then `differential` at `common` is decided.
 
     `offset` is a source in series with D, for the hand check of the method.
     """
     high = HIGH_NS
     period = 2 * high + 1
     first, second = 0.5, 0.5 + period
-    preset = PRESET_V if stored else -PRESET_V
-    d1, dn1 = common + preset / 2, common - preset / 2
+    d1, dn1 = (vdd, 0.0) if stored else (0.0, vdd)
     d2, dn2 = common + differential / 2, common - differential / 2
     clock = " ".join(f"{t:.4g}n {v:g}" for t, v in (
         (0, 0), (first, 0), (first + 0.05, vdd), (first + high, vdd), (first + high + 0.05, 0),
