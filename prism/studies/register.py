@@ -35,8 +35,11 @@ PROCESSES = 6
 # bisection of the differential input
 SPAN_V = 0.3
 RESOLUTION_V = 0.0005
-# CLK high long enough for a decision near the threshold at 1.0 V
+# CLK high long enough for a decision within a millivolt of the threshold: at 1.0 and 1.2 V the
+# amplifier regenerates several times slower than at 1.6 V
 HIGH_NS = 4.0
+LOW_SUPPLY_HIGH_NS = 12.0
+LOW_SUPPLY_V = 1.5
 # a decided register has its outputs this far apart, as a share of VDD
 DECIDED = 0.8
 NO_DECISION = "no decision"
@@ -109,7 +112,7 @@ def decision_deck(netlist, section, vdd, temp, common, differential, stored, see
 
     `offset` is a source in series with D, for the hand check of the method.
     """
-    high = HIGH_NS
+    high = HIGH_NS if vdd >= LOW_SUPPLY_V else LOW_SUPPLY_HIGH_NS
     period = 2 * high + 1
     first, second = 0.5, 0.5 + period
     d1, dn1 = (vdd, 0.0) if stored else (0.0, vdd)
@@ -343,7 +346,8 @@ def run(netlists, out, report, samples, jobs):
 
     rows = []
     for length in (0.15, 0.25, 0.5):
-        widen = lambda line, length=length: re.sub(r"w=(\S+) l=(\S+)", lambda m: f"w={float(m[1]) * length / float(m[2]):.3g} l={length:g}", line)
+        widen = lambda line, length=length: re.sub(
+            r"w=(\S+) l=(\S+)", lambda m: f"w={float(m[1]) * float(m[2]) / length:.3g} l={length:g}", line)
         for point in (SIGNOFF_CORNERS[1], STUDY_CORNERS[1]):
             text = schematic(SADFE, {"XPD": widen, "XPDN": widen})
             deck_text = pair_current_deck(text, SADFE, point[1], point[2], point[3], point[2] / 2)
