@@ -140,6 +140,22 @@ def built():
     return [cell for cell in CELLS if cell.built]
 
 
+# clocked cells
+
+def without_clock(cells):
+    """(the cells without a clock, the names of the clocked ones), each in the order given."""
+    cells = list(cells)
+    return [cell for cell in cells if not cell.clock], [cell.name for cell in cells if cell.clock]
+
+
+def left_out(names, reason):
+    """The sentence with which a tool states the clocked cells that it leaves out, or "" for none."""
+    if not names:
+        return ""
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"{listed} {'is' if len(names) == 1 else 'are'} clocked and left out, because {reason}."
+
+
 # logic of the dual-rail gates
 
 class CellError(ValueError):
@@ -172,8 +188,10 @@ def check_dual_rail(cell):
 def check_dual_rail_output(cell):
     """The cell, if its outputs are one rail pair and it has no clock; inputs may be single rails,
     as the converter prism_s2d_2 has."""
+    if cell.clock:
+        raise CellError(f"{cell.name} is clocked")
     outputs = [pair for pair in cell.pairs if pair[0] in cell.outputs]
-    if cell.clock or len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
+    if len(outputs) != 1 or set(cell.outputs) != set(outputs[0]):
         raise CellError(f"{cell.name} has no dual-rail output")
     return cell
 

@@ -13,15 +13,15 @@ SIZES = {
     # clock inverter and tail
     "XPC": (2, 890),
     "XNC": (1, 650),
-    "XPT": (8, 890),
+    "XPT": (12, 890),
     # input pair
-    "XPD": (7, 890),
-    "XPDN": (7, 890),
+    "XPD": (12, 890),
+    "XPDN": (12, 890),
     # feedback pairs and their switches
-    "XPFRD": (1, 890),
-    "XPFRN": (1, 890),
-    "XPFSD": (1, 890),
-    "XPFSN": (1, 890),
+    "XPFRD": (2, 890),
+    "XPFRN": (2, 890),
+    "XPFSD": (2, 890),
+    "XPFSN": (2, 890),
     "XM1": (2, 890),
     "XM2": (2, 890),
     # regenerative latch and resets
@@ -803,6 +803,21 @@ class Half:
             tail.append((x(self.inverter - 2), "p"))
         router.add("tail", BOTTOM, tail, ("A",))
         router.add("arm_r", TOP, [(x(column), "p") for column in self.top.contacts("arm_r")], ("A",))
+
+        # A net's contacts in one row are joined there; contacts that only the other row holds are joined
+        # to it on that row's side, unless plain diffusion joins them already.
+        rows_by_half = {BOTTOM: self.bottom, TOP: self.top}
+        for net, home in (("tail", BOTTOM), ("arm_r", TOP), ("fr", BOTTOM), ("r", BOTTOM)):
+            own = set(rows_by_half[home].contacts(net))
+            if net not in ("tail", "arm_r") and len(own) > 1:
+                router.add(net, home, [(x(column), "p") for column in sorted(own)])
+            away = rows_by_half[1 - home]
+            alone = [column for column in away.contacts(net) if column not in own
+                     and not any(away.items.get(column + step) == ("-",) and away.items.get(column + 2 * step) == ("c", net)
+                                 and column + 2 * step in own for step in (-1, 1))]
+            if alone and own:
+                nearest = min(own, key=lambda column: min(abs(column - other) for other in alone))
+                router.add(net, 1 - home, [(x(column), "p") for column in sorted(alone + [nearest])])
         router.add("D", BOTTOM, [d_pad] + [(turned - pad, kind) for pad, kind in d_n_pads])
         router.add("r", TOP, latch_pads["r"] + [(x(e), "n")])
         router.add("r", TOP, [(x(e), "n"), (x(inner - 1), "n"), (turned - cross_pad[0], cross_pad[1])])
