@@ -51,7 +51,7 @@ def test_rows_hold_the_tables_fingers(tail, pair):
     assert gates((bottom, top), "XPT") == tail // 2 - tail // 2 % 2
     assert gates((bottom, top), "XM2") == sizes["XM2"][0]
     assert gates((bottom, top), "XPR") == sizes["XPR"][0]
-    assert (gates((bottom,), "XPFRD"), gates((top,), "XPFRN")) == (1, 1)
+    assert (gates((bottom,), "XPFRD"), gates((top,), "XPFRN")) == (sizes["XPFRD"][0], sizes["XPFRN"][0])
     assert bottom.net() == top.net() == "r" and bottom.end == top.end
 
 
