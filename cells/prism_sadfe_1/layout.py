@@ -128,7 +128,7 @@ def aligned_start(rows, net, least=0, lead=None, wall=None):
 
     def fits(row):
         if lead.get(row):
-            return column - lead[row] >= row.end + BREAK
+            return column - lead[row] >= max(row.end + BREAK, least)
         return column >= row.end + BREAK or stretches(row, net, column, wall)
 
     while not all(fits(row) for row in rows):
