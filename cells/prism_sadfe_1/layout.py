@@ -67,6 +67,12 @@ def partner(name):
     return PARTNER.get(name, name)
 
 
+def on_track(column):
+    """Whether a column, counted from the middle of the core, lies on an li1 track. The middle is a site
+    edge, because the cell has an even number of sites, so the tracks are the odd columns."""
+    return column % 2 == 1
+
+
 class Row:
     """One pfet row of the left half: columns counted from the middle of the core outwards.
 
@@ -501,6 +507,9 @@ class Half:
         # an odd tail finger of the half leads the clock inverter's diffusion, sharing its VPWR contact
         self.tail_single = sizes["XPT"][0] // 2 % 2
         self.inverter = self.end + BREAK + 2 * self.tail_single
+        # the clock pin sits on the inverter's outer contact, which must fall on an li1 track
+        if not on_track(self.inverter):
+            self.inverter += 1
         self.through = [column for column, item in self.bottom.items.items()
                         if item[0] == "c" and item[1] != "VPWR" and self.top.items.get(column) == item]
         self.lines = sorted(column for column, item in self.bottom.items.items()
@@ -630,7 +639,8 @@ class Half:
                 between = range(min(line, column) + 1, max(line, column))
                 return any(row.get(other, ("",))[0] == "g" and row[other][1] != net for other in between)
 
-            columns = [column for column in columns if column <= outermost and not crossed(column)]
+            columns = [column for column in columns if column <= outermost and not crossed(column)
+                       and (stubs or on_track(column))]
             # a pin stays on the band, which holds an li1 track
             return [(column, low) for low in ((False,) if net in ("D", "D_N") and not stubs else (False, True))
                     for column in columns]
@@ -791,7 +801,8 @@ class Half:
             pen.li((x(pfet) - LI, jog[0], x(pfet) + LI, pfet_low), TOP)
             pen.li((min(x(pfet), x(nfet)) - LI, jog[0], max(x(pfet), x(nfet)) + LI, jog[1]), TOP)
             pen.li((x(nfet) - LI, nfet_top["XNQ1"][1], x(nfet) + LI, jog[1]), TOP)
-        pen.pin("Q", (x(a + 1) - LI, jog[0], x(a + 1) + LI, jog[1]), TOP)
+        pin = next(column for column in (a + 1, a, a + 2) if on_track(column))
+        pen.pin("Q", (x(pin) - LI, jog[0], x(pin) + LI, jog[1]), TOP)
 
         if router is None:
             return
