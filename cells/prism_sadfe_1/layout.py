@@ -168,7 +168,7 @@ def best_order(node, blocks, goal):
 
 
 def plans(sizes, feedback):
-    """Every way of ordering the core that chains, narrowest first."""
+    """The rows for every order of the core, narrowest first."""
     fingers = {name: count for name, (count, width) in sizes.items()}
     found = []
     for rank, order in enumerate(core_orders(fingers["XPD"] // 2, min(fingers["XPFRD"], fingers["XPFRN"]),
