@@ -346,8 +346,10 @@ def run(netlists, out, report, samples, jobs):
 
     rows = []
     for length in (0.15, 0.25, 0.5):
+        # one device of the same total gate area, since a finger of a third of the width has no model bin
         widen = lambda line, length=length: re.sub(
-            r"w=(\S+) l=(\S+)", lambda m: f"w={float(m[1]) * float(m[2]) / length:.3g} l={length:g}", line)
+            r"w=(\S+) l=(\S+) m=(\S+)",
+            lambda m: f"w={float(m[1]) * float(m[3]) * float(m[2]) / length:.3g} l={length:g} m=1", line)
         for point in (SIGNOFF_CORNERS[1], STUDY_CORNERS[1]):
             text = schematic(SADFE, {"XPD": widen, "XPDN": widen})
             deck_text = pair_current_deck(text, SADFE, point[1], point[2], point[3], point[2] / 2)
