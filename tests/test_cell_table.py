@@ -12,6 +12,8 @@ CASES = ROOT / "tests" / "cases" / "cell_table"
 AND2 = cells.get("prism_dr_and2_1")
 SADFE = cells.get("prism_sadfe_1")
 FULL_SWING = [0, "vdd"]
+# the SR latch drives Q and Q_N to within microvolts of each rail, which a bound of exactly 0 and vdd cannot read
+LATCH_SWING = [0.05, "vdd - 0.05"]
 
 
 class TableError(Exception):
@@ -124,9 +126,9 @@ def gate_output_levels(config):
 
 def register_levels_differences(config, cell):
     """A clocked cell's paired inputs at the swing that the gates state for their outputs, because gates
-    feed them, and its clock and outputs at full swing."""
+    feed them, its clock at full swing and its outputs within 50 mV of each rail."""
     levels, swing = stated_levels(config, cell), gate_output_levels(config)
-    expected = {cell.clock: FULL_SWING} | {pin: FULL_SWING for pin in cell.outputs}
+    expected = {cell.clock: FULL_SWING} | {pin: LATCH_SWING for pin in cell.outputs}
     expected |= {rail: swing for pair in cell.pairs if pair[0] in cell.inputs for rail in pair}
     return [f"{cell.name}: {pin} is stated at {levels[pin]}, not {level}"
             for pin, level in expected.items() if pin in levels and levels[pin] != level]
@@ -415,8 +417,8 @@ def test_register_levels_as_committed_are_read():
     ("D", [0.25, "vdd"], [0.25, "vdd - 0.05"]),
     ("D_N", [0, "vdd - 0.05"], [0.25, "vdd - 0.05"]),
     ("CLK", [0.25, "vdd"], FULL_SWING),
-    ("Q", [0.25, "vdd - 0.05"], FULL_SWING),
-    ("Q_N", [0, "vdd - 0.05"], FULL_SWING),
+    ("Q", [0.25, "vdd - 0.05"], LATCH_SWING),
+    ("Q_N", [0, "vdd"], LATCH_SWING),
 ])
 def test_a_register_pin_at_another_swing_is_found(pin, level, stated):
     config = read_config(CONFIG)
