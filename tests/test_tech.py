@@ -219,6 +219,16 @@ def test_lef_port_classes():
     assert list(table) == list(cells.get("prism_dr_xor2_1").ports)
 
 
+def test_lef_port_classes_of_a_register():
+    from prism.layout import lef
+
+    table = {name: (direction, use) for name, direction, use in lef.port_table(cells.get("prism_sadfe_1"))}
+    assert table["CLK"] == ("input", "clock")
+    assert table["D"] == table["D_N"] == ("input", "signal")
+    assert table["Q"] == table["Q_N"] == ("output", "signal")
+    assert list(table) == ["CLK", "D", "D_N", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]
+
+
 # fingers: short gates share contacts on the 230 nm pitch, long ones take two pitches
 def test_fingers_of_short_gates():
     assert mos.defaults({"fingers": 3})["columns"] == "cgcgcgc"
