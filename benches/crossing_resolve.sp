@@ -76,7 +76,7 @@ let stored_sa = 0
 let cm = 0
 
 * crossing level of the gate's rails, the highest of each direction
-tran 1p $&chain_stop
+tran 1p $&chain_stop 0 10p
 while k le 4
   meas tran t_cross when v(y)=v(y_n) cross=$&k > /dev/null
   meas tran level find v(y) at=$&t_cross > /dev/null
@@ -107,7 +107,7 @@ foreach sign 1 -1
     alterparam stored_sadfe = $&stored
     alterparam cm = $&cm
     reset
-    tran 1p $&stop
+    tran 1p $&stop 0 10p
     let vdd = v(vpwr)[0]
     let half = vdd/2
 

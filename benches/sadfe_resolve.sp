@@ -50,7 +50,7 @@ foreach level 0 1
       alterparam stored = $stored
       alterparam sign = $sign
       reset
-      tran 1p $&stop
+      tran 1p $&stop 0 10p
       let vdd = v(vpwr)[0]
       let half = vdd/2
 
