@@ -115,7 +115,7 @@ while j lt periods
     alterparam hold = $&hold
     reset
     let stop = (1 + 2*hold)*per
-    tran 1p $&stop 0 5p
+    tran 1p $&stop 0 10p
     let vdd = v(vpwr)[0]
     let half = vdd/2
     let input = v(d1) - v(d1_n)
@@ -157,7 +157,7 @@ while j lt periods
   alterparam per = $&per
   reset
   let stop = (symbols + 1)*per
-  tran 1p $&stop 0 5p
+  tran 1p $&stop 0 10p
   let input = v(d1) - v(d1_n)
 
   let errors_here = 0
