@@ -34,8 +34,9 @@ part is open in ``signoff/pending`` until it lands.
        rails' crossing, and the datasheet gives its current at both common modes
        at ss and at the study supply.
      - The locked rows ``sa_resolve`` and ``sadfe_resolve`` (stated input, wrong
-       decisions over 30 mismatch samples, decision time) and ``make mc``. Comes
-       with prism_sa_1 and prism_sadfe_1.
+       decisions over 30 mismatch samples, decision time), the Register sizing
+       study (``make register``, the pair's current at both common modes) and
+       ``make mc``, which is not written yet.
    * - 2
      - Setup and hold taken as the worst over the stored decision fail signoff's
        arcs check, which needs the cell to be disturbed 30 % short of the stated
@@ -156,7 +157,8 @@ part is open in ``signoff/pending`` until it lands.
      - ``sa_resolve`` and ``sadfe_resolve`` at VDD/2 and at the networks' common
        mode, ``crossing_resolve`` (rows ``sa_crossing_*`` and
        ``sadfe_crossing_*``) at the crossing level of an xor2 measured in the same
-       run, and ``dfe_reversal``. Comes with prism_sa_1 and prism_sadfe_1.
+       run, and ``dfe_reversal``. The Register sizing study gives the pfet pair's
+       current against an nfet pair's at 0.05 and 0.15 V and at VDD/2.
    * - 12
      - A tap sized at omega times the settled input (155 mV) moves the threshold
        past the stated 50 mV input, so a repeated symbol after a stored 1 is
@@ -166,8 +168,11 @@ part is open in ``signoff/pending`` until it lands.
      - The tap is at most the stated input less the worst offset (about 35 mV), the
        datasheet states the omega it cancels at the study supply, and
        ``dfe_reversal`` takes its interference from an extracted chain.
-     - ``sadfe_resolve`` over 30 mismatch samples after either decision,
-       ``dfe_reversal`` and its M2-removed fault. Comes with prism_sadfe_1.
+     - ``sadfe_resolve`` over 30 mismatch samples after either decision (no
+       wrong decision), ``dfe_reversal`` and its M2-removed fault. The Register
+       sizing study gives the worst offset plus tap over 30 samples at VDD/2.
+       ``dfe_reversal_errors`` fails, so the fault cannot be caught yet; both are
+       rows of ``signoff/pending``.
    * - 13
      - The pull-up kept from the ratioed design (0.42 by 0.32 um) makes every rise
        slow. At tt a fanout-of-four stage of and2 took 454/381 ps against 99/104 ps
@@ -193,8 +198,11 @@ part is open in ``signoff/pending`` until it lands.
        before sizing, with arms of equal capacitance. ``dfe_reversal`` sums its
        errors over several clock periods that span the stated omega range.
      - ``sadfe_resolve`` at VDD/2, ``sadfe_crossing_wrong_decisions`` at the
-       crossing, and ``dfe_reversal`` with the M2-removed fault. Comes with
-       prism_sadfe_1.
+       crossing, and ``dfe_reversal`` with the M2-removed fault. The Register
+       sizing study gives the tap at five input levels at tt, ss, 1.2 V and
+       1.0 V: it grows toward the crossing (27.0 mV at VDD/2, 37.9 mV at 0.15 V,
+       tt), but the bench's prism_sadfe_1 still errs more than prism_sa_1, which
+       ``signoff/pending`` records.
    * - 15
      - With cross-coupled pull-ups Y rises only after Y_N falls, which needs A, so
        Liberty arcs into Y only from A_N and B_N let OpenSTA place an edge 456 ps
@@ -307,7 +315,8 @@ Found while building
 --------------------
 
 Two more faults came up when prism_dr_maj3_1 and prism_s2d_2 joined the library. Both
-changed the gate sizing rule in ``prism/cells.py``.
+changed the gate sizing rule in ``prism/cells.py``. The registers brought three more, the
+last two still open.
 
 .. list-table:: Faults found while building
    :header-rows: 1
@@ -337,3 +346,30 @@ changed the gate sizing rule in ``prism/cells.py``.
        the 30 samples. and2 grew from 4 to 5 sites for the longer pull-up strips.
      - ``make contention`` (a CI stage) with its 1.0 V chains over 30 samples, and
        ``make completion``.
+   * - A schematic device of several fingers written with ``m=`` alone draws one
+       mismatch sample for all its fingers, because the kit's models scale the
+       mismatch by ``mult``. The first offset runs of the register's schematic read
+       a sigma of 20 to 22 mV whatever the pair's size, against 6.4 to 9.0 mV with
+       ``mult`` given too.
+     - The Register sizing study passes ``mult`` with ``m`` wherever it builds a
+       device, and runs its offset on the extracted cells, where each finger is a
+       device of its own. signoff's mismatch rows run on extracted netlists.
+     - The offset table of the Register sizing study (``make register``).
+   * - The registers decide far more slowly once extracted. At ss, 1.6 V and the
+       networks' common mode, prism_sadfe_1 took 697 ps from CLK to its later
+       output on the schematic and 1365 ps on the extracted cell, against the
+       1000 ps of the locked decision-time rows. Most of it is the NOR SR latch,
+       whose second output rises through two series pfets after the first has
+       fallen, and the single-finger clock inverter that drives the tail.
+     - Not fixed yet. The rows stand in ``signoff/pending`` with their measured
+       values.
+     - ``sa_resolve`` and ``sadfe_resolve`` at ss.
+   * - On the reversal bench both registers err only where the chain leaves
+       omega at 0.6 or more at the capture edge, because the amplifier integrates
+       its input for some hundreds of picoseconds after the edge. There the clock's
+       high phase is shorter than a decision, and prism_sadfe_1, the slower of the
+       two, errs more than prism_sa_1. A tap of 27 to 38 mV moves a reversal's
+       decision only from omega = 0.5 to about 0.51.
+     - Not fixed yet. A faster latch and a tap that can follow omega need the
+       error study's supply; the rows stand in ``signoff/pending``.
+     - ``dfe_reversal`` and its M2-removed fault.

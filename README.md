@@ -2,7 +2,7 @@
 
 prism-rails adds dual-rail cells to sky130_fd_sc_hd. A logic gate carries each signal on a true and a complement rail (`A` and `A_N`) and computes both rails with NMOS networks and cross-coupled PMOS pull-ups, in the style of differential cascode voltage switch logic (DCVSL). A sense-amplifier register samples the pair on the rising clock edge, and one variant cancels part of the inter-symbol interference of a slow network through decision feedback, after the E-PTL paper (Energy-Efficient Pass-Transistor-Logic Using Decision Feedback Equalization, Section III). Every cell is double height (5.44 um, two hd rows) and is placed in ordinary hd rows next to kit cells.
 
-The cells, their pins, the kit cell each one is compared with and the sizing rule of the gates (pull-ups of two hvt devices of 0.42 by 0.15 um in series, over lvt network devices of 0.52 by 0.15 um) are in `prism/cells.py`. Four cells are drawn so far. prism_s2d_2 turns a kit signal into a pair with a break-before-make stage of cross-coupled NOR gates, so that both rails are never high together.
+The cells, their pins, the kit cell each one is compared with and the sizing rule of the gates (pull-ups of two hvt devices of 0.42 by 0.15 um in series, over lvt network devices of 0.52 by 0.15 um) are in `prism/cells.py`. Six cells are drawn so far. prism_s2d_2 turns a kit signal into a pair with a break-before-make stage of cross-coupled NOR gates, so that both rails are never high together.
 
 | cell | function | size (`prism_dbl` sites of 0.46 um) | nearest kit cell |
 |---|---|---|---|
@@ -10,12 +10,14 @@ The cells, their pins, the kit cell each one is compared with and the sizing rul
 | prism_dr_xor2_1 | Y = A ^ B | 8 | xor2_1 |
 | prism_dr_maj3_1 | Y = AB + AC + BC | 8 | maj3_1 |
 | prism_s2d_2 | Y = A, Y_N = !A | 11 | buf_2 |
+| prism_sadfe_1 | Q takes D at the rising edge of CLK, with decision feedback | 40 | dfxtp_1 |
+| prism_sa_1 | Q takes D at the rising edge of CLK | 38 | dfxtp_1 |
 
-Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion of every transition (`make completion`), Completion over mismatch (`make completion-mc`) and Chain timing against the Liberty (`make chain`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
+Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Register sizing study (`make register`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion of every transition (`make completion`), Completion over mismatch (`make completion-mc`) and Chain timing against the Liberty (`make chain`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
 
 Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen. The gates' Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty.
 
-The registers prism_sadfe_1 and prism_sa_1 are in the flow with their schematics and Verilog models, and their layouts are being drawn. Q takes D at the rising edge of CLK, and an edge with both input rails at one level stores x. The Liberty holds the gates alone until the characteriser measures clock to Q, setup and hold, so the registers' models have no specify block yet. The completion, contention, levels, compare and timing runs leave clocked cells out and say so in their reports.
+The registers prism_sadfe_1 and prism_sa_1 are PMOS-input sense amplifiers with a NOR SR latch. In prism_sadfe_1 the stored decision steers a pair of feedback devices into the arm that decides against it, so its threshold moves toward a change of Q. Q takes D at the rising edge of CLK, and an edge with both input rails at one level stores x. The Liberty holds the gates alone until the characteriser measures clock to Q, setup and hold, so the registers' models have no specify block yet. The completion, contention, levels, compare and timing runs leave clocked cells out and say so in their reports. The benches of the specification rows (`benches/sa_resolve.sp`, `sadfe_resolve.sp`, `crossing_resolve.sp` and `dfe_reversal.sp`) run under `signoff run`, and the Register sizing study (`make register`) gives the input pair's current, the tap and the offset.
 
 ## Building
 
@@ -31,6 +33,7 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make completion-mc` | runs every transition of every built cell over 30 mismatch samples at the skewed corner, at 1.6 V and 1.0 V, and writes `doc/results/completion_mc.rst` |
 | `make compare` | extracts the built gates and their kit cells and writes `doc/results/compare.rst` (delay, energy, leakage and area on one bench) |
 | `make sizing` | runs the sizing study of the gates on schematic netlists and writes `doc/results/sizing.rst` and `sizing.csv` |
+| `make register` | extracts the registers and writes `doc/results/register.rst`: the input pair's current against an nfet pair, the tap at five input levels at tt, ss, 1.2 V and 1.0 V, and the offset over 30 mismatch samples; `JOBS=N` sets the ngspice processes at once |
 | `make char` | extracts the built cells and characterises them at tt and ss into `build/char/lib`, and fills their Verilog specify blocks from the tt Liberty into `build/char/verilog` |
 | `make update-lib` | copies the Liberty and Verilog just written over the committed ones, after a change of the cells or the characteriser |
 | `make chain` | times and2 into xor2 into and2 with OpenSTA from the tt and the ss Liberty against ngspice on the extracted netlists at the same corners, with skewed input rails, and writes `doc/results/chain.rst` |
