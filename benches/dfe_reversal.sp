@@ -114,7 +114,7 @@ while j lt periods
     alterparam per = $&per
     alterparam hold = $&hold
     reset
-    let stop = (1 + 2*hold)*per
+    let stop = (1 + 2*hold)*per + 2*ramp
     tran 1p $&stop 0 10p
     let vdd = v(vpwr)[0]
     let half = vdd/2
