@@ -29,7 +29,7 @@ endef
 
 LAYOUT_SOURCES := prism/cells.py $(shell find prism/layout prism/tech cells \( -name '*.py' -o -name '*.tcl' \) -not -path '*/__pycache__/*' 2>/dev/null)
 
-.PHONY: all venv python gds lef update-lef char update-lib chain timing signoff levels compare sizing contention \
+.PHONY: all venv python gds lef update-lef char update-lib chain conditions timing signoff levels compare sizing contention \
 	completion completion-mc register test clean
 
 all: signoff
@@ -94,6 +94,15 @@ CHAIN_REPORT ?= doc/results/chain.rst
 chain: $(BUILD)/char/.built
 	$(PY) -m prism.char.chain --lib lib/prism_rails__tt_025C_1v80.lib --lib lib/prism_rails__ss_100C_1v60.lib \
 		--netlists $(BUILD)/extracted --out $(BUILD)/chain --report $(CHAIN_REPORT)
+
+# Each side state that a timing group's when allows, simulated again on the extracted netlists with the
+# characteriser's stimulus at the fastest and slowest table point, against the committed Liberty at tt and
+# ss; CI writes its report under build/
+CONDITIONS_REPORT ?= doc/results/conditions.rst
+
+conditions: $(BUILD)/char/.built
+	$(PY) -m prism.char.conditions --lib lib/prism_rails__tt_025C_1v80.lib --lib lib/prism_rails__ss_100C_1v60.lib \
+		--netlists $(BUILD)/extracted --out $(BUILD)/conditions --report $(CONDITIONS_REPORT)
 
 # Delay and slew of the built gates and their kit cells from the tt Liberty files
 timing: $(VENV)/.installed

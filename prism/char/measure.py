@@ -120,11 +120,12 @@ def part(cell, index, count):
     return arcs.events(cell)[index::count]
 
 
-def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), grid=None, parts=(0, 1)):
-    """Every point of one part of a cell at one corner, from one ngspice process."""
+def characterise(cell, corner, netlist, folder, levels, ngspice=("ngspice",), grid=None, parts=(0, 1), events=None):
+    """Every point of one part of a cell at one corner, or of the events given, from one ngspice process."""
     where = f"{cell.name} at {corner.name}" + (f", part {parts[0] + 1} of {parts[1]}" if parts[1] > 1 else "")
     try:
-        text, steps, vectors = decks.deck(cell, netlist, corner, levels, grid, part(cell, *parts))
+        chosen = part(cell, *parts) if events is None else events
+        text, steps, vectors = decks.deck(cell, netlist, corner, levels, grid, chosen)
     except (spice.SpiceError, decks.DeckError, cell_table.CellError) as error:
         raise CharError(f"{where}: {error}") from None
     folder = Path(folder)

@@ -37,11 +37,12 @@ The machine must have the SKY130 PDK under `$PDK_ROOT` (sky130A), magic, klayout
 | `make char` | extracts the built cells and characterises them at tt and ss into `build/char/lib`, and fills their Verilog specify blocks from the tt Liberty into `build/char/verilog` |
 | `make update-lib` | copies the Liberty and Verilog just written over the committed ones, after a change of the cells or the characteriser |
 | `make chain` | times and2 into xor2 into and2 with OpenSTA from the tt and the ss Liberty against ngspice on the extracted netlists at the same corners, with skewed input rails, and writes `doc/results/chain.rst` |
+| `make conditions` | simulates each side state that a timing group's `when` allows on the extracted netlists, with the characteriser's stimulus, at the fastest and the slowest table point, against the committed tt and ss Liberty, and writes `doc/results/conditions.rst`; any entry past 5 % or 2 ps fails |
 | `make timing` | writes `doc/results/timing.rst`, the gates' delays, slews and input capacitance from the Liberty beside the kit cells' |
 | `make update-lef` | copies the LEF just written from the layouts over the committed ones, after a layout change |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention`, `make completion`, `make char`, `make chain` and then `make`, and prints the time of each stage and the pending list.
+CI runs `.ci/run`, which checks the tools, runs `make test`, `make lef`, `make contention`, `make completion`, `make char`, `make chain`, `make conditions` and then `make`, and prints the time of each stage and the pending list.
 
 ## Sign-off
 
