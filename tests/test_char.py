@@ -66,8 +66,26 @@ def test_maj3_has_eight_events_per_pair_with_one_side_state_each():
     assert len(events) == 24
     for event in events:
         assert sorted(value for _, value in event.side) == [0, 1]
-    found = {(group.related, group.output, group.sense): group.when for group in arcs.groups(MAJ3)}
-    assert found[("A", "Y", arcs.POSITIVE)] == "(!B&B_N&C&!C_N)|(B&!B_N&!C&C_N)"
+    whens = [group.when for group in arcs.groups(MAJ3)
+             if (group.related, group.output, group.sense) == ("A", "Y", arcs.POSITIVE)]
+    assert whens == ["!B&B_N&C&!C_N", "B&!B_N&!C&C_N"]
+
+
+def test_each_side_state_has_a_group_of_its_own():
+    for cell in (AND2, XOR2, MAJ3, S2D):
+        groups = arcs.groups(cell)
+        assert all(len(group.sides) == 1 for group in groups)
+        keys = [(group.related, group.output, group.sense, group.sides) for group in groups]
+        assert len(keys) == len(set(keys))
+        for group in groups:
+            for edge in group.edges:
+                assert len(arcs.group_events(cell, group, edge)) == 1
+
+
+def test_a_when_of_several_side_states_joins_their_terms():
+    group = arcs.Group("A", "Y", arcs.POSITIVE, (arcs.RISE,), ((("B", 0), ("C", 1)), (("B", 1), ("C", 0))),
+                       tuple(cell_table.input_pairs(MAJ3)))
+    assert group.when == "(!B&B_N&C&!C_N)|(B&!B_N&!C&C_N)"
 
 
 def test_a_single_rail_input_triggers_both_output_edges_on_either_edge():
@@ -113,8 +131,9 @@ def fake_figures(cell, values):
 
 @pytest.mark.parametrize("first, second", [(100e-12, 300e-12), (300e-12, 100e-12)])
 def test_a_delay_takes_the_slowest_side_state_in_both_orders(first, second):
-    group = next(group for group in arcs.groups(MAJ3)
-                 if (group.related, group.output, group.sense) == ("A", "Y", arcs.POSITIVE))
+    # a group of two side states, as the characteriser no longer makes but the table step still takes
+    group = arcs.Group("A", "Y", arcs.POSITIVE, (arcs.RISE,), ((("B", 0), ("C", 1)), (("B", 1), ("C", 0))),
+                       tuple(cell_table.input_pairs(MAJ3)))
     names = [event.name for event in arcs.group_events(MAJ3, group, arcs.RISE)]
     assert len(names) == 2
     delay, slew = measure.timing_tables(fake_figures(MAJ3, dict(zip(names, (first, second)))), group, arcs.RISE)

@@ -79,7 +79,8 @@ def edge_level(direction):
 
 @dataclass(frozen=True)
 class Group:
-    """One Liberty timing group: related rail into output rail with one sense."""
+    """One Liberty timing group: related rail into output rail with one sense, from the side states it holds;
+    groups() gives each side state a group of its own."""
     related: str
     output: str
     sense: str
@@ -141,23 +142,22 @@ def events(cell):
 
 
 def groups(cell):
-    """Timing groups of every output rail, from the events, in a fixed order."""
-    edges, sides = {}, {}
+    """Timing groups of every output rail, from the events, in a fixed order. Each side state has a group of
+    its own, so that its tables hold its own figures, not the slowest of several states."""
+    edges = {}
     for event in events(cell):
         for output, edge in event.edges:
-            key = (output, event.related, sense(event.direction, edge))
+            key = (output, event.related, sense(event.direction, edge), event.side)
             edges.setdefault(key, set()).add(edge)
-            sides.setdefault(key, set()).add(event.side)
     order = {pin: index for index, pin in enumerate(cell.pins)}
     pairs = tuple(cell_table.input_pairs(cell))
-    return [Group(related, output, group_sense, tuple(edge for edge in (RISE, FALL) if edge in found),
-                  tuple(sorted(sides[(output, related, group_sense)])), pairs)
-            for (output, related, group_sense), found in sorted(
-                edges.items(), key=lambda item: (order[item[0][0]], order[item[0][1]], item[0][2]))]
+    return [Group(related, output, group_sense, tuple(edge for edge in (RISE, FALL) if edge in found), (side,), pairs)
+            for (output, related, group_sense, side), found in sorted(
+                edges.items(), key=lambda item: (order[item[0][0]], order[item[0][1]], item[0][2], item[0][3]))]
 
 
 def group_events(cell, group, edge):
-    """The events that measure one edge of a group; a delay takes the slowest of them."""
+    """The events that measure one edge of a group, from the side states it holds; a delay takes the slowest."""
     return [event for event in events(cell)
             if (group.output, edge) in event.edges and event.related == group.related
-            and sense(event.direction, edge) == group.sense]
+            and sense(event.direction, edge) == group.sense and event.side in group.sides]
