@@ -11,12 +11,13 @@ def table(value):
     return liberty.Table(SLEWS, LOADS, ((value, 2 * value), (3 * value, 4 * value)))
 
 
-def library(tmp_path, first, second, rise_only=False):
-    """A cell with two arcs into Y, with the given delays at the first table point."""
+def library(tmp_path, first, second, rise_only=False, when=""):
+    """A cell with two arcs into Y, with the given delays at the first table point; the one from B has the
+    side state when."""
     timings = [liberty.Timing("A", "negative_unate", "combinational", cell_rise=table(first),
                               rise_transition=table(0.1), cell_fall=table(first), fall_transition=table(0.1)),
                liberty.Timing("B", "positive_unate", "combinational_rise", cell_rise=table(second),
-                              rise_transition=table(0.2))]
+                              rise_transition=table(0.2), when=when)]
     if rise_only:
         timings = timings[1:]
     pins = [liberty.Pin("A", "input", 0.001, 0.001, 0.001), liberty.Pin("B", "input", 0.001, 0.001, 0.001),
@@ -54,6 +55,19 @@ def test_the_slowest_arc_is_taken_in_both_orders(tmp_path, first, second, relate
     edges = timing.slowest_edges(library(tmp_path, first, second), "cell", ("Y",), 0.01, 1.0)
     rise = next(edge for edge in edges if edge.edge == "rise")
     assert rise.related == related and rise.delay_ps == pytest.approx(max(first, second) * 1000)
+
+
+@pytest.mark.parametrize("first, second, related", [(0.1, 0.2, "A"), (0.2, 0.1, "B")])
+def test_the_fastest_arc_is_taken_in_both_orders(tmp_path, first, second, related):
+    edges = timing.arc_edges(library(tmp_path, first, second), "cell", ("Y",), 0.01, 1.0, pick=min)
+    rise = next(edge for edge in edges if edge.edge == "rise")
+    assert rise.related == related and rise.delay_ps == pytest.approx(min(first, second) * 1000)
+
+
+def test_an_arc_names_its_side_state(tmp_path):
+    edges = timing.slowest_edges(library(tmp_path, 0.1, 0.2, when="A"), "cell", ("Y",), 0.01, 1.0)
+    assert next(edge for edge in edges if edge.edge == "rise").source == "B when A"
+    assert next(edge for edge in edges if edge.edge == "fall").source == "A"
 
 
 def test_an_edge_without_an_arc_fails(tmp_path):
