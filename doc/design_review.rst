@@ -222,7 +222,7 @@ part is open in ``signoff/pending`` until it lands.
        ``make chain`` at commit 7b311d3 (Chain timing against the Liberty).
        signoff's logic check passes. Its arcs check drives both
        rails of a pair together, so its delay and slew items are 'tool:' rows of
-       ``signoff/pending`` and the chain check stands in. The Verilog models'
+       ``signoff/pending``; the chain check and ``make conditions`` stand in. The Verilog models'
        spacer and overlap states are tested with iverilog in
        ``tests/test_char_verilog.py``.
    * - 16
@@ -316,7 +316,7 @@ Found while building
 
 Two more faults came up when prism_dr_maj3_1 and prism_s2d_2 joined the library. Both
 changed the gate sizing rule in ``prism/cells.py``. The registers brought three more, the
-last two still open.
+last two still open, and a sixth was in maj3's Liberty.
 
 .. list-table:: Faults found while building
    :header-rows: 1
@@ -373,3 +373,7 @@ last two still open.
      - Not fixed yet. A faster latch and a tap that can follow omega need the
        error study's supply; the rows stand in ``signoff/pending``.
      - ``dfe_reversal`` and its M2-removed fault.
+   * - Each timing group of prism_dr_maj3_1 joined two side states and held the
+       slower, up to 66 % over the faster (make conditions at 54b765a).
+     - Each side state has a timing group of its own.
+     - ``make conditions`` (a CI stage).
