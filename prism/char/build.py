@@ -181,19 +181,24 @@ def cell_names(names=()):
     return [cell.name for cell in cells], clocked
 
 
+def netlist_and_levels(cell, corner, netlists, config):
+    """The cell's extracted netlist and the levels of its inputs at the corner."""
+    netlist = Path(netlists) / f"{cell.name}.spice"
+    if not netlist.is_file():
+        raise BuildError(f"no netlist {netlist}; signoff extract writes it")
+    try:
+        return netlist, decks.levels(config, cell, corner.vdd)
+    except decks.DeckError as error:
+        raise BuildError(str(error)) from None
+
+
 def characterise(names, corner_list, netlists, out, config, ngspice=("ngspice",), jobs=None):
     """{corner name: [figures of each cell]}, one process per part of a cell at a corner."""
     work = []
     for corner in corner_list:
         for name in names:
             cell = cell_table.get(name)
-            netlist = Path(netlists) / f"{name}.spice"
-            if not netlist.is_file():
-                raise BuildError(f"no netlist {netlist}; signoff extract writes it")
-            try:
-                levels = decks.levels(config, cell, corner.vdd)
-            except decks.DeckError as error:
-                raise BuildError(str(error)) from None
+            netlist, levels = netlist_and_levels(cell, corner, netlists, config)
             count = part_count(cell)
             for index in range(count):
                 folder = Path(out) / (f"{name}-{corner.name}" + (f"-part{index + 1}" if count > 1 else ""))

@@ -19,8 +19,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from prism import cells as cell_table
-from prism import spice
-from prism.char import arcs, build, chain, deck as decks, measure, reader, verilog
+from prism.char import arcs, build, chain, measure, reader, verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
@@ -62,7 +61,7 @@ def states(when, cell, related, where):
         for literal in filter(None, product.split(" & ")):
             rail = literal.lstrip("!")
             fixed[rail] = 0 if literal.startswith("!") else 1
-        if related in fixed or any(rail in pair_of(cell, related) for rail in fixed):
+        if any(rail in pair_of(cell, related) for rail in fixed):
             raise ConditionError(f"{where}: the when {when!r} sets the related pair's own rails")
         for bits in itertools.product((0, 1), repeat=len(signals)):
             state = tuple(zip(signals, bits))
@@ -237,12 +236,9 @@ def run_corner(corner, liberty, netlists, out, config, ngspice=("ngspice",), nam
     cells = chosen_cells(names)
     work = []
     for cell in cells:
-        netlist = Path(netlists) / f"{cell.name}.spice"
-        if not netlist.is_file():
-            raise ConditionError(f"no netlist {netlist}; signoff extract writes it")
         try:
-            levels = decks.levels(config, cell, corner.vdd)
-        except decks.DeckError as error:
+            netlist, levels = build.netlist_and_levels(cell, corner, netlists, config)
+        except build.BuildError as error:
             raise ConditionError(str(error)) from None
         pending = table_items(library, cell, corner, str(liberty))
         work.append((cell, netlist, levels, pending))
