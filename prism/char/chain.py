@@ -779,15 +779,20 @@ def corner_report(result):
             "rows": [asdict(row) | {"difference_ps": row.difference_ps, "share": row.share} for row in result.rows]}
 
 
-def main(argv=None, ngspice=("ngspice",), sta=("sta",)):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_arguments(parser, out, report):
+    """The options of a run against the Liberty of every corner on the extracted netlists."""
     parser.add_argument("--lib", type=Path, action="append",
                         help="Liberty of one corner, given once for each corner of the specification "
                              "(default: the committed tt and ss files)")
     parser.add_argument("--netlists", type=Path, default=EXTRACTED, help="folder of the extracted CELL.spice")
-    parser.add_argument("--out", type=Path, default=BUILD, help="folder for the runs and report.json")
-    parser.add_argument("--report", type=Path, default=REPORT, help="generated reStructuredText report")
+    parser.add_argument("--out", type=Path, default=out, help="folder for the runs and report.json")
+    parser.add_argument("--report", type=Path, default=report, help="generated reStructuredText report")
     parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with corners and levels")
+
+
+def main(argv=None, ngspice=("ngspice",), sta=("sta",)):
+    parser = argparse.ArgumentParser(description=__doc__)
+    run_arguments(parser, BUILD, REPORT)
     parser.add_argument("--pending", type=Path, default=PENDING, help="the project's list of open items")
     arguments = parser.parse_args(argv)
     started = time.monotonic()

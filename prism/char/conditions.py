@@ -24,7 +24,6 @@ from prism.char import arcs, build, chain, measure, reader, verilog
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "prism.toml"
 LIBERTIES = chain.LIBERTIES
-EXTRACTED = chain.EXTRACTED
 BUILD = ROOT / "build" / "conditions"
 REPORT = ROOT / "doc" / "results" / "conditions.rst"
 
@@ -87,9 +86,8 @@ def event_of(cell, related, output, edge, sense, state, where):
              if event.related == related and (output, edge) in event.edges and event.side == state
              and arcs.sense(event.direction, edge) == sense]
     if len(found) != 1:
-        shown = " ".join(f"{signal}={value}" for signal, value in state)
         raise ConditionError(f"{where}: {cell.name} makes {len(found)} events in which {related} triggers the "
-                             f"{edge} of {output} ({sense}) with {shown or 'no side input'}, not one")
+                             f"{edge} of {output} ({sense}) with side state {state_text(state)}, not one")
     return found[0]
 
 
@@ -303,13 +301,7 @@ def rst(found, command, commit):
 
 def main(argv=None, ngspice=("ngspice",)):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--lib", type=Path, action="append",
-                        help="Liberty of one corner, given once for each corner of the specification "
-                             "(default: the committed tt and ss files)")
-    parser.add_argument("--netlists", type=Path, default=EXTRACTED, help="folder of the extracted CELL.spice")
-    parser.add_argument("--out", type=Path, default=BUILD, help="folder for the runs and report.json")
-    parser.add_argument("--report", type=Path, default=REPORT, help="generated reStructuredText report")
-    parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with corners and levels")
+    chain.run_arguments(parser, BUILD, REPORT)
     parser.add_argument("cells", nargs="*", help="cells of the cell table (default: every built cell without a clock)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
