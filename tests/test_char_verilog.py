@@ -348,3 +348,97 @@ def test_yosys_reads_the_models(tmp_path, defines):
         script = f"read_verilog {' '.join(defines)} {model}; hierarchy -top {name}; proc"
         run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
+
+
+# two pairs in one time step
+
+# Registers that launch on one clock edge move several input pairs of a gate at once: the falling
+# rails of every pair in one time step (the spacer), the rising rails PAIR_STEP_NS later. Each
+# output change must come a specify delay after the step that caused it, not in the same step.
+PAIR_STEP_NS = 2
+PAIR_SETTLE_NS = 10
+PAIRED_GATES = [cell.name for cell in cells.built() if not cell.clock and len(cells.input_pairs(cell)) > 1]
+
+
+def every_move(count):
+    """Indices of count states in an order that makes each move from one state to another once."""
+    left = {state: [other for other in range(count) if other != state] for state in range(count)}
+    walk, stack = [], [0]
+    while stack:
+        if left[stack[-1]]:
+            stack.append(left[stack[-1]].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def input_rails(cell, vector):
+    rails = {}
+    for true, complement in cells.input_pairs(cell):
+        rails[true], rails[complement] = vector[true], 1 - vector[true]
+    return rails
+
+
+def pairs_bench(cell, walk, vectors):
+    """A bench that prints each step, each output change and the settled outputs of each move."""
+    output, output_n = cells.output_pair(cell)
+    ports = ", ".join(f".{pin}({pin})" for pin in cell.pins)
+    lines = ["`timescale 1ns / 1ps", "module pairs_tb;", f"    reg {', '.join(cell.inputs)};",
+             f"    wire {output}, {output_n};", f"    {cell.name} gate ({ports});"]
+    lines += [f'    always @({pin}) $display("%.3f {pin} %b", $realtime, {pin});' for pin in (output, output_n)]
+    lines += ["    initial begin"]
+    first = input_rails(cell, vectors[walk[0]])
+    lines += [f"        {pin} = {first[pin]};" for pin in cell.inputs]
+    lines += [f'        #{PAIR_SETTLE_NS} $display("%.3f settled %b %b", $realtime, {output}, {output_n});']
+    for before, after in zip(walk, walk[1:]):
+        old, new = input_rails(cell, vectors[before]), input_rails(cell, vectors[after])
+        falling = [pin for pin in cell.inputs if old[pin] > new[pin]]
+        rising = [pin for pin in cell.inputs if old[pin] < new[pin]]
+        lines += [f'        $display("%.3f step {before} {after}", $realtime);']
+        lines += [f"        {pin} = 0;" for pin in falling]
+        lines += [f'        #{PAIR_STEP_NS} $display("%.3f step {before} {after}", $realtime);']
+        lines += [f"        {pin} = 1;" for pin in rising]
+        lines += [f'        #{PAIR_SETTLE_NS} $display("%.3f settled %b %b", $realtime, {output}, {output_n});']
+    lines += ["        $finish;", "    end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def undelayed_changes(model, cell, folder):
+    """(moves, output changes, [each output change in the same time step as an input step])."""
+    vectors = cells.vectors(cell)
+    walk = every_move(len(vectors))
+    bench = folder / "pairs_tb.v"
+    bench.write_text(pairs_bench(cell, walk, vectors))
+    program = folder / "pairs.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run([tool("vvp"), "-n", str(program)], check=True, capture_output=True, text=True)
+
+    function, output = cells.logic(cell), cells.output_pair(cell)
+    step, move, changes, undelayed, settled = "0.000", None, 0, [], []
+    for text in run.stdout.splitlines():
+        if "$finish" in text:
+            continue
+        time, kind, *rest = text.split()
+        if kind == "step":
+            step, move = time, (vectors[int(rest[0])], vectors[int(rest[1])])
+        elif kind == "settled":
+            settled.append(rest)
+        elif kind in output:
+            changes += 1
+            if time == step and move:
+                undelayed.append(f"{kind} to {rest[0]} at {time} ns, moving {move[0]} to {move[1]}")
+        else:
+            raise AssertionError(f"unparsed line {text!r} of the bench")
+    expected = [[str(function(vectors[state])), str(1 - function(vectors[state]))] for state in walk]
+    assert settled == expected, "the outputs do not settle to the cell's function"
+    return len(walk) - 1, changes, undelayed
+
+
+@pytest.mark.parametrize("name", PAIRED_GATES)
+def test_two_pairs_in_one_step_move_the_outputs_with_a_delay(tmp_path, name):
+    cell = cells.get(name)
+    moves, changes, undelayed = undelayed_changes(ROOT / "cells" / name / f"{name}.v", cell, tmp_path)
+    count = len(cells.vectors(cell))
+    assert moves == count * (count - 1) and changes > 0
+    assert undelayed == [], f"{len(undelayed)} of {changes} output changes come with no delay"
