@@ -153,12 +153,17 @@ def test_specify_block_of_both_gates(tmp_path):
         "if (!B) (A => Y) = 20.11;",
         "if (B_N) (A => Y) = 20.11;",
         "if (B) (A => Y) = (21.11, 21.61);",
+        # every path from A to Y has a condition: ifnone gives the slowest of each edge
+        "ifnone (A => Y) = (21.11, 21.61);",
         "if (B) (A_N => Y) = 22.11;",
         "if (!B) (A_N => Y) = (23.11, 23.61);",
+        "ifnone (A_N => Y) = (23.11, 23.61);",
         "if (A_N) (B => Y) = 24.11;",
         "if (A & !A_N) (B => Y) = (25.11, 25.61);",
+        "ifnone (B => Y) = (25.11, 25.61);",
         "if (A & !A_N) (B_N => Y) = 26.11;",
         "if (!A & A_N) (B_N => Y) = (27.11, 27.61);",
+        "ifnone (B_N => Y) = (27.11, 27.61);",
         # no when: the slowest of both groups, edge by edge, whichever group holds it
         "(A => Y_N) = (31.11, 71.11);",
         "(A_N => Y_N) = (33.11, 72.11);",
@@ -166,6 +171,31 @@ def test_specify_block_of_both_gates(tmp_path):
         "(B_N => Y_N) = (37.11, 76.11);",
         "endspecify",
     ]
+
+
+def path(condition, rise=None, fall=None, source="A"):
+    delays = {kind: Decimal(value) for kind, value in (("cell_rise", rise), ("cell_fall", fall)) if value}
+    return verilog.Arc(source, "Y", condition, delays)
+
+
+@pytest.mark.parametrize("paths, expected", [
+    # the slowest rise and the slowest fall from different conditions, in both orders
+    ([path("B", "1.5", "0.2"), path("!B", "1.1", "0.7")], "ifnone (A => Y) = (1.5, 0.7);"),
+    ([path("!B", "1.1", "0.7"), path("B", "1.5", "0.2")], "ifnone (A => Y) = (1.5, 0.7);"),
+    # a rise-only condition and a fall-only one
+    ([path("B", rise="0.9"), path("!B", fall="0.3")], "ifnone (A => Y) = (0.9, 0.3);"),
+    ([path("B", rise="0.9"), path("!B", rise="0.4")], "ifnone (A => Y) = 0.9;"),
+])
+def test_a_path_with_only_conditions_gets_an_ifnone_path(paths, expected):
+    assert [verilog.line(arc) for arc in verilog.with_otherwise(paths)] == [
+        verilog.line(arc) for arc in paths] + [expected]
+
+
+def test_an_unconditional_path_gets_no_ifnone_path():
+    paths = [path("B", "1.5", "0.2"), path("", "1.6", "0.8"), path("B", "0.5", source="B")]
+    assert [verilog.line(arc) for arc in verilog.with_otherwise(paths)] == [
+        "if (B) (A => Y) = (1.5, 0.2);", "(A => Y) = (1.6, 0.8);", "if (B) (B => Y) = 0.5;",
+        "ifnone (B => Y) = 0.5;"]
 
 
 def test_only_the_block_changes(tmp_path):

@@ -40,13 +40,21 @@ module prism_dr_and2_1 (
     // specify from Liberty: begin
     specify
         if (B & !B_N) (A => Y) = 0.448814;
+        ifnone (A => Y) = 0.448814;
         if (B & !B_N) (A_N => Y) = (0.290067, 0.0458256);
+        ifnone (A_N => Y) = (0.290067, 0.0458256);
         if (A & !A_N) (B => Y) = 0.452083;
+        ifnone (B => Y) = 0.452083;
         if (A & !A_N) (B_N => Y) = (0.290964, 0.0458498);
+        ifnone (B_N => Y) = (0.290964, 0.0458498);
         if (B & !B_N) (A => Y_N) = (0.264396, 0.0624312);
+        ifnone (A => Y_N) = (0.264396, 0.0624312);
         if (B & !B_N) (A_N => Y_N) = 0.394941;
+        ifnone (A_N => Y_N) = 0.394941;
         if (A & !A_N) (B => Y_N) = (0.295244, 0.0632188);
+        ifnone (B => Y_N) = (0.295244, 0.0632188);
         if (A & !A_N) (B_N => Y_N) = 0.428604;
+        ifnone (B_N => Y_N) = 0.428604;
     endspecify
     // specify from Liberty: end
 endmodule

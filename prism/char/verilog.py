@@ -1,6 +1,7 @@
 """Specify blocks of the cells' Verilog models, filled from the tt Liberty."""
 
 import argparse
+import itertools
 import re
 import sys
 from dataclasses import dataclass
@@ -40,6 +41,10 @@ class VerilogError(Exception):
 # reader rejects +=> and -=> and simulators take no notice of them. Timing groups that give the
 # same path (xor2's positive and negative groups from one rail, when they carry no when) are
 # merged into one path with the slowest delay of each edge.
+# A path whose every timing group carries a when is followed by an ifnone path with the slowest
+# delay of each edge over its conditions. When two pairs change in one time step, no condition may
+# hold as the output moves, and a simulator then finds no other path and moves it with no delay.
+# Yosys's default Verilog reader takes ifnone; read_verilog -specify does not.
 @dataclass(frozen=True)
 class Arc:
     source: str
@@ -47,9 +52,12 @@ class Arc:
     condition: str
     # ns by table kind, for the edges that the timing type gives
     delays: dict
+    otherwise: bool = False
 
     def head(self):
         path = f"({self.source} => {self.destination})"
+        if self.otherwise:
+            return f"ifnone {path}"
         return f"if ({self.condition}) {path}" if self.condition else path
 
 
@@ -57,12 +65,24 @@ def merged(found):
     """One Arc per path, with the slowest delay of each edge, in the order of first appearance."""
     paths = {}
     for arc in found:
-        key = (arc.source, arc.destination, arc.condition)
+        key = (arc.source, arc.destination, arc.condition, arc.otherwise)
         delays = dict(paths[key].delays) if key in paths else {}
         for kind, value in arc.delays.items():
             delays[kind] = max(delays.get(kind, value), value)
-        paths[key] = Arc(arc.source, arc.destination, arc.condition, delays)
+        paths[key] = Arc(arc.source, arc.destination, arc.condition, delays, arc.otherwise)
     return list(paths.values())
+
+
+def with_otherwise(found):
+    """The paths, with an ifnone path after those of each source and destination that all carry a
+    condition; the paths of one source and destination come together."""
+    result = []
+    for (source, destination), paths in itertools.groupby(found, key=lambda arc: (arc.source, arc.destination)):
+        paths = list(paths)
+        result += paths
+        if all(path.condition for path in paths):
+            result += merged([Arc(source, destination, "", path.delays, otherwise=True) for path in paths])
+    return result
 
 
 def line(arc):
@@ -233,7 +253,7 @@ def arcs(library, cell):
         raise VerilogError(f"{group.where()}: cell {cell.name} has no timing from {', '.join(missing)}")
 
     order = {pin: position for position, pin in enumerate(cell.pins)}
-    return sorted(merged(found), key=lambda arc: (order[arc.destination], order[arc.source]))
+    return with_otherwise(sorted(merged(found), key=lambda arc: (order[arc.destination], order[arc.source])))
 
 
 def _timing_arcs(timing, cell, output, slew, load, time_ns):
