@@ -316,7 +316,7 @@ Found while building
 
 Two more faults came up when prism_dr_maj3_1 and prism_s2d_2 joined the library. Both
 changed the gate sizing rule in ``prism/cells.py``. The registers brought three more, the
-last two still open, and a sixth was in maj3's Liberty.
+last two still open, a sixth was in maj3's Liberty and a seventh in the gates' Verilog.
 
 .. list-table:: Faults found while building
    :header-rows: 1
@@ -377,3 +377,7 @@ last two still open, and a sixth was in maj3's Liberty.
        slower, up to 66 % over the faster (make conditions at 54b765a).
      - Each side state has a timing group of its own.
      - ``make conditions`` (a CI stage).
+   * - With two pairs changing in one time step no specify condition held, and
+       iverilog -gspecify moved and2's and maj3's outputs with no delay.
+     - An ``ifnone`` path with each edge's slowest delay follows conditioned paths.
+     - The two-pair model test.
