@@ -8,6 +8,7 @@ import pytest
 
 from prism import cells
 from prism.char import reader, verilog
+from prism.char.arcs import rail_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char_verilog"
@@ -402,13 +403,6 @@ def every_move(count):
     return walk[::-1]
 
 
-def input_rails(cell, vector):
-    rails = {}
-    for true, complement in cells.input_pairs(cell):
-        rails[true], rails[complement] = vector[true], 1 - vector[true]
-    return rails
-
-
 def pairs_bench(cell, walk, vectors):
     """A bench that prints each step, each output change and the settled outputs of each move."""
     output, output_n = cells.output_pair(cell)
@@ -417,11 +411,11 @@ def pairs_bench(cell, walk, vectors):
              f"    wire {output}, {output_n};", f"    {cell.name} gate ({ports});"]
     lines += [f'    always @({pin}) $display("%.3f {pin} %b", $realtime, {pin});' for pin in (output, output_n)]
     lines += ["    initial begin"]
-    first = input_rails(cell, vectors[walk[0]])
+    first = rail_levels(vectors[walk[0]].items(), cell.pairs)
     lines += [f"        {pin} = {first[pin]};" for pin in cell.inputs]
     lines += [f'        #{PAIR_SETTLE_NS} $display("%.3f settled %b %b", $realtime, {output}, {output_n});']
     for before, after in zip(walk, walk[1:]):
-        old, new = input_rails(cell, vectors[before]), input_rails(cell, vectors[after])
+        old, new = (rail_levels(vectors[state].items(), cell.pairs) for state in (before, after))
         falling = [pin for pin in cell.inputs if old[pin] > new[pin]]
         rising = [pin for pin in cell.inputs if old[pin] < new[pin]]
         lines += [f'        $display("%.3f step {before} {after}", $realtime);']
