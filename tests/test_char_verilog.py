@@ -351,13 +351,18 @@ HOLD = [
 ]
 
 
-def simulate(models, folder, specify=False, step_ns=1):
-    program = folder / "hold.vvp"
-    flags = ["-gspecify"] if specify else []
-    subprocess.run([tool("iverilog"), "-g2012", *flags, f"-Phold_tb.STEP={step_ns}", "-o", str(program),
-                    str(CASES / "hold_tb.v"), *map(str, models)], check=True, capture_output=True, text=True)
+def printed(sources, folder, flags=()):
+    """The lines that a bench prints in Icarus, less the $finish line."""
+    program = folder / "bench.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", *flags, "-o", str(program), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
     run = subprocess.run([tool("vvp"), "-n", str(program)], check=True, capture_output=True, text=True)
-    return [tuple(line.split(" ", 1)) for line in run.stdout.splitlines() if "$finish" not in line]
+    return [line for line in run.stdout.splitlines() if "$finish" not in line]
+
+
+def simulate(models, folder, specify=False, step_ns=1):
+    flags = (["-gspecify"] if specify else []) + [f"-Phold_tb.STEP={step_ns}"]
+    return [tuple(line.split(" ", 1)) for line in printed([CASES / "hold_tb.v", *models], folder, flags)]
 
 
 def test_models_hold_on_a_spacer_and_give_x_on_a_clash(tmp_path):
@@ -433,16 +438,9 @@ def undelayed_changes(model, cell, folder):
     walk = every_move(len(vectors))
     bench = folder / "pairs_tb.v"
     bench.write_text(pairs_bench(cell, walk, vectors))
-    program = folder / "pairs.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(program), str(bench), str(model)],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run([tool("vvp"), "-n", str(program)], check=True, capture_output=True, text=True)
-
     function, output = cells.logic(cell), cells.output_pair(cell)
     step, move, changes, undelayed, settled = "0.000", None, 0, [], []
-    for text in run.stdout.splitlines():
-        if "$finish" in text:
-            continue
+    for text in printed([bench, model], folder, ["-gspecify"]):
         time, kind, *rest = text.split()
         if kind == "step":
             step, move = time, (vectors[int(rest[0])], vectors[int(rest[1])])
