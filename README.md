@@ -15,7 +15,7 @@ The cells, their pins, the kit cell each one is compared with and the sizing rul
 
 Each cell has a datasheet in its folder under `cells/`, which gives its ports, devices and layout and its measured figures beside those of its kit cell. The generated reports behind those figures are in `doc/results`: Comparison with the kit (`make compare`), Register sizing study (`make register`), Gate timing from the Liberty (`make timing`), Sizing of the dual-rail gates (`make sizing`), Completion of every transition (`make completion`), Completion over mismatch (`make completion-mc`), Chain timing against the Liberty (`make chain`) and Liberty side states simulated again (`make conditions`). The sizing study chose the first sizes, and the design review (Found while building) gives the two faults, found while building maj3, that narrowed the network devices and put two pull-up devices in series.
 
-Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen, and each side state of the other pairs has a timing group of its own. The gates' Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty, with an `ifnone` path for each input and output whose paths all carry a side state's condition. Yosys reads the models with its default `read_verilog`; `read_verilog -specify` takes no `ifnone`.
+Liberty at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) is in `lib/`, from the project's characteriser (`make char`) on the extracted netlists. The cells' figures hold at these two corners; at -40 C and 1.6 V the registers fail to resolve the stated 50 mV input at (VDD + 0.25 V)/2. Every output of a gate has arcs from both rails of every input pair, each timed with the other rail of its pair already switched, because a cross-coupled rail rises only after the other has fallen, and each side state of the other pairs has a timing group of its own. The gates' Verilog models in `cells/` hold their outputs while an input pair is low on both rails, and their specify delays come from the tt Liberty, with an `ifnone` path for each input and output whose paths all carry a side state's condition. Yosys reads the models with its default `read_verilog`; `read_verilog -specify` takes no `ifnone`.
 
 The registers prism_sadfe_1 and prism_sa_1 are PMOS-input sense amplifiers with a NOR SR latch. In prism_sadfe_1 the stored decision steers a pair of feedback devices into the arm that decides against it, so its threshold moves toward a change of Q. Q takes D at the rising edge of CLK, and an edge with both input rails at one level stores x. The Liberty holds the gates alone until the characteriser measures clock to Q, setup and hold, so the registers' models have no specify block yet. The completion, contention, levels, compare and timing runs leave clocked cells out and say so in their reports. The benches of the specification rows (`benches/sa_resolve.sp`, `sadfe_resolve.sp`, `crossing_resolve.sp` and `dfe_reversal.sp`) run under `signoff run`, and the Register sizing study (`make register`) gives the input pair's current, the tap and the offset.
 
